@@ -1,0 +1,13 @@
+* package: 50 ohm feed, off-core series inductor and pad
+.subckt package emf port rf vss l1=82n
+
+* source impedance of the antenna feed
+rsource emf port 50
+
+* off-core inductor, Q 50 at 915 MHz as a series resistance
+l1 port inductor {l1}
+rinductor inductor rf {2*3.14159265*915e6*l1/50}
+
+* top-metal pad with no ESD device
+cpad rf vss 50f
+.ends package

@@ -1,0 +1,1 @@
+"""Design and measurement tools for the sacharvest RF energy harvester."""
