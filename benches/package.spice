@@ -1,5 +1,6 @@
 * package: 50 ohm feed, off-core series inductor and pad
-.subckt package emf port rf vss l1=82n
+* L1 82.56 nH from the loss-aware L-network at VOUT 1.05 V (benches/largesignal.py, tt)
+.subckt package emf port rf vss l1=82.56n
 
 * source impedance of the antenna feed
 rsource emf port 50

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Efficiency at -10 dBm, code 4, against load: output power over available power."""
+
+import sys
+
+import numpy as np
+
+import rfbench
+from sacharvest import waves
+
+P_DBM = -10
+LOADS = [50e3, 100e3, 200e3, 400e3]
+DWELL = 3e-6
+PERIODS = 20
+MOVING = 2e-3
+
+
+def run_load(folder, head, load):
+    peak = rfbench.emf_peak(P_DBM)
+    name = f"efficiency_{load / 1e3:.0f}k"
+    deck = head + f"""
+bemf emf 0 v = {peak:.6f}*min(time/0.2u, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
+xpkg emf port rf 0 package
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rload vout 0 {load:.6g}
+cpgood pgood 0 50f
+vref_source vref_bench 0 {{vref}}
+rref vref_bench vref 10k
+rstrap2 vout trim2 1k
+rstrap1 trim1 0 1k
+rstrap0 trim0 0 1k
+
+.ic v(vout)=1.0 v(xdut.xrect.hold3)=0.75 v(xdut.xrect.hold2)=0.5 v(xdut.xrect.hold1)=0.25
+.options method=gear
+.tran 10p {DWELL:.4e} 0 50p
+.control
+save v(vout)
+run
+let iload = v(vout)/{load:.6g}
+wrdata {name}.txt v(vout) iload
+.endc
+.end
+"""
+    rfbench.simulate(folder, name, deck)
+    t, columns = rfbench.read(folder / f"{name}.txt", ["vout", "iload"])
+    last = t > DWELL - 0.1e-6
+    before = (t > DWELL - 0.2e-6) & ~last
+    drift = abs(float(np.mean(columns["vout"][last])) - float(np.mean(columns["vout"][before])))
+    if drift > MOVING:
+        sys.exit(f"efficiency: VOUT still moving by {drift * 1e3:.2f} mV into {load:g} ohm")
+    return waves.efficiency(t, columns["vout"], columns["iload"],
+                            waves.available_power(peak, rfbench.Z0), PERIODS, rfbench.F0)
+
+
+def main():
+    folder, head = rfbench.header("efficiency at -10 dBm against load")
+    results = {}
+    for load in LOADS:
+        results[load] = run_load(folder, head, load)["efficiency_pct"]
+        print(f"efficiency_{load / 1e3:.0f}k_pct = {results[load]:.2f}")
+    best = max(results, key=results.get)
+    print(f"best_load_kohm = {best / 1e3:.0f}")
+    print(f"efficiency_pct = {results[best]:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""-10 dBm into 100 kohm through every trim code: VOUT and large-signal S11."""
+
+import sys
+
+import numpy as np
+
+import rfbench
+from sacharvest import waves
+
+P_DBM = -10
+DWELL = 2.5e-6           # over 8 time constants of VOUT, about 0.3 us on the hold capacitance
+PERIODS = 20
+MOVING = 2e-3            # VOUT change over the last 0.1 us that counts as still moving
+START = 1.0              # VOUT and the hold nodes start near their settled level
+
+# Every code gets its own run from the same start. With the straps on VOUT a detuned
+# code pulls VOUT down and weakens its own switches, so a reading in one long run
+# would depend on the code before it.
+
+
+def run_code(folder, head, code):
+    peak = rfbench.emf_peak(P_DBM)
+    levels = [f"{(code >> bit) & 1}" for bit in range(3)]
+    deck = head + f"""
+bemf emf 0 v = {peak:.6f}*min(time/0.2u, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
+xpkg emf port rf 0 package
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rload vout 0 100k
+cpgood pgood 0 50f
+vref_source vref_bench 0 {{vref}}
+rref vref_bench vref 10k
+
+* straps tied to vout or vss through 1 kohm
+bstrap0 strap0 0 v = v(vout)*{levels[0]}
+bstrap1 strap1 0 v = v(vout)*{levels[1]}
+bstrap2 strap2 0 v = v(vout)*{levels[2]}
+rstrap0 strap0 trim0 1k
+rstrap1 strap1 trim1 1k
+rstrap2 strap2 trim2 1k
+
+.ic v(vout)={START} v(xdut.xrect.hold3)={0.75 * START} v(xdut.xrect.hold2)={0.5 * START} v(xdut.xrect.hold1)={0.25 * START}
+.options method=gear
+.tran 10p {DWELL:.4e} 0 50p
+.control
+save v(emf) v(port) v(vout)
+run
+let iport = (v(emf) - v(port))/50
+wrdata harvest_code{code}.txt v(port) iport v(vout)
+.endc
+.end
+"""
+    rfbench.simulate(folder, f"harvest_code{code}", deck)
+    t, columns = rfbench.read(folder / f"harvest_code{code}.txt", ["v", "i", "vout"])
+    last = t > DWELL - 0.1e-6
+    before = (t > DWELL - 0.2e-6) & ~last
+    vout = float(np.mean(columns["vout"][last]))
+    drift = abs(vout - float(np.mean(columns["vout"][before])))
+    if drift > MOVING:
+        sys.exit(f"harvest: VOUT still moving by {drift * 1e3:.2f} mV at code {code}")
+    s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
+    return vout, s11
+
+
+def main():
+    folder, head = rfbench.header("harvest at -10 dBm, one trim code")
+    results = {}
+    for code in range(8):
+        vout, s11 = run_code(folder, head, code)
+        results[code] = (vout, s11)
+        print(f"code{code}_vout_v = {vout:.4f}")
+        print(f"code{code}_s11_db = {s11:.2f}")
+
+    best = min(results, key=lambda code: results[code][1])
+    print(f"best_code = {best}")
+    print(f"vout_v = {results[best][0]:.4f}")
+    print(f"s11_db = {results[best][1]:.2f}")
+    print(f"vout_code4_v = {results[4][0]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+* rectifier: four-stage Dickson of diode-connected lvt nfets
+.subckt rectifier rf vout vss
+
+* Bodies sit on vss, in the substrate. Bodies at the anode need an isolated p-well over
+* deep n-well at vout, whose vertical npn (cathode, p-well, deep n-well) pulls VOUT down
+* to 0.2 to 0.4 V once counted at the cathode's area; see the design notes.
+
+* diodes: w 20 um in 2 fingers of 10 um, l 0.15 um for the lowest drop at 10 uA
+* drain (anode) is the shared middle diffusion, the cathode the two outer ones
+xd1 vss vss pump1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd2 pump1 pump1 hold1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd3 hold1 hold1 pump2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd4 pump2 pump2 hold2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd5 hold2 hold2 pump3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd6 pump3 pump3 hold3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd8 pump4 pump4 vout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+
+* pump capacitors, 0.6 pF: about 15 times a diode's capacitance, top plate on rf
+xcp1 rf pump1 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp2 rf pump2 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp3 rf pump3 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp4 rf pump4 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+
+* hold capacitors, 1 pF, bottom plate on vss; the last one is the on-core store
+xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch3 hold3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch4 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* pump bottom plates (2% of 0.6 pF) and wiring
+cbp1 pump1 vss 12f
+cbp2 pump2 vss 12f
+cbp3 pump3 vss 12f
+cbp4 pump4 vss 12f
+cw_rf rf vss 8f
+cw_pump1 pump1 vss 2f
+cw_pump2 pump2 vss 2f
+cw_pump3 pump3 vss 2f
+cw_pump4 pump4 vss 2f
+cw_hold1 hold1 vss 2f
+cw_hold2 hold2 vss 2f
+cw_hold3 hold3 vss 2f
+cw_vout vout vss 5f
+.ends rectifier
