@@ -30,7 +30,13 @@ rstrap2 vout trim2 1k
 rstrap1 trim1 0 1k
 rstrap0 trim0 0 1k
 
-.ic v(vout)=1.0 v(xdut.xrect.hold3)=0.75 v(xdut.xrect.hold2)=0.5 v(xdut.xrect.hold1)=0.25
+* VOUT is held near its settled level until the RF envelope is up, since the hold
+* capacitance alone would lose half its charge into the load during the 0.2 us rise
+vprecharge precharge 0 1.0
+sprecharge vout precharge release 0 precharge_switch
+vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.ic v(xdut.xrect.hold3)={0.75 * 1.0} v(xdut.xrect.hold2)={0.5 * 1.0} v(xdut.xrect.hold1)={0.25 * 1.0}
 .options method=gear
 .tran 10p {DWELL:.4e} 0 50p
 .control

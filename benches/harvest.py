@@ -39,7 +39,13 @@ rstrap0 strap0 trim0 1k
 rstrap1 strap1 trim1 1k
 rstrap2 strap2 trim2 1k
 
-.ic v(vout)={START} v(xdut.xrect.hold3)={0.75 * START} v(xdut.xrect.hold2)={0.5 * START} v(xdut.xrect.hold1)={0.25 * START}
+* VOUT is held near its settled level until the RF envelope is up, since the hold
+* capacitance alone would lose half its charge into the load during the 0.2 us rise
+vprecharge precharge 0 {START}
+sprecharge vout precharge release 0 precharge_switch
+vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.ic v(xdut.xrect.hold3)={0.75 * START} v(xdut.xrect.hold2)={0.5 * START} v(xdut.xrect.hold1)={0.25 * START}
 .options method=gear
 .tran 10p {DWELL:.4e} 0 50p
 .control

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-LEVELS = [0.1 * k for k in range(1, 11)]
+LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5] + [0.5 + 0.05 * k for k in range(1, 11)]
 DWELL = 1.2e-6
 
 
@@ -19,7 +19,7 @@ def main():
                 f"to={(k + 1) * DWELL:.3e}" for k in range(len(LEVELS))]
     margins = [f"let m{k + 1} = i{k + 1}*1e6 - {level:.2f}/100e3*1e6"
                for k, level in enumerate(LEVELS)]
-    prints = [f'echo "margin_{round(level * 10):02d}_ua = $&m{k + 1}"'
+    prints = [f'echo "margin_{round(level * 100):03d}_ua = $&m{k + 1}"'
               for k, level in enumerate(LEVELS)]
     worst = ["let worst = m1", "let level = 0.1"]
     for k in range(2, len(LEVELS) + 1):

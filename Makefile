@@ -1,0 +1,39 @@
+# sacharvest: main run, tests and the longer design runs
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all whole test pytest signoff deps largesignal startup-deck plots
+
+all: whole
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# whole harvester at tt: when PGOOD rose and VOUT at the end of the run
+whole: deps
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/sacharvest.toml whole --corner tt | tee build/whole_tt.txt
+	@$(PYTHON) -c "import re, sys; text = open('build/whole_tt.txt').read(); \
+		trip = re.search(r'pg_trip_us=([-0-9.e+]+)', text); end = re.search(r'vout_end_v=([-0-9.e+]+)', text); \
+		(trip and end) or sys.exit('whole: no figures in the run'); \
+		print(f'PGOOD rose at {float(trip[1]):.2f} us, VOUT at the end {float(end[1]):.3f} V')"
+
+test: pytest signoff
+
+# pytest's exit 5 (nothing collected) is a failure here
+pytest: deps
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+		if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; exit 1; fi; exit $$status
+
+signoff: deps
+	@set -e; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
+
+# rectifier input table and the L-network it asks for
+largesignal: deps
+	$(PYTHON) benches/largesignal.py --output doc/largesignal_tt.txt
+
+startup-deck:
+	$(PYTHON) benches/make_startup.py

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and
+the plan, and again later from the plan alone. Each finding below names the case that
+failed, how much it matters, what was changed and which run shows the change. Rows
+marked *open* are on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Clamp loop at +5 dBm and 100 pF with a nanoamp OTA: crossover near 25 MHz against a
+       gate pole near 1 MHz and a divider-tap pole at 10 to 18 MHz, so the phase margin is
+       negative.
+     - blocks two rows
+     - Speed-up MIM across the divider segments, resistive gate load, OTA current that
+       turns on above VOUT 1.6 V, shunt sized from the measured current.
+     - clamp_phase_margin at every corner, steps at +5 and -3 dBm
+   * - R2
+     - Hysteresis inside the comparator puts the rising trip at 0.95 V plus half the
+       hysteresis, and mean plus 3 sigma reaches 1.02 V.
+     - blocks pg_rise
+     - One-sided hysteresis from the divider: tap_rise until PGOOD is high, tap_fall
+       after. Pair and loads of at least 4 um2.
+     - pg_rise (30 samples a corner), pg_hysteresis
+   * - R3
+     - An nfet pair with pfet_01v8 loads has 30 to 70 mV of drain-source voltage at
+       ss_cold and VOUT 0.91 V.
+     - blocks pg_rise at ss_cold
+     - NMOS pair with pfet_01v8_lvt loads.
+     - pg_rise and pg_hysteresis at ss_cold
+   * - R4
+     - A well-damped loop shows under 0.5 mV of overshoot on a 31 mV step, below the RF
+       ripple, so a margin from overshoot is undefined.
+     - voids clamp_phase_margin
+     - Second-order fit of the period-averaged step, 76 degrees reported as a bound when no
+       overshoot shows, step only after VOUT has settled.
+     - tests/test_phase.py (damping 0.42, 0.6, 1.0, 1.5 and bad input), clamp_phase_margin
+   * - R5
+     - A clamp bench that starts near the settled level never sees the catch, the
+       drop-out or the device stress.
+     - survival unchecked
+     - Clamp bench starts from an empty store and reports the maximum from RF-on, the
+       peak device voltage and the droop after RF is removed.
+     - vout_p5dbm, device_stress
+   * - R6
+     - With the off-core store, tau is 5.5 us and a short harvest run reads its own start
+       guess.
+     - wrong figure
+     - Hold capacitance only, each code held 2.5 us (over 8 tau), and the bench fails if
+       VOUT still moves by more than 2 mV in the last 0.1 us.
+     - harvest
+   * - R7
+     - An extracted rectifier of 20 fingers a device multiplies harvest's CPU time past
+       its time-out.
+     - CI time
+     - At most 8 fingers a device (2 are used).
+     - CPU times in the README; the drawn rectifier is not built yet
+   * - R8
+     - Bodies on the cathode forward-bias each diode by 0.15 V in reverse and the chain
+       leaks 0.7 to 1.6 uA.
+     - blocks idle_current
+     - Bodies on vss (see R11 and S3), so no junction is forward biased in reverse.
+     - idle_current
+   * - R9
+     - At ss_cold the whole run from 0.85 V can take 8 to 16 us to reach the trip.
+     - risk to whole_corners
+     - VOUT at code 4 must exceed the highest rising trip by 40 mV at every corner.
+     - whole_corners (open at ss_cold)
+   * - R10
+     - Divider grid, trim switch sizing corner, vref below VOUT 0.5 V, a rectifier fault
+       that the model's agreement cannot see.
+     - minor
+     - 65-unit divider, switches sized at ss_cold with the gate at 1.0 V, benches feed
+       vref as min(0.6 V, VOUT) where VOUT starts low. The model and its fault are not
+       built yet.
+     - pgood, pgood_slow, startup; model pending
+   * - R11
+     - A body on its source puts the well-to-drain junction in anti-parallel with each
+       diode, and VOUT never passes 0.57 V.
+     - blocks every row
+     - Body never on the source. The plan's body on the anode was compared with bodies on
+       vss once the deep n-well parasitics were added (S3), and bodies on vss won.
+     - vout_m10dbm; comparison in the design notes
+   * - R12
+     - The rectifier's input is near 5.5 kohm at a 0.8 V peak, so the match and the
+       capacitance budget change.
+     - blocks two rows
+     - The large-signal table feeds the loss-aware synthesis, which sets L1 at 82.56 nH and
+       the bank at 128 fF at code 4. The rectifier measures 175 fF, above the plan's
+       0.1 pF, which the bank absorbs.
+     - doc/largesignal_tt.txt, vout_m10dbm, s11_m10dbm
+   * - R13
+     - With the balance point at 1.85 V the OTA has only 31 mV at its input before VOUT
+       reaches 1.95 V.
+     - blocks vout_p5dbm
+     - Balance at 1.773 V (22/65), shunt sized at 1.5 times the measured current.
+     - vout_p5dbm, clamp_phase_margin
+   * - R14
+     - Trim switches gated from VOUT lose Q and range, and below 0.5 V the bank drops
+       about a quarter of the shunt capacitance.
+     - up to 1.1 dB
+     - lvt switches at 0.4 um a fF, LSB counted with the off capacitance. The stall that
+       this causes during a cold start is S1.
+     - harvest at ss_cold, startup
+   * - R15
+     - MIM tolerance on a 200 fF bank moves the shunt capacitance by as much as the S11
+       window, so a corner can pass at its best code and miss at code 4.
+     - risk to whole_corners
+     - The bank's MIM is a minority of the shunt capacitance (128 of 364 fF at code 4).
+       harvest prints VOUT at code 4 beside the best code's.
+     - harvest, whole_corners
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - S1
+     - Cold start at code 4: the code-4 switch only turns on as VOUT passes its
+       threshold, where its branch is lossy and detuned, so VOUT can stall below the
+       trip. The whole run starts at 0.85 V and misses this.
+     - blocks a cold start
+     - Held at tt. A harvest run started from 0.55 V at code 4 settled at 0.59 V, and
+       the startup bench (VOUT forced in steps, straps on VOUT) finds its least margin
+       at 0.6 V. lvt switches are used. *Open*: the bank still needs a start-up fix.
+     - cold_start_margin (project row)
+   * - S2
+     - The rf node has a DC path to 0 V through L1 and the source and swings to -0.8 V,
+       so a limiter nfet on rf conducts on every negative half-cycle.
+     - up to 0.7 dB
+     - See the clamp entry in the design notes for the limiter's connection and its
+       measured loss at -10 dBm.
+     - clamp bench, device_stress
+   * - S3
+     - The deep n-well parasitics of an isolated p-well (p-well, deep n-well and
+       substrate junctions and the vertical npn with its collector at VOUT) are in no
+       simulation.
+     - blocks vout_m10dbm
+     - Held, and worse than the case said. With the npn counted at the cathode's area the
+       body-at-anode rectifier gave only 0.19 to 0.44 V at RF peaks of 0.8 to 0.9 V. The
+       rectifier now has bodies on vss and no deep n-well.
+     - vout_m10dbm; comparison in the design notes
+   * - S4
+     - The pgood bench ramps VOUT in 10 us, too fast to show a pull-up leakage or a bias
+       that stays at zero current.
+     - hides a false PGOOD
+     - Held for the bench. A second bench ramps VOUT from 0 to 1.05 V over 10 ms.
+     - pg_slow_low and pg_slow_rise (project rows)
