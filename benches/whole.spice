@@ -33,10 +33,14 @@ rstrap0 trim0 0 1k
 .control
 save v(vout) v(pgood)
 run
-let half = v(pgood) - v(vout)/2
-meas tran trip when half=0 rise=1
 meas tran vout_end avg v(vout) from=9.9u to=10u
-if trip > 0
+
+* first time at which PGOOD is above VOUT/2, found on the vectors so that a run with no
+* trip prints a failing figure
+let above = v(pgood) > v(vout)/2
+let candidate = above*time + (1 - above)*1
+let trip = vecmin(candidate)
+if trip < 1
   let trip_us = trip*1e6
   echo "pg_trip_us = $&trip_us"
 else

@@ -1,0 +1,71 @@
+* pgood testbench: 10 us start-up, then a slow sweep through both trips
+.include ../ip/divider.spice
+.include ../ip/bias.spice
+.include ../ip/pgood.spice
+
+* VOUT reaches 0.85 V in 10 us, then moves at 2 mV/us up to 1.05 V and, after 20 us, down to 0.7 V
+vsource source 0 pwl(0 0 10u 0.85 110u 1.05 130u 1.05 305u 0.7)
+rsource source vout 1k
+
+* vref is valid above 0.5 V and follows VOUT below it
+vreference reference 0 pwl(0 0 {10u*vref/0.85} {vref})
+rreference reference vref 10k
+
+xdivider vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xpgood vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
+
+* loads
+* The clamp is not placed: its bias diode ends ibias_clamp, and 5 fF on tap_clamp is
+* our estimate for the gate of its OTA input.
+xclamp_bias ibias_clamp ibias_clamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cclamp_gate tap_clamp 0 5f
+cpgood pgood 0 50f
+cwire pgood 0 2f
+
+.control
+tran 50n 310u
+
+* Crossings are found on the vectors rather than with meas, so that a missing edge
+* leaves no stale value. Each figure starts at a value that fails its row.
+let vth_rise = 99
+let vth_fall = -99
+let pg_low = 99
+let points = length(time)
+let index = vector(points)
+let excess = v(pgood) - 0.5*v(vout)
+
+* highest PGOOD before VOUT first reaches 0.90 V
+let reached = index + points*(v(vout) lt 0.9)
+let k_up = vecmin(reached)
+if k_up < points
+  let pg_low = vecmax(v(pgood)*(index lt k_up))
+end
+
+* rising trip, then the falling trip after it
+let rising = index + points*((excess le 0) or (time lt 1u))
+let k_rise = vecmin(rising)
+if k_rise < points
+  let a = v(vout)[$&k_rise - 1]
+  let b = v(vout)[$&k_rise]
+  let ea = excess[$&k_rise - 1]
+  let eb = excess[$&k_rise]
+  let vth_rise = a + (b - a)*ea/(ea - eb)
+  let falling = index + points*((excess ge 0) or (index lt k_rise))
+  let k_fall = vecmin(falling)
+  if k_fall < points
+    let a = v(vout)[$&k_fall - 1]
+    let b = v(vout)[$&k_fall]
+    let ea = excess[$&k_fall - 1]
+    let eb = excess[$&k_fall]
+    let vth_fall = a + (b - a)*ea/(ea - eb)
+  end
+end
+
+let hyst = 1000*(vth_rise - vth_fall)
+echo "vth_rise_v = $&vth_rise"
+echo "hyst_mv = $&hyst"
+echo "pg_low_max_v = $&pg_low"
+.endc
+
+.end

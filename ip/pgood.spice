@@ -1,0 +1,45 @@
+* pgood: power-good comparator on the divider taps, hysteresis by tap selection
+.subckt pgood vout tap_rise tap_fall vref ibias pgood vss
+
+* bias input and tail
+xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 50 nA, long for mirror accuracy
+xtail_a common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give a 100 nA tail, for less lag on a 2 mV/us ramp
+xtail_b common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ saturated from 0.1 V, where the common node sits at ss_cold
+
+* tap selection
+* PGOOD low reads tap_rise and PGOOD high reads tap_fall, so the rising trip is the ratio alone
+xrise_n tap pgood_b tap_rise vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xrise_p tap pgood tap_rise vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt passes 0.6 V at low VOUT
+xfall_n tap pgood tap_fall vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives a gate only
+xfall_p tap pgood_b tap_fall vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt passes 0.6 V at low VOUT
+
+* input pair
+xin_tap mirror tap common vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for offset, wide for weak inversion and a high common node
+xin_ref first vref common vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xin_tap
+
+* mirror load
+* a pfet_01v8 load would need about 1 V of Vsg at ss_cold, more than VOUT leaves, so the loads are lvt
+xload_tap mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 for offset, Vsg about 0.5 V at ss_cold
+xload_ref first mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xload_tap
+
+* current-limited inverter
+* pgood_b is pulled low only through a copy of the bias current. Until the bias cell
+* runs, the stack leaks less than the pull-up, so PGOOD stays low whatever first does.
+xsecond_p pgood_b first vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaks more than the stack with no bias
+xsecond_n pgood_b first limit vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gate holds first near vss on a fast ramp
+xlimit limit ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy, caps the crowbar at the bias current
+
+* output driver
+* the standard-vt pull-up cannot lift PGOOD before the logic has headroom
+xdrive_p pgood pgood_b vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 52 fF in under 1 us at ss_cold, low leakage at ff_hot
+xdrive_n pgood pgood_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, already stronger than the pull-up
+
+* wiring
+cw_ibias ibias vss 2f
+cw_common common vss 2f
+cw_tap tap vss 2f
+cw_mirror mirror vss 2f
+cw_first first vss 2f
+cw_limit limit vss 1f
+cw_pgood_b pgood_b vss 2f
+.ends pgood
