@@ -1,6 +1,6 @@
 * package: 50 ohm feed, off-core series inductor and pad
-* L1 82.56 nH from the loss-aware L-network at VOUT 1.05 V (benches/largesignal.py, tt)
-.subckt package emf port rf vss l1=82.56n
+* L1 80.69 nH from the loss-aware L-network at VOUT 1.05 V (make largesignal, tt)
+.subckt package emf port rf vss l1=80.69n
 
 * source impedance of the antenna feed
 rsource emf port 50

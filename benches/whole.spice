@@ -37,7 +37,7 @@ meas tran vout_end avg v(vout) from=9.9u to=10u
 
 * first time at which PGOOD is above VOUT/2, found on the vectors so that a run with no
 * trip prints a failing figure
-let above = v(pgood) > v(vout)/2
+let above = v(pgood) gt v(vout)/2
 let candidate = above*time + (1 - above)*1
 let trip = vecmin(candidate)
 if trip < 1

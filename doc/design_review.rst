@@ -164,3 +164,54 @@ Second review
      - hides a false PGOOD
      - Held for the bench. A second bench ramps VOUT from 0 to 1.05 V over 10 ms.
      - pg_slow_low and pg_slow_rise (project rows)
+
+Review of the changed rectifier
+-------------------------------
+
+The rectifier's bodies moved from the anode to vss (S3), and the measured input changed
+the bank. A reviewer who saw only the specification and the changed plan ran decks of
+its own on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - C1
+     - Code 4 at the corners. The best code is 3 at ss_cold and 5 at ff_hot. At ss_cold
+       code 4 gave 0.973 V, 17 mV under the highest rising trip.
+     - risks whole_corners
+     - Held, and worse in the project's own bench: with the straps on VOUT a detuned code
+       weakens its own switches, and code 4 at ss_cold collapses to 0.61 V (harvest) and
+       0.63 V (whole). *Open*: the bank's centre and its start-up need a fix.
+     - harvest prints code 4 beside the best code; whole_corners
+   * - C2
+     - The sensitivity budget leaves out the IP's own draw. With 1.1 Mohm of IP load beside
+       100 kohm the rectifier needs about 70 uW at tt and 76 uW at ss_cold for 1.05 V,
+       against 64.6 uW after the budgeted network loss. The measured network loses only
+       0.74 to 0.83 dB.
+     - risks vout_m10dbm at ss_cold, extracted
+     - Held. The budget is carried in the design notes with the IP's draw and the measured
+       loss. The reserve for extraction is what remains at ss_cold.
+     - harvest at every corner; extracted harvest once the rectifier is drawn
+   * - C3
+     - The stated devices give 117 fF at the rectifier input, not 175 fF.
+     - risks s11_m10dbm at ff_hot
+     - Wrong for the cell as built. The other 57 fF are the estimated pump bottom plates
+       (4 x 12 fF, on the pump nodes and so seen at rf through the 0.6 pF pumps) and 8 fF
+       of rf wiring, which the reviewer did not have. They must be confirmed by the drawn
+       rectifier.
+     - doc/largesignal_tt.txt; extracted harvest later
+   * - C4
+     - With bodies on vss the top diode's gate sits 2.56 V above its body at tt (VOUT
+       1.77 V, rf at 1.0 V peak) and 2.73 V at ss_cold with VOUT at 1.95 V. The body at
+       the anode kept this at 0 V.
+     - risks device_stress
+     - Held. *Open*: device_stress must count gate to body on every rectifier device. A
+       body on the previous stage's hold node would keep both junctions reversed and cut
+       this by VOUT/4 and more.
+     - device_stress (clamp bench)

@@ -1,11 +1,12 @@
 * trim_bank: shunt MIM bank on rf, 3-bit binary, straps high at vout
 .subckt trim_bank rf trim0 trim1 trim2 vss
 
-* fixed part, 20 fF: code 4 then gives the 188 fF that the match adds, less pad and limiter
-xc_fixed rf vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* No fixed part. The match asks for 123 fF at code 4 at tt, which a fixed 16 to 20 fF
+* would give, but the best codes span 2 (ss_cold) to 5 (ff_hot), so code 4 is placed one
+* step low to keep ss_cold within reach.
 
-* switched units 22, 44 and 89 fF; an off switch leaves about 28% of its unit on rf,
-* so the effective step is 16 fF
+* switched units 22, 44 and 89 fF; an off switch leaves about 20% of its unit on rf,
+* so the effective step is about 18 fF
 xc_unit0 rf node0 sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
 xc_unit1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54
 xc_unit2 rf node2 sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the figures that the last signoff run printed."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(folder):
+    values = {}
+    for name in ("command.log", "run.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    values[match[1]] = float(match[2])
+    return values
+
+
+def harvest(spec, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    for corner in CORNERS:
+        values = figures(spec / "harvest" / corner)
+        codes = [code for code in range(8) if f"code{code}_vout_v" in values]
+        if not codes:
+            sys.exit(f"plots: no harvest figures at {corner} under {spec}")
+        top.plot(codes, [values[f"code{code}_vout_v"] for code in codes], "o-", label=corner)
+        bottom.plot(codes, [values[f"code{code}_s11_db"] for code in codes], "o-", label=corner)
+    top.axhline(1.0, color="gray", linestyle=":")
+    bottom.axhline(-10, color="gray", linestyle=":")
+    top.set_ylabel("VOUT into 100 kohm (V)")
+    bottom.set_ylabel("S11 (dB)")
+    bottom.set_xlabel("trim code")
+    top.legend()
+    top.set_title("-10 dBm, 915 MHz, schematic")
+    fig.tight_layout()
+    fig.savefig(out / "harvest_codes.png", dpi=80)
+
+
+def startup(spec, out):
+    fig, axis = plt.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        values = figures(spec / "startup" / corner)
+        points = sorted((int(name[7:10]) / 100, value) for name, value in values.items()
+                        if re.fullmatch(r"margin_\d{3}_ua", name))
+        if not points:
+            sys.exit(f"plots: no startup figures at {corner} under {spec}")
+        axis.plot(*zip(*points), "o-", label=corner)
+    axis.axhline(0, color="gray", linestyle=":")
+    axis.set_xlabel("VOUT (V)")
+    axis.set_ylabel("current beyond load and IP (uA)")
+    axis.set_title("-10 dBm, code 4, straps on VOUT, schematic")
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(out / "startup_margin.png", dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", type=Path, default=Path("build/signoff/sacharvest/spec"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args()
+    harvest(args.spec, args.out)
+    startup(args.spec, args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -26,13 +26,24 @@ base-emitter junction is the forward-biased diode itself. At the real emitter ar
 undoes the pump. A first deck with the kit's p-well to deep n-well diode in place of the
 npn also failed, with the time step collapsing within 30 ns, because the diode model's
 series resistance is near zero. Bodies are now on vss, which the plan names as the
-fallback, and the rectifier has no deep n-well at all.
+fallback.
+
+With bodies on vss the top diode's gate (pump4) reaches VOUT plus the RF peak, 2.6 V
+above its body at +5 dBm, which a review of the changed rectifier found. That diode alone
+now sits in an isolated p-well with its body on its anode and its deep n-well on its own
+cathode (vout). Its npn then has no collector voltage. In the same scratch sweep this
+costs 1.7 uW (65.6 against 63.9 uW for 1.05 V). Putting every even diode in such a well,
+each deep n-well on its own cathode, cost 8 uW, because each well's junction capacitance
+sits across its diode.
 
 ## Rectifier input power
 
-The Dickson rectifier needs about 64 uW at its input for VOUT 1.05 V into 100 kohm at tt
+The Dickson rectifier needs about 66 uW at its input for VOUT 1.05 V into 100 kohm at tt
 (`make largesignal`, doc/largesignal_tt.txt), against the 50 uW that the plan's budget
-asks for. Each diode passes the full 10.5 uA output current, so the input power is close
+asks for. With the IP's own draw of about 1 uA beside the load, a review deck put the
+need at 70 uW at tt and 76 uW at ss_cold, while the network measured in harvest loses only
+0.7 to 0.8 dB instead of the budgeted 1.9 dB. What is left at ss_cold is the reserve for
+extraction. Each diode passes the full 10.5 uA output current, so the input power is close
 to 8 times that current times the RF peak (0.85 V). Wider diodes (40 um), larger pump
 capacitors (1 pF) and a longer channel (0.25 um) were tried in the same scratch sweep, and
 none lowered the power for 1.05 V by more than 2 uW. The next step is a lower drop at the
