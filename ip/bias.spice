@@ -1,0 +1,55 @@
+* bias: PTAT reference from VOUT, a flat current for pgood and a VOUT-gated current for the clamp
+.subckt bias vout ibias_pg ibias_clamp vss
+
+* beta multiplier, both branches about 50 nA in weak inversion: I = n VT ln(4) / R
+xmp1 nb pb vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps Vsg near 0.45 V, so the loop holds from VOUT 0.7 V
+xmp2 pb pb vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance
+xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.5 puts 50 nA in weak inversion
+xmn2a pb nb ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units against xmn1 give K = 4
+xmn2b pb nb ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2c pb nb ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2d pb nb ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr ns vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.96 Mohm sets 50 nA at 27 C
+
+* start-up: x stays high until the loop runs, then xms2 holds it low
+xms3_1 s1 vss vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ten lvt in series: beats the leakage of xms2 from 0.6 V, and stays under xms2 at 1.95 V
+xms3_2 s2 vss s1 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_3 s3 vss s2 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_4 s4 vss s3 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_5 s5 vss s4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_6 s6 vss s5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_7 s7 vss s6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_8 s8 vss s7 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_9 s9 vss s8 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_10 x vss s9 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms2 x nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 times xmn1, well above the pull-up at 1.95 V ff_hot
+xms1 pb x nb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick from pb into nb, small since it is off once running
+* The stack is a slow RC line, so on a fast VOUT edge this capacitor lifts x instead.
+xcsu vout x sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF against about 9 fF on x
+cbp_su vout vss 0.4f
+
+* pgood current, about 50 nA
+xmp3 ibias_pg pb vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmp2
+
+* VOUT detector: k rises once xmpd carries more than the 0.45 uA of xmnk
+* Until the core runs nb is low, so k follows VOUT and the clamp current is on. A fast
+* VOUT edge at RF-on is clamped before the 50 nA core has settled.
+xmpd k nb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Vsg = VOUT - nb trips near 1.6 V; small, so little of VOUT couples into nb
+xmnk k nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times xmn1, so k moves in nanoseconds at the trip
+
+* clamp current, (VOUT - 0.6 V) / 600 kohm while k is high
+* A resistor and not a mirror: a mirror gate fed by tens of nA takes microseconds to recover from a VOUT edge.
+xmip kb k vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard vt stays off with k 0.5 V below VOUT
+xmin kb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, it drives only xmps
+xmps m kb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 mV across it at 2 uA
+xrc m ibias_clamp vss sky130_fd_pr__res_xhigh_po_0p35 l=81 $ 600 kohm, 2 uA at VOUT 1.8 V into the clamp diode
+
+* wiring
+cw_nb nb vss 3f
+cw_pb pb vss 3f
+cw_ns ns vss 2f
+cw_x x vss 2f
+cw_m m vss 3f
+cw_k k vss 2f
+cw_kb kb vss 2f
+.ends bias
