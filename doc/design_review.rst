@@ -138,16 +138,19 @@ Second review
        threshold, where its branch is lossy and detuned, so VOUT can stall below the
        trip. The whole run starts at 0.85 V and misses this.
      - blocks a cold start
-     - Held at tt. A harvest run started from 0.55 V at code 4 settled at 0.59 V, and
-       the startup bench (VOUT forced in steps, straps on VOUT) finds its least margin
-       at 0.6 V. lvt switches are used. *Open*: the bank still needs a start-up fix.
+     - Held. With units of 22, 44 and 89 fF a harvest run from 0.55 V at code 4 settled
+       at 0.59 V, and the startup bench (VOUT forced in steps, straps on VOUT) found
+       -0.48 uA at 0.6 V at tt. Fixed at tt with lvt switches and units of 15, 30 and
+       60 fF. *Open* at ss_cold, where code 4 is detuned (C1).
      - cold_start_margin (project row)
    * - S2
      - The rf node has a DC path to 0 V through L1 and the source and swings to -0.8 V,
        so a limiter nfet on rf conducts on every negative half-cycle.
      - up to 0.7 dB
-     - See the clamp entry in the design notes for the limiter's connection and its
-       measured loss at -10 dBm.
+     - Held. A scratch deck at -10 dBm, tt, VOUT held at 1.0 V, put 65.6 uW into a directly
+       connected 12 um limiter and left the rectifier 12.8 uW. Through a 40 fF MIM the
+       limiter took 0.017 uW. The limiter is left out, since device_stress holds without
+       it (1.905 V at ss_cold), and the bank and synthesis carry no limiter capacitance.
      - clamp bench, device_stress
    * - S3
      - The deep n-well parasitics of an isolated p-well (p-well, deep n-well and
@@ -187,7 +190,8 @@ its own on the kit's models.
      - risks whole_corners
      - Held, and worse in the project's own bench: with the straps on VOUT a detuned code
        weakens its own switches, and code 4 at ss_cold collapses to 0.61 V (harvest) and
-       0.63 V (whole). *Open*: the bank's centre and its start-up need a fix.
+       0.63 V (whole). *Open*: the best code spans 1 to 5 over corners, wider than the
+       S11 window, see the design notes.
      - harvest prints code 4 beside the best code; whole_corners
    * - C2
      - The sensitivity budget leaves out the IP's own draw. With 1.1 Mohm of IP load beside
@@ -211,7 +215,9 @@ its own on the kit's models.
        1.77 V, rf at 1.0 V peak) and 2.73 V at ss_cold with VOUT at 1.95 V. The body at
        the anode kept this at 0 V.
      - risks device_stress
-     - Held. *Open*: device_stress must count gate to body on every rectifier device. A
-       body on the previous stage's hold node would keep both junctions reversed and cut
-       this by VOUT/4 and more.
+     - Held, and the clamp bench found the same on xd6 (2.31 V gate to body at ss_cold).
+       device_stress counts every gate voltage, body included. xd6 and xd8 now sit in
+       their own p-wells with the body on the anode and the deep n-well on their own
+       cathode, which leaves their npn with no collector voltage. device_stress is then
+       1.905 V at ss_cold.
      - device_stress (clamp bench)

@@ -1,12 +1,12 @@
 * rectifier: four-stage Dickson of diode-connected lvt nfets
 .subckt rectifier rf vout vss
 
-* Bodies sit on vss, in the substrate, except xd8. A body at the anode needs an isolated
-* p-well over deep n-well, whose vertical npn (cathode, p-well, deep n-well at vout) pulls
-* VOUT down to 0.2 to 0.4 V once counted at every cathode's area; see the design notes.
-* xd8 is the exception because its gate reaches VOUT plus the RF peak, 2.6 V above vss
-* at +5 dBm. Its deep n-well is its own cathode (vout), so its npn has no collector
-* voltage and does no harm.
+* Bodies sit on vss, in the substrate. A body at the anode needs an isolated p-well over
+* deep n-well, whose vertical npn (cathode, p-well, deep n-well at vout) pulls VOUT down
+* to 0.2 to 0.4 V once counted at every cathode's area; see the design notes.
+* xd6 and xd8 are the exceptions, because their gates reach 2.3 V and 2.6 V above vss at
+* +5 dBm. Each sits in its own p-well with the body on its anode and its deep n-well on
+* its own cathode, so its npn has no collector voltage and does no harm.
 
 * diodes: w 20 um in 2 fingers of 10 um, l 0.15 um for the lowest drop at 10 uA
 * drain (anode) is the shared middle diffusion, the cathode the two outer ones
@@ -15,12 +15,13 @@ xd2 pump1 pump1 hold1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd
 xd3 hold1 hold1 pump2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
 xd4 pump2 pump2 hold2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
 xd5 hold2 hold2 pump3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd6 pump3 pump3 hold3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd6 pump3 pump3 hold3 pump3 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
 xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
 xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
 
-* xd8's well: the kit npn carries the p-well to deep n-well and deep n-well to substrate
-* junctions of a minimum device, about the size of this well
+* wells of xd6 and xd8: the kit npn carries the p-well to deep n-well and deep n-well
+* to substrate junctions of a minimum device, about the size of these wells
+xq6 hold3 pump3 hold3 vss sky130_fd_pr__npn_05v5_W1p00L1p00
 xq8 vout pump4 vout vss sky130_fd_pr__npn_05v5_W1p00L1p00
 
 * pump capacitors, 0.6 pF: about 15 times a diode's capacitance, top plate on rf

@@ -60,9 +60,72 @@ load during the 0.2 us rise, and code 4 again settled at 0.59 V.
 
 ## Cold start at code 4
 
-The harvest runs above show the stall of the second review's first case. With VOUT near
-0.6 V the code-4 switch is barely on, its branch is lossy and the bank is 64 fF short.
-The startup bench forces VOUT in steps and measures what the rectifier gives beyond the
-load and the IP's draw. Its least margin sits at 0.6 V (see the README for the figures).
-A fix is still open. Candidates are a larger unit switch, which costs LSB range, or a
-bank whose code-4 state needs no switch to be on.
+The harvest runs above show the stall of the second review's first case. Near VOUT 0.6 V
+the code-4 switch is barely on, so its branch is lossy and the bank is short of its
+code-4 capacitance. The startup bench forces VOUT in steps with the straps on VOUT and
+measures what the rectifier gives beyond the load and the IP's draw. With units of 22, 44
+and 89 fF it found -0.48 uA at 0.6 V at tt, so a cold start could stop there.
+
+The units are now 15, 30 and 60 fF with a larger fixed part. A code-4 unit that is still
+off then detunes the match by about 48 fF instead of 71 fF, and the startup bench at tt
+finds its least margin, 0.3 uA, at VOUT 1.0 V and 2.0 uA at 0.65 V. The range is still
+seven steps of 12 fF.
+
+## Trim range over corners
+
+The best code moves from 1 at ss_cold through 3 at tt to 5 at ff_hot (harvest, with the
+36 fF fixed part), which is about 60 fF and wider than the S11 window of about 25 fF on
+either side. Code 4 can't serve all three corners. At ss_cold a code-4 run that starts at
+1.0 V collapses to about 0.64 V, because the detuned match lowers VOUT, which weakens the
+switches and detunes it further. The rising trip is never reached, so whole_corners fails
+at ss_cold. The next step is a bank whose centre follows the rectifier's capacitance
+over corners, or a rectifier whose input capacitance moves less.
+
+## Clamp and bias
+
+A first start-up pull-up in the bias (five lvt devices) out-sourced its pull-down above
+VOUT 1.25 V, so the kick device stayed on and the bias drew 0.58 uA at 1.95 V (scratch DC
+sweep). The pull-down is now 4/1 um and the pull-up ten long lvt devices in series.
+
+The clamp current first came from a 100:1 mirror fed by a 22 nA branch. When its output
+switch closed, the mirror's gate was dragged down and took about 4 us to recover, far
+slower than the RF-on edge. It is now a 600 kohm resistor from VOUT behind a pfet switch.
+
+With a long gate-to-vss stack as the VOUT detector, and the bias core still off at RF-on,
+the clamp woke only at 2.4 V and VOUT peaked at 2.63 V. The detector is now a short pfet
+on the core's gate node against a 0.45 uA sink, which reads "on" while the core is off,
+and a 20 fF capacitor starts the core on a fast edge.
+
+The divider's capacitive ratio at tap_clamp is 0.29 against 22/65 resistive, and the
+comparators' inputs lower it further, so on the RF-on edge the clamp acted near 2.0 V.
+An 8 fF trim capacitor from vout to tap_clamp inside the clamp restores the ratio. Its
+value depends on the input load of pgood and the clamp.
+
+An nmos input pair with no tail current still passed 0.58 uA at 1.2 V from the mirror
+through the pair into the gate resistor. A pmos pair with a pmos tail leaks 91 pA. The
+pmos pair has about half the gain, so the nmos mirror is skewed 4.5 to 8 to pre-bias the
+gate to 0.53 V at balance.
+
+At -3 dBm the shunt carries only a few microamps, so VOUT follows the slow self-biasing of
+the off trim switches, and a step after a 1.75 V start found VOUT still moving by 6 mV
+(clamp bench at tt). That run starts at 1.80 V and steps at 3.0 us.
+
+## Power-good comparator
+
+PGOOD first rose at VOUT 0.45 V on the 10 us ramp (pgood bench, tt), because the output
+was taken on the tap side and an unbiased comparator reads "above". The output is now on
+the vref side. PGOOD then reached 0.32 V at VOUT 0.34 V through the lvt pull-up of the
+output driver while its input lagged VOUT, so the pull-up is a standard-vt pfet.
+
+With a bias stuck at zero current, the lvt loads' leakage beat the dead tail and PGOOD
+floated up to 0.44 V at tt and 0.39 V at ff_hot (pgood_slow with a leaking bias stand-in).
+The pull-down of the stage before the driver is now limited by a copy of the bias
+current, so no bias current means no rising PGOOD.
+
+The first hysteresis was 148 mV at tt. The fall trip was 30 to 50 mV late because the
+output node carried 30 fF from a long gate and the comparator's gain is only about 55.
+A shorter gate and a doubled tail bring it to 89 to 97 mV.
+
+A pgood run with a late bias gave a rising trip of 0.968 to 0.995 V over 30 samples at
+ss_cold, above the 0.99 V limit, because ibias_pg was only 2.3 nA at VOUT 0.95 V on the
+10 us ramp. The bias core now starts earlier, and the same row gives 0.939 to 0.976 V.
