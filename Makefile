@@ -37,3 +37,7 @@ largesignal: deps
 
 startup-deck:
 	$(PYTHON) benches/make_startup.py
+
+# datasheet plots from the last signoff run
+plots: deps
+	$(PYTHON) doc/plots.py --spec build/signoff/sacharvest/spec --out doc

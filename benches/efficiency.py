@@ -3,8 +3,6 @@
 
 import sys
 
-import numpy as np
-
 import rfbench
 from sacharvest import waves
 
@@ -51,9 +49,7 @@ wrdata {name}.txt v(vout) iload
 """
     rfbench.simulate(folder, name, deck)
     t, columns = rfbench.read(folder / f"{name}.txt", ["vout", "iload"])
-    last = t > DWELL - 0.1e-6
-    before = (t > DWELL - 0.2e-6) & ~last
-    drift = abs(float(np.mean(columns["vout"][last])) - float(np.mean(columns["vout"][before])))
+    _, drift = rfbench.drift(t, columns["vout"], DWELL)
     if drift > MOVING:
         print(f"efficiency: VOUT still moving by {drift * 1e3:.2f} mV into {load:g} ohm",
               file=sys.stderr)
@@ -75,7 +71,7 @@ def main():
         sys.exit("efficiency: VOUT settled into no load")
 
     # A load whose VOUT never settles is left out of the best, and its settled_ flag says so.
-    best = max(results, key=results.get)
+    best = rfbench.lowest({load: (-value,) for load, value in results.items()}, 0)
     print(f"best_load_kohm = {best / 1e3:.0f}")
     print(f"efficiency_pct = {results[best]:.2f}")
 

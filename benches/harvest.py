@@ -3,8 +3,6 @@
 
 import sys
 
-import numpy as np
-
 import rfbench
 from sacharvest import waves
 
@@ -58,10 +56,7 @@ wrdata harvest_code{code}.txt v(port) iport v(vout)
 """
     rfbench.simulate(folder, f"harvest_code{code}", deck)
     t, columns = rfbench.read(folder / f"harvest_code{code}.txt", ["v", "i", "vout"])
-    last = t > DWELL - 0.1e-6
-    before = (t > DWELL - 0.2e-6) & ~last
-    vout = float(np.mean(columns["vout"][last]))
-    drift = abs(vout - float(np.mean(columns["vout"][before])))
+    vout, drift = rfbench.drift(t, columns["vout"], DWELL)
     if drift > MOVING:
         sys.exit(f"harvest: VOUT still moving by {drift * 1e3:.2f} mV at code {code}")
     s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
@@ -77,7 +72,7 @@ def main():
         print(f"code{code}_vout_v = {vout:.4f}")
         print(f"code{code}_s11_db = {s11:.2f}")
 
-    best = min(results, key=lambda code: results[code][1])
+    best = rfbench.lowest(results, 1)
     print(f"best_code = {best}")
     print(f"vout_v = {results[best][0]:.4f}")
     print(f"s11_db = {results[best][1]:.2f}")

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -38,20 +40,20 @@ def header(title):
 """
 
 
-def straps(codes, times, rise=2e-9):
-    """PWL strap levels (0 or 1) for each bit, holding codes[k] from times[k]."""
-    waves = []
-    for bit in range(3):
-        points = []
-        for code, start in zip(codes, times):
-            level = (code >> bit) & 1
-            if points:
-                points.append(f"{start:.4e} {points[-1].split()[1]}")
-                points.append(f"{start + rise:.4e} {level}")
-            else:
-                points.append(f"0 {level}")
-        waves.append(" ".join(points))
-    return waves
+def drift(t, v, end, window=0.1e-6):
+    """Change of the mean of v over the last window before end against the window before."""
+    last = (t > end - window) & (t <= end)
+    before = (t > end - 2 * window) & (t <= end - window)
+    if t[0] > end - 2 * window or t[-1] < end or not last.any() or not before.any():
+        raise ValueError(f"the record does not cover {2 * window:g} s before {end:g} s")
+    return float(np.mean(v[last])), abs(float(np.mean(v[last])) - float(np.mean(v[before])))
+
+
+def lowest(results, index):
+    """Key of the entry whose tuple has the lowest value at index; the first one on a tie."""
+    if not results:
+        raise ValueError("no results to choose from")
+    return min(results, key=lambda key: results[key][index])
 
 
 def simulate(folder, name, deck):
@@ -63,19 +65,6 @@ def simulate(folder, name, deck):
     if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return result.stdout
-
-
-def figures(text):
-    """name = value lines that ngspice printed."""
-    values = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().isidentifier():
-            try:
-                values[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                continue
-    return values
 
 
 def read(path, names):

@@ -1,0 +1,151 @@
+# sacharvest
+
+sacharvest is a 915 MHz RF energy-harvesting front end on SKY130 for a batteryless
+microcontroller. It takes a 50 ohm antenna feed through an off-core series inductor into
+an on-core shunt MIM trim bank and a four-stage Dickson rectifier of diode-connected
+nfet_01v8_lvt, and charges VOUT, the microcontroller's rail. A shunt clamp holds VOUT
+below 1.95 V at the strong end, and a power-good comparator with hysteresis releases the
+microcontroller once VOUT has risen past 0.95 V. Every block runs from VOUT, so there is
+no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V into
+100 kohm.
+
+```
+ 50 ohm feed --L1--+-- rf --+------------+------------ rectifier ---- vout --+----------+---------+
+  (source)  off-core, Q 50  |            |                                  |          |         |
+                   |     trim_bank    limiter <--+                       divider     bias    store, load
+                  pad       |  ^         |       |          tap_rise <----+            |     (off-core)
+                   |       vss TRIM2..0  vss     |          tap_fall <----+            |
+                  vss                            |          tap_clamp <---+            |
+                                                 |              |                      |
+                                    vref --+--> clamp <---------+ <--------------------+
+                                           |  (OTA, gate load, shunt on vout)          |
+                                           +--> pgood <-- tap_rise / tap_fall <--------+
+                                                  |
+                                                PGOOD
+```
+
+## Results
+
+Every figure below comes from one `signoff run signoff/sacharvest.toml` on a clean clone
+of this tree, with every block simulated from its schematic (hand-written SPICE with
+junction areas and estimated wire loads). No layout is drawn yet, so the rows that the
+specification states on extracted transistors are judged on the schematic. The run ended
+SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| vout_m10dbm | at least 1.0 | V | 1.065 | 0.953 | 1.198 | open at ss_cold |
+| s11_m10dbm | at most -10 | dB | -19.7 | -21.8 | -16.3 | met |
+| vout_p5dbm | at most 1.95 | V | 1.866 | 1.884 | 1.839 | met |
+| clamp_phase_margin | at least 45 | deg | 76 (bound) | 76 (bound) | 76 (bound) | met |
+| device_stress | at most 1.95 | V | 1.886 | 1.906 | 1.857 | met |
+| pg_rise, mean and 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.936 to 0.973 | 0.939 to 0.976 | 0.934 to 0.973 | met |
+| pg_hysteresis | 40 to 120 | mV | 90.2 | 93.1 | 88.8 | met |
+| pg_low_at_start | at most 0.2 | V | 0.009 | 0.012 | 0.007 | met |
+| pg_slow_low | at most 0.2 | V | 0.008 | 0.017 | 0.003 | met |
+| pg_slow_rise | 0.91 to 0.99 | V | 0.952 | 0.954 | 0.952 | met |
+| idle_current | at most 2 | uA | 0.585 | | | met |
+| whole_typical | at most 10 | us | 7.33 | | | met |
+| whole_corners | at most 10 | us | 7.33 | no trip | 3.86 | open at ss_cold |
+| cold_start_margin | at least 0 | uA | 0.96 | -3.02 | 2.83 | open at ss_cold |
+| efficiency (stretch) | at least 25 | % | 13.2 | | | missed, gates nothing |
+| model_iout_error | at most 10 | % | | | | model not built |
+| cold_start (stretch) | reported | ms | | | | model not built |
+
+The harvest figures are at the code with the lowest S11 (4 at tt, 2 at ss_cold, 7 at
+ff_hot). At code 4, VOUT is 1.065 V at tt, 0.639 V at ss_cold and 1.172 V at ff_hot.
+pg_slow_low, pg_slow_rise, device_stress and cold_start_margin are the project's own rows.
+Everything still open is listed, with its reason, in signoff/pending, and
+doc/design_notes.md says why.
+
+![VOUT and S11 against trim code](doc/harvest_codes.png)
+
+![Start-up margin against VOUT](doc/startup_margin.png)
+
+The plots are drawn by doc/plots.py from the same run (`make plots` after `make test`).
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| rf | inout | up to about 1.2 V peak | rectifier input and trim bank; the off-core inductor connects here |
+| vout | output | 0 to 1.95 V | harvested rail and supply of every block; the clamp balances at 1.77 V |
+| vss | ground | 0 V | substrate |
+| vref | input | 0.600 V | reference, fed through 10 kohm in every testbench; must be valid above VOUT 0.5 V |
+| trim0, trim1, trim2 | input | vss or vout | static straps, binary weighted; code 4 (trim2 high) is nominal |
+| pgood | output | 0 to vout | high once VOUT has risen past 0.95 V, low again below 0.87 V |
+
+## Blocks
+
+| Cell | File | What it is |
+|---|---|---|
+| trim_bank | ip/trim_bank.spice | 36 fF fixed MIM and units of 15, 30 and 60 fF, each grounded through an lvt bottom-plate switch on its strap |
+| rectifier | ip/rectifier.spice | four Dickson stages of diode-connected nfet_01v8_lvt (20 um, 2 fingers), 0.6 pF pump and 1 pF hold MIM |
+| divider | ip/divider.spice | 65 res_xhigh_po units in segments of 22, 19, 4 and 20 with MIM speed-up capacitors, 0.3 uA at 1.2 V |
+| bias | ip/bias.spice | 50 nA beta-multiplier with start-up, a copy for pgood and a clamp current that turns on above VOUT 1.6 V |
+| clamp | ip/clamp.spice | five-transistor OTA on tap_clamp against vref, driving an nfet_01v8 shunt through a 100 kohm gate load |
+| pgood | ip/pgood.spice | NMOS pair with lvt loads, tap_rise or tap_fall chosen by PGOOD, and an output that stays low until the bias runs |
+| sacharvest | ip/sacharvest.spice | top level, connections only |
+
+The off-core parts of a testbench are in benches/package.spice: the 50 ohm source, L1 of
+79.16 nH with the series resistance of Q 50 at 915 MHz, and a 50 fF pad estimate.
+
+## Matching
+
+L1 and the bank come from loss-aware matching synthesis. The benches/largesignal.py run
+(`make largesignal`) drives the rectifier alone at several RF peaks and takes its input as
+a parallel R and C from the fundamentals of the input voltage and current
+(doc/largesignal_tt.txt). At VOUT 1.05 V into 100 kohm the rectifier is 5.1 kohm in
+parallel with 216 fF and takes 67 uW. The L-network from 50 ohm with the inductor's
+series resistance in the solve then needs 79.16 nH and 164 fF added to the rectifier's
+own capacitance, and loses 0.87 dB in the inductor. A lossless solve would ask for
+87.44 nH and 127 fF, which is outside the S11 window of about 7%.
+
+The solver is `python3 -m sacharvest.match l|t|pi`. For example,
+
+    python3 -m sacharvest.match l --f 915e6 --load-r 200 --load-c 1p
+
+prints `q = 1.732051`, `l_series = 1.506363e-08` and `c_shunt_added = 5.063631e-13` among its
+figures. `sacharvest.waves` takes large-signal S11 from incident and reflected waves at
+the 50 ohm port and efficiency from averaged currents, and `sacharvest.phase` estimates
+the clamp's phase margin from a period-averaged step.
+
+## Using it
+
+The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in
+requirements.txt, and `signoff`, the sign-off tool that judges every row. All Python
+packages named in the specification (numpy, scikit-rf) are served by the registry, so no
+substitute was needed.
+
+| Command | What it does |
+|---|---|
+| `make` | the whole harvester at tt, -10 dBm, code 4, 100 pF from 0.85 V; prints when PGOOD rose and VOUT at the end |
+| `make test` | pytest on the sacharvest package, then `signoff run` on each configuration in signoff/ |
+| `make largesignal` | the rectifier's large-signal input table and the L-network it asks for |
+| `make plots` | the datasheet plots from the last `signoff run` |
+| `make startup-deck` | writes benches/startup.spice from benches/make_startup.py |
+
+While designing, one bench at one corner is run with
+`signoff sim signoff/sacharvest.toml BENCH --corner tt`.
+
+## Testbenches
+
+| Bench | Kind | What it does | CPU a corner |
+|---|---|---|---|
+| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.0 V until the RF is up; S11 from incident and reflected waves | 4.5 min |
+| clamp | command | +5 dBm into an empty 100 pF store, peak VOUT and device voltages, vref steps of 10 mV at +5 and -3 dBm for the phase margin, droop after RF-off | 2.9 min |
+| whole | deck | every block, -10 dBm, code 4, 100 pF from 0.85 V with 100 kohm | 2.1 min |
+| startup | deck | VOUT forced from 0.1 to 1.0 V at -10 dBm with the straps on VOUT; current beyond load and IP draw | 3.7 min |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 2.9 min (tt only) |
+| pgood | deck | no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 3 s a sample |
+| pgood_slow | deck | no RF, VOUT from 0 to 1.05 V over 10 ms | 2 s |
+| idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 1 s (tt only) |
+
+The CPU times are the wall times of each run's folder in that signoff run, one ngspice
+thread a run. The whole run took 7 min 52 s of wall time and 46 min of CPU on 8 cores.
+CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+
+## Documents
+
+doc/design_review.rst holds the review findings with the cases that cover them, and
+doc/design_notes.md the failures met while designing, with cause and fix.
