@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and
-the plan, and again later from the plan alone. Each finding below names the case that
-failed, how much it matters, what was changed and which run shows the change. Rows
+the plan. A second review read the plan alone, without simulating, and a third ran decks
+of its own on the plan as changed for the rectifier. Each finding below names the case
+that failed, how much it matters, what was changed and which run shows the change. Rows
 marked *open* are on the pending list.
 
 First review
@@ -96,9 +97,9 @@ First review
      - The rectifier's input is near 5.5 kohm at a 0.8 V peak, so the match and the
        capacitance budget change.
      - blocks two rows
-     - The large-signal table feeds the loss-aware synthesis, which sets L1 at 82.56 nH and
-       the bank at 128 fF at code 4. The rectifier measures 175 fF, above the plan's
-       0.1 pF, which the bank absorbs.
+     - The large-signal table feeds the loss-aware synthesis, which sets L1 at 79.16 nH and
+       asks 110 fF of the bank at code 4. The rectifier measures 5.1 kohm in parallel with
+       216 fF, above the plan's 0.1 pF, which the bank absorbs.
      - doc/largesignal_tt.txt, vout_m10dbm, s11_m10dbm
    * - R13
      - With the balance point at 1.85 V the OTA has only 31 mV at its input before VOUT
@@ -117,8 +118,9 @@ First review
      - MIM tolerance on a 200 fF bank moves the shunt capacitance by as much as the S11
        window, so a corner can pass at its best code and miss at code 4.
      - risk to whole_corners
-     - The bank's MIM is a minority of the shunt capacitance (128 of 364 fF at code 4).
-       harvest prints VOUT at code 4 beside the best code's.
+     - The bank's MIM is a minority of the shunt capacitance (about 95 of 379 fF at code
+       4). harvest prints VOUT at code 4 beside the best code's. *Open*: the best code
+       still spans 2 to 7 over corners (C1).
      - harvest, whole_corners
 
 Second review

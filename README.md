@@ -136,7 +136,7 @@ While designing, one bench at one corner is run with
 | clamp | command | +5 dBm into an empty 100 pF store, peak VOUT and device voltages, vref steps of 10 mV at +5 and -3 dBm for the phase margin, droop after RF-off | 2.9 min |
 | whole | deck | every block, -10 dBm, code 4, 100 pF from 0.85 V with 100 kohm | 2.1 min |
 | startup | deck | VOUT forced from 0.1 to 1.0 V at -10 dBm with the straps on VOUT; current beyond load and IP draw | 3.7 min |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 2.9 min (tt only) |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power; a load whose VOUT does not settle is printed as such and left out (300 kohm, see the design notes) | 2.9 min (tt only) |
 | pgood | deck | no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 3 s a sample |
 | pgood_slow | deck | no RF, VOUT from 0 to 1.05 V over 10 ms | 2 s |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 1 s (tt only) |

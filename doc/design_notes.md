@@ -19,7 +19,8 @@ between swept RF peaks.
 | anode, no well parasitics | 56 uW | the plan's figure, not buildable |
 | anode, npn of 1 um2 emitter a device | 67 uW | |
 | anode, npn at the cathode's 6 um2 | not reached | VOUT 0.19 to 0.44 V at peaks of 0.8 to 0.9 V |
-| vss, no deep n-well | 64 uW | chosen |
+| vss, no deep n-well | 64 uW | first choice |
+| vss, with xd6 and xd8 in wells of their own (below) | 67 uW | chosen, from `make largesignal` with the cell's own wire loads |
 
 The npn takes current from VOUT into each cathode on every conduction peak, since its
 base-emitter junction is the forward-biased diode itself. At the real emitter area it
@@ -38,7 +39,7 @@ sits across its diode.
 
 ## Rectifier input power
 
-The Dickson rectifier needs about 66 uW at its input for VOUT 1.05 V into 100 kohm at tt
+The Dickson rectifier needs about 67 uW at its input for VOUT 1.05 V into 100 kohm at tt
 (`make largesignal`, doc/largesignal_tt.txt), against the 50 uW that the plan's budget
 asks for. With the IP's own draw of about 1 uA beside the load, a review deck put the
 need at 70 uW at tt and 76 uW at ss_cold, while the network measured in harvest loses only
@@ -129,3 +130,11 @@ A shorter gate and a doubled tail bring it to 89 to 97 mV.
 A pgood run with a late bias gave a rising trip of 0.968 to 0.995 V over 30 samples at
 ss_cold, above the 0.99 V limit, because ibias_pg was only 2.3 nA at VOUT 0.95 V on the
 10 us ramp. The bias core now starts earlier, and the same row gives 0.939 to 0.976 V.
+
+## VOUT near the clamp current's turn-on
+
+The efficiency bench at tt found VOUT into 300 kohm still moving by 43 to 82 mV after
+3 us, swinging between about 1.54 and 1.64 V. That is where the bias turns the clamp
+current on (1.61 V at tt), so the shunt and the detector appear to cycle. The load is
+left out of the best efficiency and printed as unsettled. The cause has not been
+confirmed by a run of its own yet, and the case is on the pending list.
