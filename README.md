@@ -143,7 +143,8 @@ While designing, one bench at one corner is run with
 
 The CPU times are the wall times of each run's folder in that signoff run, one ngspice
 thread a run. The whole run took 7 min 52 s of wall time and 46 min of CPU on 8 cores.
-CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On a clean
+clone with an empty HOME it took 7 min 58 s of wall time, 46 min of CPU, and exited 0.
 
 ## Documents
 
