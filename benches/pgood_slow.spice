@@ -1,7 +1,12 @@
 * pgood testbench: cold start over 10 ms, as from a 100 nF store
+.include ../ip/trim_bank.spice
+.include ../ip/rectifier.spice
 .include ../ip/divider.spice
 .include ../ip/bias.spice
+.include ../ip/clamp.spice
 .include ../ip/pgood.spice
+.include ../ip/sacharvest.spice
+.include package.spice
 
 * VOUT ramp, 0 to 1.05 V in 10 ms
 vsource source 0 pwl(0 0 10m 1.05)
@@ -11,15 +16,16 @@ rsource source vout 1k
 vreference reference 0 pwl(0 0 {10m*vref/1.05} {vref})
 rreference reference vref 10k
 
-xdivider vout tap_fall tap_rise tap_clamp 0 divider
-xbias vout ibias_pg ibias_clamp 0 bias
-xpgood vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
+* the whole IP with no RF, so that the clamp's input and bias branch load the divider
+* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
+vemf emf 0 0
+xpkg emf port rf 0 package
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rstrap2 vout trim2 1k
+rstrap1 trim1 0 1k
+rstrap0 trim0 0 1k
 
 * loads
-* The clamp is not placed: its bias diode ends ibias_clamp, and 5 fF on tap_clamp is
-* our estimate for the gate of its OTA input.
-xclamp_bias ibias_clamp ibias_clamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cclamp_gate tap_clamp 0 5f
 cpgood pgood 0 50f
 cwire pgood 0 2f
 

@@ -1,5 +1,5 @@
 * clamp: VOUT shunt regulator, tap_clamp against vref, balance at VOUT 1.773 V
-.subckt clamp rf vout tap_clamp vref ibias vss
+.subckt clamp vout tap_clamp vref ibias vss
 
 * bias input, turned around for a pmos tail
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA from the bias cell
