@@ -39,8 +39,8 @@ SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 | vout_p5dbm | at most 1.95 | V | 1.866 | 1.884 | 1.839 | met |
 | clamp_phase_margin | at least 45 | deg | 76 (bound) | 76 (bound) | 76 (bound) | met |
 | device_stress | at most 1.95 | V | 1.886 | 1.906 | 1.857 | met |
-| pg_rise, mean and 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.936 to 0.973 | 0.939 to 0.976 | 0.934 to 0.973 | met |
-| pg_hysteresis | 40 to 120 | mV | 90.2 | 93.1 | 88.8 | met |
+| pg_rise, mean and 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.935 to 0.975 | 0.939 to 0.978 | 0.933 to 0.975 | met |
+| pg_hysteresis | 40 to 120 | mV | 90.2 | 93.0 | 88.7 | met |
 | pg_low_at_start | at most 0.2 | V | 0.009 | 0.012 | 0.007 | met |
 | pg_slow_low | at most 0.2 | V | 0.008 | 0.017 | 0.003 | met |
 | pg_slow_rise | 0.91 to 0.99 | V | 0.952 | 0.954 | 0.952 | met |
@@ -137,14 +137,14 @@ While designing, one bench at one corner is run with
 | whole | deck | every block, -10 dBm, code 4, 100 pF from 0.85 V with 100 kohm | 2.1 min |
 | startup | deck | VOUT forced from 0.1 to 1.0 V at -10 dBm with the straps on VOUT; current beyond load and IP draw | 3.7 min |
 | efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power; a load whose VOUT does not settle is printed as such and left out (300 kohm, see the design notes) | 2.9 min (tt only) |
-| pgood | deck | no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 3 s a sample |
-| pgood_slow | deck | no RF, VOUT from 0 to 1.05 V over 10 ms | 2 s |
+| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 3 s a sample |
+| pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | 2 s |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 1 s (tt only) |
 
 The CPU times are the wall times of each run's folder in that signoff run, one ngspice
-thread a run. The whole run took 7 min 52 s of wall time and 46 min of CPU on 8 cores.
+thread a run. The whole run took about 7 min 40 s of wall time and 45 min of CPU on 8 cores.
 CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On a clean
-clone with an empty HOME it took 7 min 58 s of wall time, 46 min of CPU, and exited 0.
+clone with an empty HOME it took 7 min 59 s of wall time, 45 min of CPU, and exited 0.
 
 ## Documents
 
