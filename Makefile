@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole test pytest signoff deps largesignal startup-deck plots
+.PHONY: all whole test pytest signoff deps largesignal plots
 
 all: whole
 
@@ -34,9 +34,6 @@ signoff: deps
 # rectifier input table and the L-network it asks for
 largesignal: deps
 	$(PYTHON) benches/largesignal.py --output doc/largesignal_tt.txt
-
-startup-deck:
-	$(PYTHON) benches/make_startup.py
 
 # datasheet plots from the last signoff run
 plots: deps

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Cold start at -10 dBm and the corner's trimmed code: current margin and the low start."""
+
+import sys
+
+import numpy as np
+
+import rfbench
+import trim
+
+LOAD_OHM = 100e3
+LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5] + [0.5 + 0.05 * k for k in range(1, 11)]
+STEP_DWELL = 1.2e-6
+STEP_WINDOW = 0.2e-6
+
+LOW_STARTS = (0.3, 1.0)
+SETTLE = 4e-6
+MOVING = 2e-3
+
+
+def margin_deck(head, code, record):
+    points = ["0 0"]
+    time = 0.0
+    for level in LEVELS:
+        points.append(f"{time + 0.05e-6:.3e} {level:.2f}")
+        time += STEP_DWELL
+        points.append(f"{time:.3e} {level:.2f}")
+    return head + f"""
+{trim.rf_source()}
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+cpgood pgood 0 50f
+{trim.straps(code)}
+
+* VOUT forced in steps; what the source sinks is what the rectifier gives beyond the IP
+vforce force 0 pwl({" ".join(points)})
+rforce force vout 10
+
+* vref is valid above VOUT 0.5 V and follows VOUT below it
+bref vref_bench 0 v = min(v(vout), {{vref}})
+rref vref_bench vref 10k
+
+.options method=gear
+.tran 10p {time:.4e} 0 50p
+.control
+save i(vforce)
+run
+wrdata {record} i(vforce)
+.endc
+.end
+"""
+
+
+def margins(t, current, levels=LEVELS, dwell=STEP_DWELL, window=STEP_WINDOW, load=LOAD_OHM):
+    """Current beyond the load at each forced level, from the last window of each step."""
+    result = {}
+    for k, level in enumerate(levels):
+        end = (k + 1) * dwell
+        result[level] = trim.delivered(t, current, end, window) - level / load
+    return result
+
+
+def worst(values):
+    """(key, value) of the lowest value; the first key in order on a tie."""
+    if not values:
+        raise ValueError("no values")
+    key = min(sorted(values), key=lambda k: values[k])
+    return key, values[key]
+
+
+def low_deck(head, code, start, record):
+    return head + f"""
+{trim.rf_source()}
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rload vout 0 {LOAD_OHM:g}
+cpgood pgood 0 50f
+{trim.straps(code)}
+bref vref_bench 0 v = min(v(vout), {{vref}})
+rref vref_bench vref 10k
+
+* VOUT is held at its start until the RF envelope is up, since the hold capacitance
+* alone would lose half its charge into the load during the rise
+vprecharge precharge 0 {start}
+sprecharge vout precharge release 0 precharge_switch
+vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.ic v(vout)={start} {trim.hold_nodes(start)}
+.options method=gear
+.tran 10p {SETTLE:.4e} 0 50p
+.control
+save v(vout)
+run
+wrdata {record} v(vout)
+.endc
+.end
+"""
+
+
+def main():
+    folder, head = rfbench.header("cold start at -10 dBm, trimmed")
+    code, currents = trim.search(folder, head)
+    for each, current in sorted(currents.items()):
+        print(f"trim_code{each}_ua = {current * 1e6:.4f}")
+    print(f"trim_code = {code}")
+
+    # margin with VOUT forced
+    rfbench.simulate(folder, "margin", margin_deck(head, code, "margin.txt"))
+    t, columns = rfbench.read(folder / "margin.txt", ["i"])
+    try:
+        found = margins(t, columns["i"])
+    except ValueError as error:
+        sys.exit(f"startup: {error}")
+    for level, value in found.items():
+        print(f"margin_{round(level * 100):03d}_ua = {value * 1e6:.4f}")
+    level, value = worst(found)
+    print(f"margin_level_v = {level:.2f}")
+    print(f"margin_ua = {value * 1e6:.4f}")
+
+    # settled VOUT from a low and a high start
+    settled = {}
+    for start in LOW_STARTS:
+        name = f"low_start_{round(start * 100):03d}"
+        rfbench.simulate(folder, name, low_deck(head, code, start, f"{name}.txt"))
+        t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
+        level, drift = rfbench.drift(t, columns["vout"], SETTLE)
+        if drift > MOVING:
+            sys.exit(f"startup: VOUT from {start} V still moving by {drift * 1e3:.2f} mV")
+        settled[start] = level
+        print(f"vout_from_{round(start * 100):03d}_v = {level:.4f}")
+    print(f"low_start_mv = {abs(settled[LOW_STARTS[0]] - settled[LOW_STARTS[1]]) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,97 @@
+"""Production trim search and the strap lines that set a code."""
+
+import sys
+
+import numpy as np
+
+import rfbench
+
+P_DBM = -10
+SEARCH_TEMP = 27
+HOLD_V = 1.0
+SOURCE_OHM = 100
+DWELL = 0.8e-6
+WINDOW = 0.25e-6
+CODES = range(8)
+
+
+def straps(code):
+    """Bench resistors that tie each strap to vout (bit set) or vss."""
+    lines = []
+    for bit in range(3):
+        if (code >> bit) & 1:
+            lines.append(f"rstrap{bit} vout trim{bit} 1k")
+        else:
+            lines.append(f"rstrap{bit} trim{bit} 0 1k")
+    return "\n".join(lines)
+
+
+def rf_source(p_dbm=P_DBM, ramp="0.2u"):
+    peak = rfbench.emf_peak(p_dbm)
+    return (f"bemf emf 0 v = {peak:.6f}*min(time/{ramp}, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)\n"
+            "xpkg emf port rf 0 package")
+
+
+def hold_nodes(level):
+    """Initial levels of the rectifier's hold nodes for VOUT at level."""
+    return (f"v(xdut.xrect.hold3)={0.75 * level:.3f} v(xdut.xrect.hold2)={0.5 * level:.3f} "
+            f"v(xdut.xrect.hold1)={0.25 * level:.3f}")
+
+
+def search_deck(head, code, record):
+    return head + f"""
+* production trim: room temperature, the corner's process and passives
+.temp {SEARCH_TEMP}
+
+{rf_source()}
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+cpgood pgood 0 50f
+vref_source vref_bench 0 {{vref}}
+rref vref_bench vref 10k
+{straps(code)}
+
+* tester supply holds VOUT; what it sinks is what the code delivers
+vtester tester 0 {HOLD_V}
+rtester tester vout {SOURCE_OHM}
+
+.ic v(vout)={HOLD_V} {hold_nodes(HOLD_V)}
+.options method=gear
+.tran 10p {DWELL:.4e} 0 50p
+.control
+save i(vtester)
+run
+wrdata {record} i(vtester)
+.endc
+.end
+"""
+
+
+def delivered(t, current, end=DWELL, window=WINDOW):
+    """Mean current into the tester over the last window before end (positive: delivered)."""
+    span = (t > end - window) & (t <= end)
+    if t[0] > end - window or t[-1] < end * (1 - 1e-6) or span.sum() < 10:
+        raise ValueError(f"the record does not cover {window:g} s before {end:g} s")
+    if not np.all(np.isfinite(current[span])):
+        raise ValueError("the tester current is not finite")
+    return float(np.trapezoid(current[span], t[span]) / (t[span][-1] - t[span][0]))
+
+
+def best(currents):
+    """Code with the largest delivered current; the lower code on a tie."""
+    if not currents:
+        raise ValueError("no code was run")
+    return max(sorted(currents), key=lambda code: currents[code])
+
+
+def search(folder, head, codes=CODES):
+    """Run the trim search and return (code, {code: delivered current in A})."""
+    currents = {}
+    for code in codes:
+        name = f"trim_code{code}"
+        rfbench.simulate(folder, name, search_deck(head, code, f"{name}.txt"))
+        t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+        try:
+            currents[code] = delivered(t, columns["i"])
+        except ValueError as error:
+            sys.exit(f"trim search, code {code}: {error}")
+    return best(currents), currents

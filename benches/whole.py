@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Whole harvester at -10 dBm and the corner's trimmed code: 100 pF from 0.85 V into 100 kohm."""
+
+import sys
+
+import numpy as np
+
+import rfbench
+import trim
+
+START = 0.85
+END = 10e-6
+
+
+def whole_deck(head, code, record):
+    return head + f"""
+{trim.rf_source()}
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+{trim.straps(code)}
+
+* store and load off-core
+cstore vout 0 100p
+rload vout 0 100k
+cpgood pgood 0 50f
+
+vref_source vref_bench 0 {{vref}}
+rref vref_bench vref 10k
+
+.ic v(vout)={START} {trim.hold_nodes(START)}
+.options method=gear
+.tran 10p {END:.4e} 0 50p
+.control
+save v(vout) v(pgood)
+run
+wrdata {record} v(vout) v(pgood)
+.endc
+.end
+"""
+
+
+def trip_time(t, vout, pgood):
+    """First time PGOOD rises above VOUT/2, interpolated; None when it never does.
+
+    PGOOD must start below VOUT/2, so that a record that begins high is not read
+    as a trip at its first sample.
+    """
+    if len(t) < 2 or not (len(t) == len(vout) == len(pgood)):
+        raise ValueError("the record is too short or ragged")
+    excess = pgood - vout / 2
+    if not np.all(np.isfinite(excess)):
+        raise ValueError("the record holds a value that is not finite")
+    if excess[0] > 0:
+        raise ValueError("PGOOD is high at the start of the record")
+    above = np.flatnonzero(excess > 0)
+    if not len(above):
+        return None
+    k = above[0]
+    return float(t[k - 1] + (t[k] - t[k - 1]) * -excess[k - 1] / (excess[k] - excess[k - 1]))
+
+
+def main():
+    folder, head = rfbench.header("whole harvester at -10 dBm, trimmed")
+    code, currents = trim.search(folder, head)
+    for each, current in sorted(currents.items()):
+        print(f"trim_code{each}_ua = {current * 1e6:.4f}")
+    print(f"trim_code = {code}")
+
+    rfbench.simulate(folder, "whole", whole_deck(head, code, "whole.txt"))
+    t, columns = rfbench.read(folder / "whole.txt", ["vout", "pgood"])
+    try:
+        trip = trip_time(t, columns["vout"], columns["pgood"])
+    except ValueError as error:
+        sys.exit(f"whole: {error}")
+    end = t >= END - 0.1e-6
+    print(f"vout_end_v = {float(np.mean(columns['vout'][end])):.4f}")
+    # a run with no trip prints a time that fails both rows
+    print(f"pg_trip_us = {trip * 1e6 if trip is not None else 99:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import startup  # noqa: E402
+import trim  # noqa: E402
+import whole  # noqa: E402
+
+
+def test_straps_set_the_code_bits():
+    lines = trim.straps(5).splitlines()
+    assert lines == ["rstrap0 vout trim0 1k", "rstrap1 trim1 0 1k", "rstrap2 vout trim2 1k"]
+    assert trim.straps(2).splitlines()[1] == "rstrap1 vout trim1 1k"
+
+
+def test_delivered_of_a_known_current():
+    # 12 uA with a 915 MHz ripple of 8 uA averages to 12 uA over whole periods
+    t = np.linspace(0, 1.2e-6, 24001)
+    current = 12e-6 + 8e-6 * np.sin(2 * np.pi * 915e6 * t)
+    assert trim.delivered(t, current, 1.2e-6, 0.3e-6) == pytest.approx(12e-6, rel=2e-3)
+    assert trim.delivered(t, -current, 1.2e-6, 0.3e-6) == pytest.approx(-12e-6, rel=2e-3)
+
+
+def test_delivered_takes_the_last_window():
+    t = np.linspace(0, 1.2e-6, 12001)
+    current = np.where(t > 0.9e-6, 5e-6, 20e-6)
+    assert trim.delivered(t, current, 1.2e-6, 0.3e-6) == pytest.approx(5e-6, rel=1e-2)
+
+
+def test_delivered_refuses_a_short_or_broken_record():
+    t = np.linspace(0, 0.5e-6, 1000)
+    with pytest.raises(ValueError):
+        trim.delivered(t, np.ones_like(t), 1.2e-6, 0.3e-6)
+    t = np.linspace(0, 1.2e-6, 1000)
+    current = np.ones_like(t)
+    current[-5] = np.nan
+    with pytest.raises(ValueError):
+        trim.delivered(t, current, 1.2e-6, 0.3e-6)
+
+
+def test_best_code_in_both_orders():
+    assert trim.best({2: 3e-6, 5: 7e-6, 6: -1e-6}) == 5
+    assert trim.best({6: -1e-6, 5: 7e-6, 2: 3e-6}) == 5
+    assert trim.best({4: 2e-6, 3: 2e-6}) == 3
+    with pytest.raises(ValueError):
+        trim.best({})
+
+
+def test_trip_time_interpolates_the_first_rise():
+    t = np.linspace(0, 10e-6, 1001)
+    vout = np.full_like(t, 1.0)
+    pgood = np.interp(t, [0, 6e-6, 6.1e-6, 10e-6], [0, 0, 1.0, 1.0])
+    assert whole.trip_time(t, vout, pgood) == pytest.approx(6.05e-6, rel=1e-3)
+
+
+def test_trip_time_ignores_a_fall_and_reports_no_trip():
+    t = np.linspace(0, 10e-6, 1001)
+    vout = np.full_like(t, 1.0)
+    assert whole.trip_time(t, vout, np.zeros_like(t)) is None
+    with pytest.raises(ValueError):
+        whole.trip_time(t, vout, np.interp(t, [0, 3e-6, 3.1e-6, 10e-6], [1, 1, 0, 0]))
+
+
+def test_trip_time_refuses_a_ragged_record():
+    t = np.linspace(0, 1e-6, 10)
+    with pytest.raises(ValueError):
+        whole.trip_time(t, np.ones(9), np.zeros(10))
+    with pytest.raises(ValueError):
+        whole.trip_time(t, np.full(10, np.nan), np.zeros(10))
+
+
+def test_margins_of_a_staircase():
+    levels = [0.2, 0.6]
+    t = np.linspace(0, 2.4e-6, 24001)
+    # 14 uA in the first step, 4 uA in the second
+    current = np.where(t <= 1.2e-6, 14e-6, 4e-6)
+    found = startup.margins(t, current, levels)
+    assert found[0.2] == pytest.approx(14e-6 - 2e-6, rel=1e-2)
+    assert found[0.6] == pytest.approx(4e-6 - 6e-6, rel=1e-2)
+    assert startup.worst(found) == (0.6, pytest.approx(-2e-6, rel=1e-2))
+
+
+def test_worst_in_both_orders():
+    assert startup.worst({0.1: 3.0, 0.7: -1.0, 1.0: 2.0}) == (0.7, -1.0)
+    assert startup.worst({1.0: 2.0, 0.7: -1.0, 0.1: 3.0}) == (0.7, -1.0)
+    with pytest.raises(ValueError):
+        startup.worst({})
