@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole test pytest signoff deps largesignal plots
+.PHONY: all whole test pytest signoff deps largesignal plots crossings
 
 all: whole
 
@@ -38,3 +38,11 @@ largesignal: deps
 # datasheet plots from the last signoff run
 plots: deps
 	$(PYTHON) doc/plots.py --spec build/signoff/sacharvest/spec --out doc
+
+# each block's shortest benches at the crossings of process, temperature and passives
+CROSSING_BENCHES ?= idle pgood pgood_slow startup
+crossings: deps
+	@mkdir -p build/crossings
+	@set -e; for corner in ss_cold_low_rc ff_hot_high_rc; do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.txt; \
+	done; done

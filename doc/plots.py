@@ -59,7 +59,7 @@ def startup(spec, out):
     axis.axhline(0, color="gray", linestyle=":")
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("current beyond load and IP (uA)")
-    axis.set_title("-10 dBm, code 4, straps on VOUT, schematic")
+    axis.set_title("-10 dBm, trimmed code, straps on VOUT, schematic")
     axis.legend()
     fig.tight_layout()
     fig.savefig(out / "startup_margin.png", dpi=80)
