@@ -44,5 +44,6 @@ CROSSING_BENCHES ?= idle pgood pgood_slow startup
 crossings: deps
 	@mkdir -p build/crossings
 	@set -e; for corner in ss_cold_low_rc ff_hot_high_rc; do for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.txt; \
+		out=build/crossings/$$bench.$$corner.txt; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner > $$out 2>&1 || echo "run failed" >> $$out; cat $$out; \
 	done; done
