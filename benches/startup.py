@@ -39,15 +39,7 @@ rforce force vout 10
 bref vref_bench 0 v = min(v(vout), {{vref}})
 rref vref_bench vref 10k
 
-.options method=gear
-.tran 10p {time:.4e} 0 50p
-.control
-save i(vforce)
-run
-wrdata {record} i(vforce)
-.endc
-.end
-"""
+""" + trim.transient(time, "i(vforce)", record)
 
 
 def margins(t, current, levels=LEVELS, dwell=STEP_DWELL, window=STEP_WINDOW, load=LOAD_OHM):
@@ -84,23 +76,12 @@ sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic v(vout)={start} {trim.hold_nodes(start)}
-.options method=gear
-.tran 10p {SETTLE:.4e} 0 50p
-.control
-save v(vout)
-run
-wrdata {record} v(vout)
-.endc
-.end
-"""
+""" + trim.transient(SETTLE, "v(vout)", record)
 
 
 def main():
     folder, head = rfbench.header("cold start at -10 dBm, trimmed")
-    code, currents = trim.search(folder, head)
-    for each, current in sorted(currents.items()):
-        print(f"trim_code{each}_ua = {current * 1e6:.4f}")
-    print(f"trim_code = {code}")
+    code = trim.trimmed_code(folder, head)
 
     # margin with VOUT forced
     rfbench.simulate(folder, "margin", margin_deck(head, code, "margin.txt"))

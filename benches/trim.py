@@ -38,6 +38,19 @@ def hold_nodes(level):
             f"v(xdut.xrect.hold1)={0.25 * level:.3f}")
 
 
+def transient(stop, vectors, record):
+    """Deck tail: a gear transient to stop that writes vectors to record."""
+    return f""".options method=gear
+.tran 10p {stop:.4e} 0 50p
+.control
+save {vectors}
+run
+wrdata {record} {vectors}
+.endc
+.end
+"""
+
+
 def search_deck(head, code, record):
     return head + f"""
 * production trim: room temperature, the corner's process and passives
@@ -55,15 +68,7 @@ vtester tester 0 {HOLD_V}
 rtester tester vout {SOURCE_OHM}
 
 .ic v(vout)={HOLD_V} {hold_nodes(HOLD_V)}
-.options method=gear
-.tran 10p {DWELL:.4e} 0 50p
-.control
-save i(vtester)
-run
-wrdata {record} i(vtester)
-.endc
-.end
-"""
+""" + transient(DWELL, "i(vtester)", record)
 
 
 def delivered(t, current, end=DWELL, window=WINDOW):
@@ -95,3 +100,12 @@ def search(folder, head, codes=CODES):
         except ValueError as error:
             sys.exit(f"trim search, code {code}: {error}")
     return best(currents), currents
+
+
+def trimmed_code(folder, head):
+    """Run the search, print each code's current and the code chosen, and return it."""
+    code, currents = search(folder, head)
+    for each, current in sorted(currents.items()):
+        print(f"trim_code{each}_ua = {current * 1e6:.4f}")
+    print(f"trim_code = {code}")
+    return code

@@ -27,15 +27,7 @@ vref_source vref_bench 0 {{vref}}
 rref vref_bench vref 10k
 
 .ic v(vout)={START} {trim.hold_nodes(START)}
-.options method=gear
-.tran 10p {END:.4e} 0 50p
-.control
-save v(vout) v(pgood)
-run
-wrdata {record} v(vout) v(pgood)
-.endc
-.end
-"""
+""" + trim.transient(END, "v(vout) v(pgood)", record)
 
 
 def trip_time(t, vout, pgood):
@@ -60,10 +52,7 @@ def trip_time(t, vout, pgood):
 
 def main():
     folder, head = rfbench.header("whole harvester at -10 dBm, trimmed")
-    code, currents = trim.search(folder, head)
-    for each, current in sorted(currents.items()):
-        print(f"trim_code{each}_ua = {current * 1e6:.4f}")
-    print(f"trim_code = {code}")
+    code = trim.trimmed_code(folder, head)
 
     rfbench.simulate(folder, "whole", whole_deck(head, code, "whole.txt"))
     t, columns = rfbench.read(folder / "whole.txt", ["vout", "pgood"])
