@@ -1,7 +1,6 @@
-"""Clamp testbench: the whole harvester at +5 dBm into an empty store, and vref steps at +5 and -3 dBm."""
+"""Clamp testbench: +5 dBm into an empty store and onto a running core, and vref steps at +5 and -3 dBm."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -9,42 +8,40 @@ from pathlib import Path
 
 import numpy as np
 
-F0 = 915e6
-PERIOD = 1 / F0
-EMF_P5DBM = 1.125
-EMF_M3DBM = 0.448
+import rfbench
+
+PERIOD = rfbench.PERIOD
+EMF_P5DBM = rfbench.emf_peak(5)
+EMF_M3DBM = rfbench.emf_peak(-3)
 STORE = "100p"
 LOAD = "100k"
 STEP_MV = 10
 SETTLE_MV = 0.5
 
-# run plan in seconds: RF-on ramp, reference step, RF removal, end
-# The +5 dBm run starts from an empty store and settles by about 3.4 us at every corner.
-# The -3 dBm run starts with the store at 1.80 V, because its 50 uA would need 5 us to fill
-# the store from 0 V. The clamp carries only a few uA there, so its loop gain is low and VOUT
-# follows the slow self-biasing of the off trim switches for about 2.5 us.
+# run plans in seconds: RF-on, reference step, RF removal, end
+# The empty store settles by about 3.4 us at every corner. A burst arrives 0.1 us after the
+# start, onto a core whose bias the operating point has settled at the starting VOUT, and
+# VOUT peaks within about 0.9 us of it. The -3 dBm run starts with the store at 1.80 V,
+# because its 50 uA would need 5 us to fill the store from 0 V. The clamp carries only a few
+# uA there, so VOUT follows the slow self-biasing of the off trim switches for about 2.5 us.
 RAMP = 0.2e-6
-STRONG = {"emf": EMF_P5DBM, "start": 0.0, "step": 3.6e-6, "off": 4.2e-6, "end": 5.2e-6}
-WEAK = {"emf": EMF_M3DBM, "start": 1.80, "step": 3.0e-6, "off": None, "end": 3.8e-6}
+EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": 3.6e-6, "off": 4.2e-6,
+         "end": 5.2e-6}
+BURSTS = {f"{start:.1f} V": {"emf": EMF_P5DBM, "start": start, "rf_on": 0.1e-6, "step": None,
+                             "off": None, "end": 1.3e-6}
+          for start in (1.0, 1.2)}
+WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 3.0e-6, "off": None, "end": 3.8e-6}
 MAX_STEP = PERIOD / 32
 SETTLE_WINDOW = 0.3e-6
 DROOP_TIME = 1e-6
+PEAK_MARGIN = 0.2e-6
+BIAS_RUNNING_A = 20e-9
+BIAS_DRIFT = 0.05
 
 SHUNT = "@m.xsac.xclamp.xmshunt.msky130_fd_pr__nfet_01v8[id]"
+BIAS_PG = "@m.xsac.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"
 STRESSED_CELLS = ("rectifier", "trim_bank")
 MOS_PINS = ("d", "g", "s", "b")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 # netlist reading
@@ -93,7 +90,7 @@ def stressed_devices(cells):
                 "trim0": "0", "trim1": "0", "trim2": "vout", "pgood": "pgood"})
     walk("sacharvest", "xsac", top, False)
     if not devices:
-        raise BenchError("found no MOS device in the rectifier or the trim bank")
+        raise ValueError("found no MOS device in the rectifier or the trim bank")
     return devices
 
 
@@ -127,22 +124,21 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def deck(title, header, netlist, root, plan, record, stress=None):
-    step, off, end = plan["step"], plan["off"], plan["end"]
-    envelope = f"0 0 {RAMP:g} {plan['emf']:g}"
+def deck(title, head, plan, record, stress=()):
+    rf_on, step, off, end = plan["rf_on"], plan["step"], plan["off"], plan["end"]
+    envelope = f"0 0 {rf_on:g} 0 {rf_on + RAMP:g} {plan['emf']:g}"
     if off is not None:
         envelope += f" {off:g} {plan['emf']:g} {off + 10e-9:g} 0"
-    saves = {"v(vout)", "v(rf)"}
+    reference = "{vref}"
+    if step is not None:
+        reference = (f"pwl(0 {{vref}} {step:g} {{vref}} {step + 1e-9:g} "
+                     f"{{vref-{STEP_MV}m}})")
+    saves = {"v(vout)", "v(rf)", SHUNT, BIAS_PG}
     lines = [
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root / 'ip/sacharvest.spice'}",
-        f".include {root / 'benches/package.spice'}",
-        "",
+        head,
         "* RF behind the package, envelope in volts of EMF peak",
         f"venvelope envelope 0 pwl({envelope})",
-        f"bemf emf 0 v = v(envelope)*sin({2 * math.pi * F0:.6e}*time)",
+        f"bemf emf 0 v = v(envelope)*sin({2 * math.pi * rfbench.F0:.6e}*time)",
         "xpackage emf port rf 0 package",
         "",
         "* harvester at code 4",
@@ -151,143 +147,156 @@ def deck(title, header, netlist, root, plan, record, stress=None):
         f"rload vout 0 {LOAD}",
         "cpgood pgood 0 50f",
         "",
-        "* vref holds 0.6 V from the start and steps down once VOUT has settled",
-        f"vreference reference 0 pwl(0 {{vref}} {step:g} {{vref}} {step + 1e-9:g} {{vref-{STEP_MV}m}})",
+        "* vref holds 0.6 V from the start, and steps down once VOUT has settled",
+        f"vreference reference 0 {reference}",
         "rreference reference vref 10k",
         f".ic v(vout)={plan['start']:g}",
         "",
     ]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run",
                f"wrdata {record} v(vout)"]
-    if stress is not None:
-        saves.add(SHUNT)
-        for index, (a, b) in enumerate(stress):
-            saves.update(voltage(node) for node in (a, b) if node != "0")
-            control.append(f"let stress{index} = vecmax(abs({voltage(a)}-{voltage(b)}))")
-            control.append(f'echo "stress{index} = $&stress{index}"')
-        control += [f"let shunt = vecmax({SHUNT})", 'echo "shunt_a = $&shunt"']
-    saves.add(SHUNT)
-    control += [f"let shunt_current = {SHUNT}",
-                f"meas tran shunt_late avg shunt_current from={step - SETTLE_WINDOW:g} to={step:g}",
-                ".endc"]
+    for index, (a, b) in enumerate(stress):
+        saves.update(voltage(node) for node in (a, b) if node != "0")
+        control.append(f"let stress{index} = vecmax(abs({voltage(a)}-{voltage(b)}))")
+        control.append(f'echo "stress{index} = $&stress{index}"')
+    control += [f"let shunt = vecmax({SHUNT})", 'echo "shunt_a = $&shunt"',
+                f"let bias_pg = abs({BIAS_PG})",
+                "meas tran bias_start find bias_pg at=1n",
+                f"meas tran bias_rf_on find bias_pg at={max(rf_on, 2e-9):g}"]
+    if step is not None:
+        control += [f"let shunt_current = {SHUNT}",
+                    f"meas tran shunt_late avg shunt_current from={step - SETTLE_WINDOW:g} to={step:g}"]
+    control.append(".endc")
     lines += [".save " + " ".join(sorted(saves)),
               f".tran {MAX_STEP:.4g} {end:g} 0 {MAX_STEP:.4g}", ""] + control + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
-                                         r"timestep too small", output):
-        raise BenchError(f"ngspice failed on {name}; see {log}")
-    values = {}
-    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", output):
-        try:
-            values[match[1].lower()] = float(match[2])
-        except ValueError:
-            pass
-    return values
-
-
-def need(values, name, run):
-    if name not in values or not math.isfinite(values[name]):
-        raise BenchError(f"the measure {name} is missing from the {run} run")
-    return values[name]
+def run(folder, head, name, title, plan, stress=()):
+    record = folder / f"{name}.txt"
+    log = rfbench.simulate(folder, name, deck(title, head, plan, record.name, stress))
+    t, columns = rfbench.read(record, ["vout"])
+    return rfbench.measures(log), t, columns["vout"]
 
 
 # waveform figures
 
-def read_vout(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
-        raise BenchError(f"{path} holds no VOUT record")
-    return data[:, 0], data[:, 1]
-
-
-def period_mean(t, v, start, stop):
-    """Mean of VOUT over whole RF periods between start and stop."""
-    periods = max(1, math.floor((stop - start) * F0))
-    grid = np.linspace(stop - periods * PERIOD, stop, periods * 64 + 1)
-    return float(np.mean(np.interp(grid, t, v)))
-
-
 def check_settled(t, v, step, run):
-    early = period_mean(t, v, step - SETTLE_WINDOW, step - SETTLE_WINDOW / 2)
-    late = period_mean(t, v, step - SETTLE_WINDOW / 2, step)
+    early = rfbench.period_mean(t, v, step - SETTLE_WINDOW, step - SETTLE_WINDOW / 2)
+    late = rfbench.period_mean(t, v, step - SETTLE_WINDOW / 2, step)
     drift = abs(late - early) * 1e3
     if drift > SETTLE_MV:
-        raise BenchError(f"VOUT at {run} still moves {drift:.2f} mV in the "
+        raise ValueError(f"VOUT at {run} still moves {drift:.2f} mV in the "
                          f"{SETTLE_WINDOW / 2 * 1e6:g} us before the step; move the step later")
     return late
+
+
+def check_bias(values, run):
+    """The bias core must run, and be settled, when a burst arrives."""
+    start = rfbench.need(values, "bias_start", run)
+    arrival = rfbench.need(values, "bias_rf_on", run)
+    if arrival < BIAS_RUNNING_A or abs(arrival - start) > BIAS_DRIFT * arrival:
+        raise ValueError(f"the bias is not settled at the {run} burst: pgood current "
+                         f"{start * 1e9:.3g} nA at the start, {arrival * 1e9:.3g} nA at RF-on")
+
+
+def burst_peak(t, v, end, run):
+    """Highest VOUT of a burst run, which must come well before the run ends."""
+    index = int(np.argmax(v))
+    if t[index] > end - PEAK_MARGIN:
+        raise ValueError(f"VOUT is still near its peak at the end of the {run} burst run "
+                         f"({t[index] * 1e6:.3g} us); make the run longer")
+    return float(v[index])
+
+
+def worst_stress(values, pairs, run):
+    """{group: (volts, where)} of the largest voltage in each group of stress pairs."""
+    worst = {}
+    for index, pair in enumerate(pairs):
+        group, where = pairs[pair]
+        value = rfbench.need(values, f"stress{index}", run)
+        if group not in worst or value > worst[group][0]:
+            worst[group] = (value, f"{where} ({run})")
+    return worst
+
+
+def worst_of(results):
+    """Merge {run: {group: (volts, where)}} into the largest of each group over the runs."""
+    merged = {}
+    for result in results.values():
+        for group, entry in result.items():
+            if group not in merged or entry[0] > merged[group][0]:
+                merged[group] = entry
+    if not merged:
+        raise ValueError("no run to take the worst of")
+    return merged
 
 
 def phase_margin(record, plan, run):
     window = (plan["off"] if plan["off"] is not None else plan["end"]) - plan["step"]
     done = subprocess.run([sys.executable, "-m", "sacharvest.phase", str(record),
-                           "--t-step", f"{plan['step']:g}", "--f0", f"{F0:g}",
-                           "--window", f"{window:g}"], capture_output=True, text=True)
+                           "--t-step", f"{plan['step']:g}", "--f0", f"{rfbench.F0:g}",
+                           "--window", f"{window:g}"], capture_output=True, text=True,
+                          cwd=rfbench.ROOT)
     found = re.search(r"(?m)^phase_margin_deg\s*=\s*(\S+)", done.stdout)
     if done.returncode != 0 or not found:
-        raise BenchError(f"the phase estimator found no margin at {run}: "
+        raise ValueError(f"the phase estimator found no margin at {run}: "
                          f"{(done.stdout + done.stderr).strip()[:300]}")
     bound = re.search(r"(?m)^phase_margin_bound\s*=\s*(\S+)", done.stdout)
     return float(found[1]), bool(bound and bound[1] not in ("0", "False"))
 
 
 def main():
-    header, netlist, folder = environment()
-    root = Path.cwd()
-
-    cells = subcircuits(netlist, root / "ip/sacharvest.spice")
+    folder, head = rfbench.header("clamp at +5 and -3 dBm")
+    _, _, netlist = rfbench.environment()
+    cells = subcircuits(Path(netlist), rfbench.ROOT / "ip/sacharvest.spice")
     pairs = stress_pairs(stressed_devices(cells))
     stress = list(pairs)
 
-    strong_record = folder / "vout_p5dbm.txt"
-    strong = simulate(folder, "clamp_p5dbm",
-                      deck("clamp at +5 dBm from an empty store", header, netlist, root,
-                           STRONG, strong_record, stress))
-    weak_record = folder / "vout_m3dbm.txt"
-    weak = simulate(folder, "clamp_m3dbm",
-                    deck("clamp step at -3 dBm", header, netlist, root, WEAK, weak_record))
-
-    # +5 dBm: peak VOUT and device voltages from RF-on
-    t, v = read_vout(strong_record)
-    vout_max = float(np.max(v[t <= STRONG["off"]]))
-    worst = {}
-    for index, pair in enumerate(stress):
-        group = pairs[pair][0]
-        value = need(strong, f"stress{index}", "+5 dBm")
-        if group not in worst or value > worst[group][0]:
-            worst[group] = (value, pairs[pair][1])
-    device_stress = worst["device"][0]
-    shunt_max = need(strong, "shunt_a", "+5 dBm")
-    settled_strong = check_settled(t, v, STRONG["step"], "+5 dBm")
-    before_off = period_mean(t, v, STRONG["off"] - 50 * PERIOD, STRONG["off"])
-    after_off = period_mean(t, v, STRONG["off"] + DROOP_TIME - 50 * PERIOD, STRONG["off"] + DROOP_TIME)
+    # +5 dBm into an empty store, with the step and RF removal
+    empty, t, v = run(folder, head, "clamp_p5dbm", "clamp at +5 dBm from an empty store",
+                      EMPTY, stress)
+    peaks = {"empty store": float(np.max(v[t <= EMPTY["off"]]))}
+    stresses = {"empty store": worst_stress(empty, pairs, "empty store")}
+    shunt_max = rfbench.need(empty, "shunt_a", "empty store")
+    settled_strong = check_settled(t, v, EMPTY["step"], "+5 dBm")
+    before_off = rfbench.period_mean(t, v, EMPTY["off"] - 50 * PERIOD, EMPTY["off"])
+    after_off = rfbench.period_mean(t, v, EMPTY["off"] + DROOP_TIME - 50 * PERIOD,
+                                    EMPTY["off"] + DROOP_TIME)
     droop = (before_off - after_off) * 1e3
+    margin_strong, bound_strong = phase_margin(folder / "clamp_p5dbm.txt", EMPTY, "+5 dBm")
+
+    # +5 dBm onto a running core
+    for label, plan in BURSTS.items():
+        name = f"clamp_burst_{label.split()[0].replace('.', 'v')}"
+        values, t, v = run(folder, head, name, f"clamp at +5 dBm onto a core running at {label}",
+                           plan, stress)
+        check_bias(values, label)
+        peaks[label] = burst_peak(t, v, plan["end"], label)
+        stresses[label] = worst_stress(values, pairs, label)
+        shunt_max = max(shunt_max, rfbench.need(values, "shunt_a", label))
 
     # -3 dBm: the clamp must be carrying current when the step comes
-    tw, vw = read_vout(weak_record)
+    weak, tw, vw = run(folder, head, "clamp_m3dbm", "clamp step at -3 dBm", WEAK)
     settled_weak = check_settled(tw, vw, WEAK["step"], "-3 dBm")
-    shunt_weak = need(weak, "shunt_late", "-3 dBm")
+    shunt_weak = rfbench.need(weak, "shunt_late", "-3 dBm")
     if shunt_weak <= 0:
-        raise BenchError("the clamp carries no current at -3 dBm, so the step does not test its loop")
+        raise ValueError("the clamp carries no current at -3 dBm, so the step does not test its loop")
+    margin_weak, bound_weak = phase_margin(folder / "clamp_m3dbm.txt", WEAK, "-3 dBm")
 
-    margin_strong, bound_strong = phase_margin(strong_record, STRONG, "+5 dBm")
-    margin_weak, bound_weak = phase_margin(weak_record, WEAK, "-3 dBm")
-
+    worst = worst_of(stresses)
+    peak_run = max(peaks, key=peaks.get)
+    for label, peak in peaks.items():
+        print(f"VOUT peak {peak:.4g} V from {label}")
     for group, (value, where) in sorted(worst.items()):
         print(f"largest {group.replace('_', ' ')} voltage {value:.4g} V at {where}")
     print(f"phase margin bounds: +5 dBm {'yes' if bound_strong else 'no'}, "
           f"-3 dBm {'yes' if bound_weak else 'no'}")
-    print(f"vout_max_v = {vout_max:.5g}")
-    print(f"device_stress_v = {device_stress:.5g}")
+    print(f"vout_max_v = {peaks[peak_run]:.5g}")
+    print(f"vout_max_empty_v = {peaks['empty store']:.5g}")
+    for label in BURSTS:
+        print(f"vout_max_burst_{label.split()[0].replace('.', 'v')}_v = {peaks[label]:.5g}")
+    print(f"device_stress_v = {worst['device'][0]:.5g}")
     print(f"body_stress_v = {worst['body'][0]:.5g}")
     print(f"rf_to_vout_v = {worst['rf_vout'][0]:.5g}")
     print(f"vout_settled_p5dbm_v = {settled_strong:.5g}")
@@ -304,6 +313,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as failure:
+    except ValueError as failure:
         print(f"clamp bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sacharvest import wrdata  # noqa: E402
+from sacharvest.phase import period_averages  # noqa: E402
 
 F0 = 915e6
+PERIOD = 1 / F0
 Z0 = 50.0
 
 
@@ -62,10 +65,46 @@ def simulate(folder, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+    if (result.returncode != 0 or "simulation(s) aborted" in result.stdout
+            or "timestep too small" in result.stdout + result.stderr):
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return result.stdout
 
 
 def read(path, names):
     return wrdata.read(path, names)
+
+
+def measures(log):
+    """{name: value} from the "name = number" lines of an ngspice log; a later line wins."""
+    values = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", log):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            pass
+    return values
+
+
+def need(values, name, run):
+    """The measure name from values, or ValueError when it is missing or not finite."""
+    if name not in values or not math.isfinite(values[name]):
+        raise ValueError(f"the measure {name} is missing from the {run} run")
+    return values[name]
+
+
+def period_means(t, v, start, stop, f0=F0):
+    """Means of v over the whole RF periods that end at stop and fit after start."""
+    periods = math.floor((stop - start) * f0 + 1e-9)
+    if periods < 1:
+        raise ValueError(f"no whole period between {start:g} and {stop:g} s")
+    slack = 1e-3 / f0
+    if t[0] > stop - periods / f0 + slack or t[-1] < stop - slack:
+        raise ValueError(f"the record does not cover {start:g} to {stop:g} s")
+    edges = stop - np.arange(periods, -1, -1) / f0
+    return period_averages(t, v, edges)
+
+
+def period_mean(t, v, start, stop, f0=F0):
+    """Mean of v over the whole RF periods between start and stop."""
+    return float(np.mean(period_means(t, v, start, stop, f0)))

@@ -46,3 +46,55 @@ def test_lowest_in_both_orders():
 def test_lowest_of_nothing_fails():
     with pytest.raises(ValueError):
         rfbench.lowest({}, 0)
+
+
+# measures and their checks
+
+def test_measures_of_a_log():
+    log = ("vout_peak           =  1.960533e+00 at=  9.646150e-07\n"
+           "stress0 = 1.25\n"
+           "Warning: x = not a number\n"
+           "bias_start = -4.5e-08\n"
+           "stress0 = 1.5\n")
+    values = rfbench.measures(log)
+    assert values == {"vout_peak": pytest.approx(1.960533), "stress0": 1.5,
+                      "bias_start": pytest.approx(-4.5e-8)}
+
+
+def test_need_refuses_missing_and_nan():
+    values = {"vmax": 1.9, "bad": float("nan")}
+    assert rfbench.need(values, "vmax", "burst") == 1.9
+    for name in ("bad", "absent"):
+        with pytest.raises(ValueError):
+            rfbench.need(values, name, "burst")
+
+
+# RF-period means
+
+def period_record(level, ripple, slope=0.0, f0=rfbench.F0, span=1e-6):
+    t = np.linspace(0, span, 400001)
+    return t, level + slope * t + ripple * np.sin(2 * np.pi * f0 * t)
+
+
+def test_period_means_remove_the_rf_ripple():
+    t, v = period_record(1.5, 0.05)
+    means = rfbench.period_means(t, v, 0.2e-6, 1e-6)
+    assert len(means) == int(0.8e-6 * rfbench.F0)
+    assert np.ptp(means) < 1e-5
+    assert rfbench.period_mean(t, v, 0.2e-6, 1e-6) == pytest.approx(1.5, abs=1e-5)
+
+
+def test_period_means_follow_a_ramp_in_either_direction():
+    for sign in (1, -1):
+        t, v = period_record(1.5, 0.05, slope=sign * 1e4)
+        means = rfbench.period_means(t, v, 0.5e-6, 1e-6)
+        # 10 mV/us over the 0.5 us window: first and last period 5 mV apart
+        assert (means[-1] - means[0]) == pytest.approx(sign * 5e-3, rel=0.01)
+
+
+def test_period_means_need_the_record_and_a_period():
+    t, v = period_record(1.5, 0.05)
+    with pytest.raises(ValueError):
+        rfbench.period_means(t, v, 0.5e-6, 1.2e-6)
+    with pytest.raises(ValueError):
+        rfbench.period_means(t, v, 0.9e-6, 0.9e-6 + 0.5 / rfbench.F0)
