@@ -31,25 +31,16 @@ cbp_su vout vss 0.4f
 * pgood current, about 50 nA
 xmp3 ibias_pg pb vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmp2
 
-* VOUT detector: k rises once xmpd carries more than the 0.45 uA of xmnk
-* Until the core runs nb is low, so k follows VOUT and the clamp current is on. A fast
-* VOUT edge at RF-on is clamped before the 50 nA core has settled.
-xmpd k nb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Vsg = VOUT - nb trips near 1.6 V; small, so little of VOUT couples into nb
-xmnk k nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times xmn1, so k moves in nanoseconds at the trip
-
-* clamp current, (VOUT - 0.6 V) / 600 kohm while k is high
-* A resistor and not a mirror: a mirror gate fed by tens of nA takes microseconds to recover from a VOUT edge.
-xmip kb k vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard vt stays off with k 0.5 V below VOUT
-xmin kb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, it drives only xmps
-xmps m kb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 mV across it at 2 uA
-xrc m ibias_clamp vss sky130_fd_pr__res_xhigh_po_0p35 l=81 $ 600 kohm, 2 uA at VOUT 1.8 V into the clamp diode
+* clamp current, grows with VOUT from about 1.4 V with no step
+* The gate sits on nb, so the current reads VOUT against the core's Vgs plus a pfet Vth.
+* Until the core runs nb is low and the current is on, which clamps a fast edge at RF-on.
+xmpc ibias_clamp nb sc vout sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt puts the knee near 1.45 V at tt
+xrc vout sc vss sky130_fd_pr__res_xhigh_po_0p35 l=6.75 $ source degeneration, sets the slope above the knee
 
 * wiring
 cw_nb nb vss 3f
 cw_pb pb vss 3f
 cw_ns ns vss 2f
 cw_x x vss 2f
-cw_m m vss 3f
-cw_k k vss 2f
-cw_kb kb vss 2f
+cw_sc sc vss 2f
 .ends bias

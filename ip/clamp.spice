@@ -2,10 +2,10 @@
 .subckt clamp vout tap_clamp vref ibias vss
 
 * bias input, turned around for a pmos tail
-xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA from the bias cell
-xmcopy pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of xmbias
-xmpbias pbias pbias vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of xmtail, lvt for 0.6 V of headroom at the tail
-xmtail tail pbias vout vout sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 units, 19 uA at VOUT 1.85 V
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA from the bias cell at VOUT 1.85 V
+xmcopy pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xmbias, so pbias follows a fast VOUT edge
+xmpbias pbias pbias vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xmtail, lvt for 0.6 V of headroom at the tail
+xmtail tail pbias vout vout sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 18 units, 27 uA at VOUT 1.85 V at ss_cold
 
 * input pair
 * pmos, so that with no tail current nothing flows from VOUT into the gate resistor: an nmos
