@@ -1,0 +1,46 @@
+* clamp set point under mismatch: +5 dBm onto a core running just below the clamp
+.include ../ip/trim_bank.spice
+.include ../ip/rectifier.spice
+.include ../ip/divider.spice
+.include ../ip/bias.spice
+.include ../ip/clamp.spice
+.include ../ip/pgood.spice
+.include ../ip/sacharvest.spice
+.include package.spice
+
+* +5 dBm behind the package, rising in 0.2 us
+venvelope envelope 0 pwl(0 0 0.2u 1.1247)
+bemf emf 0 v = v(envelope)*sin(5.749114e9*time)
+xpkg emf port rf 0 package
+
+* harvester at code 4 with a 100 pF store and 100 kohm
+xdut rf vout 0 vref 0 0 vout pgood sacharvest
+cstore vout 0 100p
+rload vout 0 100k
+cpgood pgood 0 50f
+
+vreference reference 0 {vref}
+rreference reference vref 10k
+
+* The store starts at 1.7 V, where the operating point settles the bias, so VOUT meets the
+* clamp within 0.2 us of RF-on and the run only has to cover the approach and the settling.
+.ic v(vout)=1.7
+
+.save v(vout)
+.tran 34p 0.8u 0 34p
+
+.control
+run
+meas tran vout_peak max v(vout)
+meas tran vout_before avg v(vout) from=0.6u to=0.7u
+meas tran vout_late avg v(vout) from=0.7u to=0.8u
+* A VOUT still moving by more than 2 mV over the last 0.1 us may not have reached its
+* highest level yet, so the figure is set to fail the row.
+let vout_max_v = vout_peak
+if abs(vout_late - vout_before) > 2m
+  let vout_max_v = 9.99
+end
+echo "vout_max_v = $&vout_max_v"
+echo "vout_late_v = $&vout_late"
+.endc
+.end
