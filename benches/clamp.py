@@ -34,7 +34,7 @@ WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 3.0e-6, "off": No
 MAX_STEP = PERIOD / 32
 SETTLE_WINDOW = 0.3e-6
 DROOP_TIME = 1e-6
-PEAK_MARGIN = 0.2e-6
+PEAK_WINDOW = 0.1e-6
 BIAS_RUNNING_A = 20e-9
 BIAS_DRIFT = 0.05
 
@@ -201,12 +201,13 @@ def check_bias(values, run):
 
 
 def burst_peak(t, v, end, run):
-    """Highest VOUT of a burst run, which must come well before the run ends."""
-    index = int(np.argmax(v))
-    if t[index] > end - PEAK_MARGIN:
-        raise ValueError(f"VOUT is still near its peak at the end of the {run} burst run "
-                         f"({t[index] * 1e6:.3g} us); make the run longer")
-    return float(v[index])
+    """Highest VOUT of a burst run, once VOUT has settled by the end of the run."""
+    before = rfbench.period_mean(t, v, end - 2 * PEAK_WINDOW, end - PEAK_WINDOW)
+    late = rfbench.period_mean(t, v, end - PEAK_WINDOW, end)
+    if abs(late - before) * 1e3 > SETTLE_MV * 2:
+        raise ValueError(f"VOUT still moves {abs(late - before) * 1e3:.2f} mV at the end of the "
+                         f"{run} burst run, so its peak may come later; make the run longer")
+    return float(np.max(v))
 
 
 def worst_stress(values, pairs, run):

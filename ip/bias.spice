@@ -1,4 +1,4 @@
-* bias: PTAT reference from VOUT, a flat current for pgood and a VOUT-gated current for the clamp
+* bias: PTAT reference from VOUT, a flat current for pgood and a clamp current that rises with VOUT
 .subckt bias vout ibias_pg ibias_clamp vss
 
 * beta multiplier, both branches about 50 nA in weak inversion: I = n VT ln(4) / R
@@ -31,11 +31,13 @@ cbp_su vout vss 0.4f
 * pgood current, about 50 nA
 xmp3 ibias_pg pb vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmp2
 
-* clamp current, grows with VOUT from about 1.4 V with no step
-* The gate sits on nb, so the current reads VOUT against the core's Vgs plus a pfet Vth.
-* Until the core runs nb is low and the current is on, which clamps a fast edge at RF-on.
-xmpc ibias_clamp nb sc vout sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt puts the knee near 1.45 V at tt
-xrc vout sc vss sky130_fd_pr__res_xhigh_po_0p35 l=6.75 $ source degeneration, sets the slope above the knee
+* clamp current, rising smoothly with VOUT above about 1.4 V
+* The gate sits on nb, so the knee is the core's Vgs plus a pfet Vth. There is no switch and
+* no hysteresis, because a current that steps at one VOUT makes the store saw-tooth under a
+* light load. Until the core runs nb is low and the current is on, which clamps RF-on into
+* an empty store.
+xmpc ibias_clamp nb sc vout sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so only 3 nA at VOUT 1.2 V at tt
+xrc vout sc vss sky130_fd_pr__res_xhigh_po_0p35 l=6.75 $ 50 kohm of degeneration, about 1.1 uA at 1.77 V at ss_cold
 
 * wiring
 cw_nb nb vss 3f

@@ -138,3 +138,38 @@ The efficiency bench at tt found VOUT into 300 kohm still moving by 43 to 82 mV 
 current on (1.61 V at tt), so the shunt and the detector appear to cycle. The load is
 left out of the best efficiency and printed as unsettled. The cause has not been
 confirmed by a run of its own yet, and the case is on the pending list.
+
+## Clamp current without a step
+
+The first bias switched the clamp current on through a VOUT detector (a pfet on nb against
+a 0.45 uA sink, an inverter and a pfet switch in front of a 600 kohm resistor). At -10 dBm
+into 300 kohm with the hold capacitance only (efficiency bench, tt) VOUT saw-toothed
+between about 1.46 and 1.69 V with a period near 0.28 us. About 21 uA of OTA tail current
+came on at 1.61 V, more than the rectifier gives into that load, so VOUT fell until the
+detector let go and then climbed back. The same detector was slow the other way. With the
+core running at VOUT 1.0 V (ss_cold, 100 pF, 100 kohm) a +5 dBm burst took VOUT to 1.961 V
+and the code-4 switch's drain to gate to 1.983 V before the detector tripped near 1.92 V.
+
+The detector is gone. The clamp current now comes from a long pfet with its gate on nb and
+50 kohm of source degeneration, so it rises smoothly from a few nA at 1.2 V to about 1.1 uA
+at 1.77 V at ss_cold. The clamp's tail mirror was raised from 12 to 18 times that current,
+and its copy to twice, so that pbias follows a fast VOUT edge. Scratch sweeps of the whole
+IP with VOUT ramped slowly and no RF gave these bias currents into the clamp:
+
+| VOUT | tt | ss_cold |
+|---|---|---|
+| 1.2 V | 3.4 nA | 0.4 nA |
+| 1.5 V | 306 nA | 101 nA |
+| 1.77 V | 1.59 uA | 1.06 uA |
+| 1.85 V | 2.05 uA | 1.49 uA |
+
+With this cell the 300 kohm case settles at 1.477 V at tt (ripple bench), and the
+burst from 1.0 V at ss_cold peaks at 1.818 V (clamp bench). The cost is that the clamp now
+draws a few microamps from VOUT between 1.4 and 1.7 V, so VOUT into a light load settles
+lower than before (1.48 V against a mean near 1.59 V into 300 kohm at tt). The idle current
+at 1.2 V rose from 0.585 to 0.651 uA at tt. A larger tail also lifted the OTA's drive into
+the 100 kohm gate load, and the settled VOUT at +5 dBm fell from 1.873 to 1.817 V at ss_cold.
+
+Removing the detector also took its 20/4 um sink off nb, which lowers that node's
+capacitance by roughly 0.7 pF. ibias_pg is the same copy of the core as before, and at a
+steady VOUT it is unchanged (50.8 nA at 1.2 V at tt in the sweeps).
