@@ -30,7 +30,7 @@ EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": 3.6e-6, "off": 4.
 BURSTS = {f"{start:.1f} V": {"emf": EMF_P5DBM, "start": start, "rf_on": 0.1e-6, "step": None,
                              "off": None, "end": 1.3e-6}
           for start in (1.0, 1.2)}
-WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 3.0e-6, "off": None, "end": 3.8e-6}
+WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 3.0e-6, "off": None, "end": 4.4e-6}
 MAX_STEP = PERIOD / 32
 SETTLE_WINDOW = 0.3e-6
 DROOP_TIME = 1e-6
