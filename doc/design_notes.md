@@ -173,3 +173,10 @@ the 100 kohm gate load, and the settled VOUT at +5 dBm fell from 1.873 to 1.817 
 Removing the detector also took its 20/4 um sink off nb, which lowers that node's
 capacitance by roughly 0.7 pF. ibias_pg is the same copy of the core as before, and at a
 steady VOUT it is unchanged (50.8 nA at 1.2 V at tt in the sweeps).
+
+On the pgood bench's 10 us ramp at ss_cold (scratch deck), ibias_pg now reaches 25 nA at
+22.3 us (VOUT 0.875 V) against 31.7 us before, and holds the same 36.4 nA once settled.
+The nominal rising trip stays at 0.958 V and the hysteresis at 93.0 mV.
+
+With the smoother clamp current the -3 dBm step at ff_hot settles in about 1.1 us, so the
+clamp bench now records 1.4 us after that step.
