@@ -1,0 +1,85 @@
+* pgood testbench: brown-outs from 1.2 V to 0.4 V in 1 us and in 10 us
+.include ../ip/trim_bank.spice
+.include ../ip/rectifier.spice
+.include ../ip/divider.spice
+.include ../ip/bias.spice
+.include ../ip/clamp.spice
+.include ../ip/pgood.spice
+.include ../ip/sacharvest.spice
+.include package.spice
+
+* A load drains the store, so VOUT is driven through 100 ohm. It rises to 1.2 V, falls
+* in 1 us at 35 us, holds 0.4 V for 30 us, returns to 1.2 V and falls again in 10 us.
+vsource source 0 pwl(0 0 10u 1.2 35u 1.2 36u 0.4 66u 0.4 76u 1.2 100u 1.2 110u 0.4 140u 0.4)
+rsource source vout 100
+
+* vref is valid above 0.5 V and follows VOUT below it
+vreference reference 0 pwl(0 0 {10u*vref/1.2} {vref})
+rreference reference vref 10k
+
+* the whole IP with no RF, so that the clamp's input and bias branch load the divider
+* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
+vemf emf 0 0
+xpkg emf port rf 0 package
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rstrap2 vout trim2 1k
+rstrap1 trim1 0 1k
+rstrap0 trim0 0 1k
+
+* loads
+cpgood pgood 0 50f
+cwire pgood 0 2f
+
+.control
+save v(vout) v(pgood)
+
+* Every source is at 0 V at the start, so the run skips the operating point. In one
+* mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
+* Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by 0.1 V after each fall.
+tran 10n 140u 0 10n uic
+
+* Levels are found on the vectors rather than with meas, so that a missing edge leaves
+* no stale value. The figure starts at a value that fails its row.
+let pg_brownout = 99
+let points = length(time)
+let index = vector(points)
+let fall_start = vector(2)
+let hold_end = vector(2)
+let fall_start[0] = 35u
+let hold_end[0] = 66u
+let fall_start[1] = 100u
+let hold_end[1] = 140u
+let worst = 0
+let valid = 1
+
+* each fall counts only if PGOOD was high just before it
+let j = 0
+repeat 2
+  let t0 = fall_start[j]
+  let t1 = hold_end[j]
+  let before = index + points*(time lt t0)
+  let k_before = vecmin(before)
+  if v(pgood)[k_before] lt 0.9*v(vout)[k_before]
+    let valid = 0
+  end
+  let passed = index + points*((time lt t0) or (v(vout) gt 0.6))
+  let k_pass = vecmin(passed)
+  if k_pass < points
+    let window = (index ge k_pass) and (time le t1)
+    let level = vecmax(v(pgood)*window)
+    if level gt worst
+      let worst = level
+    end
+  else
+    let valid = 0
+  end
+  let j = j + 1
+end
+
+if valid
+  let pg_brownout = worst
+end
+echo "pg_brownout_max_v = $&pg_brownout"
+.endc
+
+.end

@@ -1,0 +1,53 @@
+* pgood testbench: 4 ms ramp with vref at 0 V until VOUT reaches 0.5 V
+.include ../ip/trim_bank.spice
+.include ../ip/rectifier.spice
+.include ../ip/divider.spice
+.include ../ip/bias.spice
+.include ../ip/clamp.spice
+.include ../ip/pgood.spice
+.include ../ip/sacharvest.spice
+.include package.spice
+
+* VOUT ramp, 0 to 1.05 V in 4 ms
+vsource source 0 pwl(0 0 4m 1.05)
+rsource source vout 1k
+
+* vref holds 0 V below VOUT 0.5 V, then steps to its value in 1 us
+.param t_valid = {4m*0.5/1.05}
+vreference reference 0 pwl(0 0 {t_valid} 0 {t_valid + 1u} {vref})
+rreference reference vref 10k
+
+* the whole IP with no RF, so that the clamp's input and bias branch load the divider
+* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
+vemf emf 0 0
+xpkg emf port rf 0 package
+xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
+rstrap2 vout trim2 1k
+rstrap1 trim1 0 1k
+rstrap0 trim0 0 1k
+
+* loads
+cpgood pgood 0 50f
+cwire pgood 0 2f
+
+.control
+save v(vout) v(pgood)
+tran 1u 4m 0 2u
+
+* The crossing is found on the vectors rather than with meas, so that a missing edge
+* leaves no stale value. The figure starts at a value that fails its row.
+let pg_low = 99
+let points = length(time)
+let index = vector(points)
+
+* highest PGOOD before VOUT first reaches 0.90 V
+let reached = index + points*(v(vout) lt 0.9)
+let k_up = vecmin(reached)
+if k_up < points
+  let pg_low = vecmax(v(pgood)*(index lt k_up))
+end
+
+echo "pg_low_max_v = $&pg_low"
+.endc
+
+.end
