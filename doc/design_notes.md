@@ -138,3 +138,39 @@ The efficiency bench at tt found VOUT into 300 kohm still moving by 43 to 82 mV 
 current on (1.61 V at tt), so the shunt and the detector appear to cycle. The load is
 left out of the best efficiency and printed as unsettled. The cause has not been
 confirmed by a run of its own yet, and the case is on the pending list.
+
+## Power-good before vref is valid and in a brown-out
+
+vref is only valid above VOUT 0.5 V. With vref at 0 V below that (pgood_no_ref, 4 ms ramp),
+the comparator reads "above" as soon as the bias runs, and PGOOD followed VOUT up to
+0.496 V at tt and 0.500 V at ff_hot. ss_cold passed at 0.012 V only because its bias starts
+near VOUT 0.6 V. We added a VOUT detector that needs no reference: a standard-vt pfet with
+its gate on vss against half the bias current. Its output (ready) opens the pull-down of
+pgood_b and lets a long lvt pfet hold pgood_b at VOUT, so PGOOD stays low until VOUT
+passes about 0.62 V at ff_hot, 0.72 V at tt and 0.78 V at ss_cold. The row now reads
+0.002 V at tt, 0.006 V at ss_cold and 0.0003 V at ff_hot. The detector's devices are large,
+and 30 mismatch samples a corner moved the figure by under 1 mV, so the row runs without
+samples.
+
+A fall from 1.2 to 0.4 V in 1 us (pgood_brownout, 100 ohm source) left PGOOD at 0.67 V at
+tt and 0.70 V at ss_cold after VOUT had passed 0.6 V. The 100 nA tail took about 250 ns
+after the falling trip to pull first 0.4 V below VOUT. By then VOUT was near 0.6 V, the
+minimum standard-vt pull-down had almost no gate drive, and PGOOD sat above VOUT because
+the standard-vt pull-up stops conducting back into VOUT below its own threshold. The VOUT
+edge also coupled pgood_b 0.16 V below vss at ss_cold. The tail is now four units (200 nA),
+the second stage has short gates on first, and the output pull-down is an lvt device of
+4 um. With a 2 um pull-down, one of 30 mismatch samples at ss_cold still reached 0.080 V,
+so this row runs with mismatch. With 4 um the worst of 90 samples is 0.012 V (ff_hot).
+
+A first version with xsecond_p and xhold_p both lvt at l = 0.5 um, against a 1:1 copy of
+the bias current in the stack, moved the rising trip at ff_hot from 0.952 to 0.974 V, and
+two of 30 samples never tripped (pgood). At 70 C an lvt pfet of that length leaks about
+20 nA with no gate drive, and together they out-sourced the 60 nA stack. xhold_p is now
+0.42/4 um and the stack copy is 3:1.
+
+The pgood cell now draws 0.22 uA at VOUT 1.2 V (about 0.1 uA before), and the idle bench
+reads 0.709 uA at tt.
+
+In the brown-out bench, 50 ns steps left PGOOD ringing by up to 0.17 V after the fall at
+ff_hot, so the steps are 10 ns. In one mismatch draw at tt the operating point overflowed
+inside the clamp's poly gate resistor, so that bench starts from zero with uic.
