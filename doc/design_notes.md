@@ -160,7 +160,7 @@ the standard-vt pull-up stops conducting back into VOUT below its own threshold.
 edge also coupled pgood_b 0.16 V below vss at ss_cold. The tail is now four units (200 nA),
 the second stage has short gates on first, and the output pull-down is an lvt device of
 4 um. With a 2 um pull-down, one of 30 mismatch samples at ss_cold still reached 0.080 V,
-so this row runs with mismatch. With 4 um the worst of 90 samples is 0.012 V (ff_hot).
+so this row runs with mismatch. With 4 um the worst of 90 samples is 0.015 V (tt).
 
 A first version with xsecond_p and xhold_p both lvt at l = 0.5 um, against a 1:1 copy of
 the bias current in the stack, moved the rising trip at ff_hot from 0.952 to 0.974 V, and
