@@ -35,7 +35,7 @@ save v(vout) v(pgood)
 
 * Every source is at 0 V at the start, so the run skips the operating point. In one
 * mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
-* Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by 0.1 V after each fall.
+* Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by up to 0.17 V after a fall.
 tran 10n 140u 0 10n uic
 
 * Levels are found on the vectors rather than with meas, so that a missing edge leaves
