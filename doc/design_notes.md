@@ -135,9 +135,8 @@ ss_cold, above the 0.99 V limit, because ibias_pg was only 2.3 nA at VOUT 0.95 V
 
 The efficiency bench at tt found VOUT into 300 kohm still moving by 43 to 82 mV after
 3 us, swinging between about 1.54 and 1.64 V. That is where the bias turns the clamp
-current on (1.61 V at tt), so the shunt and the detector appear to cycle. The load is
-left out of the best efficiency and printed as unsettled. The cause has not been
-confirmed by a run of its own yet, and the case is on the pending list.
+current on (1.61 V at tt), so the shunt and the detector appeared to cycle. The next
+section confirms the cause and gives the fix, after which 300 kohm settles again.
 
 ## Clamp current without a step
 
