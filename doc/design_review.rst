@@ -223,3 +223,92 @@ its own on the kit's models.
        cathode, which leaves their npn with no collector voltage. device_stress is then
        1.905 V at ss_cold.
      - device_stress (clamp bench)
+
+Review of the first circuit
+---------------------------
+
+These cases were read from the first clean-clone sign-off run of the transistor circuit
+and from reruns of its decks. Every one failed on the schematic with its estimated wire
+loads. The figures after each fix come from ``signoff sim`` runs of the named bench on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+V1_ROW
+V2_ROW
+   * - V3
+     - -10 dBm into 300 kohm at tt, hold capacitance only: VOUT saw-tooths between 1.47
+       and 1.68 V with a period near 0.28 us, because about 21 uA of clamp current switched
+       on at VOUT 1.61 V with no hysteresis.
+     - wrong rail under a light load
+     - The VOUT detector and its switch are gone. The clamp current comes from a long pfet
+       on the bias core's gate node with 50 kohm of source degeneration, so it rises
+       smoothly with VOUT (about 1.1 uA at 1.77 V at ss_cold), and the OTA's tail is 18
+       times that current. VOUT into 300 kohm now settles at 1.48 V at tt.
+     - row settled_ripple (ripple bench, 300 kohm and 1 Mohm) at every corner; the
+       efficiency sweep includes 300 kohm again
+   * - V4
+     - whole_corners at code 4: at ss_cold the best code is 2, VOUT collapses to about
+       0.64 V and PGOOD never rises. The part is trimmed, so code 4 at every corner is not
+       how it is used.
+     - blocks whole_corners
+     - The whole and startup benches first run a production trim search: VOUT held at
+       1.0 V by a tester supply through 100 ohm, the corner's process and passives at
+       27 C, one 0.8 us run a code, and the code that delivers the most current into VOUT.
+       The bench prints it as trim_code and then runs at the corner's own temperature.
+     - whole_typical, whole_corners, cold_start_margin, low_start; trim codes in the
+       README
+V5_ROW
+V6_ROW
+   * - V7
+     - The clamp's set point was never run under mismatch. The loop gain is only about 4,
+       so the OTA's and divider's offsets reach VOUT almost threefold, against 66 mV of
+       margin at ss_cold.
+     - risks vout_p5dbm
+     - A short clamp deck (+5 dBm onto a core running at 1.7 V) runs 30 fixed-seed samples
+       a corner. The larger tail of V3 lowered the settled VOUT at ss_cold from 1.873 to
+       1.817 V, and mean plus 3 sigma is 1.820, 1.848 and 1.783 V at tt, ss_cold and
+       ff_hot, so no change of loop gain was needed.
+     - row clamp_mismatch (30 samples, 3 sigma) at every corner
+   * - V8
+     - benches/clamp.py carried its own ngspice runner and environment reader beside
+       benches/rfbench.py.
+     - upkeep
+     - clamp.py runs on rfbench.py, which gained the log reader and the period means that
+       clamp.py needs. The trim search lives in benches/trim.py on the same helper.
+     - tests/test_rfbench.py, tests/test_clamp_bench.py, tests/test_ripple.py,
+       tests/test_trim_search.py
+   * - V9
+     - vref at 0 V below VOUT 0.5 V, VOUT 0 to 1.05 V over 4 ms, no RF: the comparator reads
+       "above" once the bias runs, and PGOOD follows VOUT to 0.496 V at tt and 0.500 V at
+       ff_hot.
+     - breaks the PGOOD-low requirement
+     - A VOUT detector in pgood (standard-vt pfet with its gate on vss, against half the
+       bias current) enables the pull-down of pgood_b only above VOUT 0.62 to 0.78 V.
+       Until then a long lvt pfet holds pgood_b at VOUT, so PGOOD stays low whatever the
+       comparator reads.
+     - row pg_low_no_ref (pgood_no_ref bench) at every corner
+   * - V10
+     - VOUT 1.2 to 0.4 V in 1 us: the 100 nA comparator flips only near VOUT 0.6 V, and
+       the minimum standard-vt pull-down, with its gate at VOUT, leaves PGOOD at 0.67 V
+       (tt) and 0.70 V (ss_cold).
+     - breaks the PGOOD-low requirement
+     - 200 nA tail, short second-stage gates, a 3:1 stack limit and an lvt output
+       pull-down of 4 um. Mismatch moved the figure by up to 80 mV with a 2 um pull-down,
+       so the row runs 30 samples a corner.
+     - row pg_brownout (pgood_brownout bench, falls of 1 us and 10 us) at every corner
+   * - V11
+     - +5 dBm onto a running core at VOUT 1.0 V, ss_cold, 100 pF: VOUT reaches 1.961 V and
+       the code-4 switch's drain to gate 1.983 V, because the clamp current waited for the
+       VOUT detector. The clamp bench started only from an empty store.
+     - breaks vout_p5dbm and device_stress
+     - The clamp current has no detector to wait for (V3). The clamp bench takes the
+       worst of the empty-store start and bursts onto a core settled at 1.0 and 1.2 V.
+     - vout_p5dbm and device_stress at every corner
