@@ -24,11 +24,12 @@ xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 p
 xq6 hold3 pump3 hold3 vss sky130_fd_pr__npn_05v5_W1p00L1p00
 xq8 vout pump4 vout vss sky130_fd_pr__npn_05v5_W1p00L1p00
 
-* pump capacitors, 0.6 pF: about 15 times a diode's capacitance, top plate on rf
-xcp1 rf pump1 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcp2 rf pump2 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcp3 rf pump3 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcp4 rf pump4 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* pump capacitors, 0.6 pF: about 15 times a diode's capacitance. The bottom plate is on rf,
+* where the match absorbs it, so that it does not divide the pump swing.
+xcp1 pump1 rf sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp2 pump2 rf sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp3 pump3 rf sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcp4 pump4 rf sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * hold capacitors, 1 pF, bottom plate on vss; the last one is the on-core store
 xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -36,11 +37,8 @@ xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch3 hold3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch4 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* pump bottom plates (2% of 0.6 pF) and wiring
-cbp1 pump1 vss 12f
-cbp2 pump2 vss 12f
-cbp3 pump3 vss 12f
-cbp4 pump4 vss 12f
+* pump bottom plates (2% of 4 x 0.6 pF) and wiring
+cbp_rf rf vss 48f
 cw_rf rf vss 8f
 cw_pump1 pump1 vss 2f
 cw_pump2 pump2 vss 2f
