@@ -1,28 +1,57 @@
 * trim_bank: shunt MIM bank on rf, 3-bit binary, straps high at vout
+
+* Gate driver of one bottom-plate switch, powered from its own strap. It holds the gate at
+* vss until the strap (VOUT) passes about 0.75 V, where a gate at VOUT turns the switch
+* fully on, and then drives the gate to the strap. Gated straight from VOUT, a switch is
+* half on near 0.6 V, a resistor close to its unit's reactance, and a cold start stalls there.
+.subckt trim_drive strap gate vss
+
+* pull-up of the sense node, about 50 nA at 1.2 V
+xpull0 stack1 vss strap strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull1 stack2 vss stack1 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull2 stack3 vss stack2 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull3 stack4 vss stack3 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull4 stack5 vss stack4 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull5 sense vss stack5 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* threshold: a 5 V nfet in subthreshold loses to the pull-up until its gate (the strap)
+* nears its threshold, then wins within about 50 mV; l 8 puts the crossing near 0.75 V
+xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* level restore: sense stays near 0.3 to 0.5 V below the threshold, so an inverter would
+* read it as low. This stage reads it against a weak pull-up instead.
+xenable_pull enable vss strap strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_sink enable sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffers, lvt so that they switch at 0.7 V at ss_cold, l 1 to limit the crossover current
+xbuffer0_p enable_bar enable strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xbuffer0_n enable_bar enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer1_p gate enable_bar strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xbuffer1_n gate enable_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends trim_drive
+
 .subckt trim_bank rf trim0 trim1 trim2 vss
 
-* fixed part, 24 fF. The synthesis asks for 110 fF from the bank at code 4 at tt, or 41 fF
-* fixed. With 36 fF the harvest runs found the best S11 at code 3 at tt, 1 at ss_cold and
-* 5 at ff_hot, so the fixed part was made one step (12 fF) smaller.
-xc_fixed rf vss sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+* units 19, 38 and 76 fF with no fixed part; an off switch leaves about 20% of its unit on
+* rf, so the step is about 15 fF at tt, 17 fF at ss_cold and 12 fF at ff_hot. The top
+* plates face the switches, so the bottom plates sit on rf and add nothing to the off state.
+xc_unit0 node0 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit1 node1 rf sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17
+xc_unit2 node2 rf sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
 
-* switched units 15, 30 and 60 fF; an off switch leaves about 20% of its unit on rf,
-* so the effective step is 12 fF. The step is kept small so that a code-4 unit whose
-* switch is still off early in a cold start detunes the match by only 48 fF.
-xc_unit0 rf node0 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xc_unit1 rf node1 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xc_unit2 rf node2 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+* bottom-plate switches, 0.5 um a fF: Q about 50 at ss_cold with the gate at 1.0 V
+xs0 node0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
+xs1 node1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 pd=21.16 as=4.35 ps=31.74
+xs2 node2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 pd=42.32 as=7.25 ps=52.9
 
-* bottom-plate switches, lvt so that they are on early in a cold start; 0.4 um a fF
-* keeps each branch's Q above 30 with the gate at 1.0 V at ss_cold
-xs0 node0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 pd=6.58 as=1.74 ps=13.16
-xs1 node1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 pd=12.58 as=3.48 ps=25.16
-xs2 node2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 pd=25.16 as=5.22 ps=37.74
+xdrive0 trim0 gate0 vss trim_drive
+xdrive1 trim1 gate1 vss trim_drive
+xdrive2 trim2 gate2 vss trim_drive
 
-* bottom plates and wiring
-cbp0 node0 vss 0.3f
-cbp1 node1 vss 0.6f
-cbp2 node2 vss 1.2f
+* bottom plates (2% of each unit) and wiring
+cbp0 rf vss 0.38f
+cbp1 rf vss 0.76f
+cbp2 rf vss 1.5f
 cw_rf rf vss 3f
 cw0 node0 vss 1f
 cw1 node1 vss 1f
