@@ -1,6 +1,6 @@
 * package: 50 ohm feed, off-core series inductor and pad
-* L1 79.16 nH from the loss-aware L-network at VOUT 1.05 V (make largesignal, tt)
-.subckt package emf port rf vss l1=79.16n
+* L1 77.62 nH from the loss-aware L-network at VOUT 1.05 V (make largesignal, tt)
+.subckt package emf port rf vss l1=77.62n
 
 * source impedance of the antenna feed
 rsource emf port 50

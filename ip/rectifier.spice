@@ -8,16 +8,17 @@
 * +5 dBm. Each sits in its own p-well with the body on its anode and its deep n-well on
 * its own cathode, so its npn has no collector voltage and does no harm.
 
-* diodes: w 20 um in 2 fingers of 10 um, l 0.15 um for the lowest drop at 10 uA
+* diodes: w 16 um in 2 fingers of 8 um, l 0.35 um. At ss_cold the lvt threshold is lower at
+* l 0.35 um than at 0.15 um, so 1.0 V needs 3.5% less input power, with 8 fF less on rf.
 * drain (anode) is the shared middle diffusion, the cathode the two outer ones
-xd1 vss vss pump1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd2 pump1 pump1 hold1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd3 hold1 hold1 pump2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd4 pump2 pump2 hold2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd5 hold2 hold2 pump3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd6 pump3 pump3 hold3 pump3 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
-xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16
+xd1 vss vss pump1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd2 pump1 pump1 hold1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd3 hold1 hold1 pump2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd4 pump2 pump2 hold2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd5 hold2 hold2 pump3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd6 pump3 pump3 hold3 pump3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 
 * wells of xd6 and xd8: the kit npn carries the p-well to deep n-well and deep n-well
 * to substrate junctions of a minimum device, about the size of these wells
