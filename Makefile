@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole test pytest signoff deps largesignal startup-deck plots
+.PHONY: all whole test pytest signoff deps largesignal plots crossings
 
 all: whole
 
@@ -35,9 +35,15 @@ signoff: deps
 largesignal: deps
 	$(PYTHON) benches/largesignal.py --output doc/largesignal_tt.txt
 
-startup-deck:
-	$(PYTHON) benches/make_startup.py
-
 # datasheet plots from the last signoff run
 plots: deps
 	$(PYTHON) doc/plots.py --spec build/signoff/sacharvest/spec --out doc
+
+# each block's shortest benches at the crossings of process, temperature and passives
+CROSSING_BENCHES ?= idle pgood pgood_slow startup
+crossings: deps
+	@mkdir -p build/crossings
+	@set -e; for corner in ss_cold_low_rc ff_hot_high_rc; do for bench in $(CROSSING_BENCHES); do \
+		out=build/crossings/$$bench.$$corner.txt; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner > $$out 2>&1 || echo "run failed" >> $$out; cat $$out; \
+	done; done

@@ -135,6 +135,83 @@ ss_cold, above the 0.99 V limit, because ibias_pg was only 2.3 nA at VOUT 0.95 V
 
 The efficiency bench at tt found VOUT into 300 kohm still moving by 43 to 82 mV after
 3 us, swinging between about 1.54 and 1.64 V. That is where the bias turns the clamp
-current on (1.61 V at tt), so the shunt and the detector appear to cycle. The load is
-left out of the best efficiency and printed as unsettled. The cause has not been
-confirmed by a run of its own yet, and the case is on the pending list.
+current on (1.61 V at tt), so the shunt and the detector appeared to cycle. The next
+section confirms the cause and gives the fix, after which 300 kohm settles again.
+
+## Clamp current without a step
+
+The first bias switched the clamp current on through a VOUT detector (a pfet on nb against
+a 0.45 uA sink, an inverter and a pfet switch in front of a 600 kohm resistor). At -10 dBm
+into 300 kohm with the hold capacitance only (efficiency bench, tt) VOUT saw-toothed
+between about 1.46 and 1.69 V with a period near 0.28 us. About 21 uA of OTA tail current
+came on at 1.61 V, more than the rectifier gives into that load, so VOUT fell until the
+detector let go and then climbed back. The same detector was slow the other way. With the
+core running at VOUT 1.0 V (ss_cold, 100 pF, 100 kohm) a +5 dBm burst took VOUT to 1.961 V
+and the code-4 switch's drain to gate to 1.983 V before the detector tripped near 1.92 V.
+
+The detector is gone. The clamp current now comes from a long pfet with its gate on nb and
+50 kohm of source degeneration, so it rises smoothly from a few nA at 1.2 V to about 1.1 uA
+at 1.77 V at ss_cold. The clamp's tail mirror was raised from 12 to 18 times that current,
+and its copy to twice, so that pbias follows a fast VOUT edge. Scratch sweeps of the whole
+IP with VOUT ramped slowly and no RF gave these bias currents into the clamp:
+
+| VOUT | tt | ss_cold |
+|---|---|---|
+| 1.2 V | 3.4 nA | 0.4 nA |
+| 1.5 V | 306 nA | 101 nA |
+| 1.77 V | 1.59 uA | 1.06 uA |
+| 1.85 V | 2.05 uA | 1.49 uA |
+
+With this cell the 300 kohm case settles at 1.477 V at tt (ripple bench), and the
+burst from 1.0 V at ss_cold peaks at 1.818 V (clamp bench). The cost is that the clamp now
+draws a few microamps from VOUT between 1.4 and 1.7 V, so VOUT into a light load settles
+lower than before (1.48 V against a mean near 1.59 V into 300 kohm at tt). The idle current
+at 1.2 V rose from 0.585 to 0.651 uA at tt. A larger tail also lifted the OTA's drive into
+the 100 kohm gate load, and the settled VOUT at +5 dBm fell from 1.873 to 1.817 V at ss_cold.
+
+Removing the detector also took its 20/4 um sink off nb, which lowers that node's
+capacitance by roughly 0.7 pF. ibias_pg is the same copy of the core as before, and at a
+steady VOUT it is unchanged (50.8 nA at 1.2 V at tt in the sweeps).
+
+On the pgood bench's 10 us ramp at ss_cold (scratch deck), ibias_pg now reaches 25 nA at
+22.3 us (VOUT 0.875 V) against 31.7 us before, and holds the same 36.4 nA once settled.
+The nominal rising trip stays at 0.958 V and the hysteresis at 93.0 mV.
+
+With the smoother clamp current the -3 dBm step at ff_hot settles in about 1.1 us, so the
+clamp bench now records 1.4 us after that step.
+
+## Power-good before vref is valid and in a brown-out
+
+vref is only valid above VOUT 0.5 V. With vref at 0 V below that (pgood_no_ref, 4 ms ramp),
+the comparator reads "above" as soon as the bias runs, and PGOOD followed VOUT up to
+0.496 V at tt and 0.500 V at ff_hot. ss_cold passed at 0.012 V only because its bias starts
+near VOUT 0.6 V. We added a VOUT detector that needs no reference: a standard-vt pfet with
+its gate on vss against half the bias current. Its output (ready) opens the pull-down of
+pgood_b and lets a long lvt pfet hold pgood_b at VOUT, so PGOOD stays low until VOUT
+passes about 0.62 V at ff_hot, 0.72 V at tt and 0.78 V at ss_cold. The row now reads
+0.002 V at tt, 0.006 V at ss_cold and 0.0003 V at ff_hot. The detector's devices are large,
+and 30 mismatch samples a corner moved the figure by under 1 mV, so the row runs without
+samples.
+
+A fall from 1.2 to 0.4 V in 1 us (pgood_brownout, 100 ohm source) left PGOOD at 0.67 V at
+tt and 0.70 V at ss_cold after VOUT had passed 0.6 V. The 100 nA tail took about 250 ns
+after the falling trip to pull first 0.4 V below VOUT. By then VOUT was near 0.6 V, the
+minimum standard-vt pull-down had almost no gate drive, and PGOOD sat above VOUT because
+the standard-vt pull-up stops conducting back into VOUT below its own threshold. The VOUT
+edge also coupled pgood_b 0.16 V below vss at ss_cold. The tail is now four units (200 nA),
+the second stage has short gates on first, and the output pull-down is an lvt device of
+4 um. With a 2 um pull-down, one of 30 mismatch samples at ss_cold still reached 0.080 V,
+so this row runs with mismatch. With 4 um the worst of 90 samples is 0.015 V (tt).
+
+A first version with xsecond_p and xhold_p both lvt at l = 0.5 um, against a 1:1 copy of
+the bias current in the stack, moved the rising trip at ff_hot from 0.952 to 0.974 V, and
+two of 30 samples never tripped (pgood). At 70 C an lvt pfet of that length leaks about
+20 nA with no gate drive, and together they out-sourced the 60 nA stack. xhold_p is now
+0.42/4 um and the stack copy is 3:1.
+
+The pgood cell now draws 0.22 uA at VOUT 1.2 V (about 0.1 uA before), and the idle bench
+reads 0.709 uA at tt.
+
+In the brown-out bench, 50 ns steps left PGOOD ringing by up to 0.17 V after the fall at
+ff_hot, so the steps are 10 ns. In one mismatch draw at tt the operating point overflowed
+inside the clamp's poly gate resistor, so that bench starts from zero with uic.
