@@ -28,6 +28,11 @@ xbuffer0_p enable_bar enable strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 
 xbuffer0_n enable_bar enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer1_p gate enable_bar strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xbuffer1_n gate enable_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* With its strap at vss the driver has no supply and the gate would float, pumped by the
+* RF on the switch's drain. This diode returns it to the strap and is reverse or unbiased
+* whenever the strap is high.
+xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends trim_drive
 
 .subckt trim_bank rf trim0 trim1 trim2 vss
