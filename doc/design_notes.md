@@ -215,3 +215,132 @@ reads 0.709 uA at tt.
 In the brown-out bench, 50 ns steps left PGOOD ringing by up to 0.17 V after the fall at
 ff_hot, so the steps are 10 ns. In one mismatch draw at tt the operating point overflowed
 inside the clamp's poly gate resistor, so that bench starts from zero with uic.
+
+## Trim bank drivers, trim range and rectifier input power
+
+### Pump capacitor bottom plates
+
+The pump capacitors had their top plates on rf, so each bottom plate (about 12 fF, 2% of
+0.6 pF) loaded its pump node and divided the pump swing. They are now turned over and the
+48 fF of bottom plate sits on rf, where the match absorbs it. In a scratch sweep of the
+rectifier alone at ss_cold (ideal sine, 100 kohm and 1 uA beside it) the input power for
+VOUT 1.0 V moved only from 77.8 to 77.7 uW, and the input capacitance rose by 7 fF.
+
+### Half-on trim switches
+
+With each switch gated straight from its strap, harvest at ss_cold settled at 0.61 to
+0.64 V at codes 4 to 7, with S11 near -14 dB and about a third of the port power in the
+bank. A switch with its gate at VOUT is half on near 0.6 V, a resistor close to its unit's
+reactance, and that state holds itself: lower VOUT, more loss, lower VOUT. A first
+re-centred bank (units of 23, 46 and 92 fF, still gated from the straps) showed the same
+state at the best code: scratch copies of the harvest deck at ss_cold, code 2, settled at
+0.936 V from a 1.0 V start and at 0.653 V from 0.3 V, with 27 uW in the bank.
+
+Each switch now has its own driver (trim_drive), powered from its strap. It keeps the gate
+at vss until the strap passes a threshold and then drives the gate to the strap. The
+threshold comes from a 5 V nfet in subthreshold against a stack of long lvt pfets, so it
+follows the process roughly as the switch does. On a slow ramp of the strap (scratch,
+0.3 to 1.3 V in 20 us, 30 fF of gate load) the gate rose at 0.75 V at tt, between 0.72 and
+0.80 V at ss_cold and at 0.70 V at ff_hot. Each driver whose strap is high draws 69 nA at
+tt, 45 nA at ss_cold and 75 nA at ff_hot with the strap at 1.2 V.
+
+A driver whose strap is at vss has no supply, and its output devices leave the gate
+floating against the RF that the off switch's drain couples onto it. A diode-connected lvt
+nfet from the gate to the strap holds it near vss then, and carries no current while the
+strap is high.
+
+Below the threshold every switch is off, so a cold start begins at the bank's lowest
+capacitance. That state has to reach the threshold by itself, which it does while the best
+code is no more than about three steps up: code 0 settles at 0.81 V at ss_cold (harvest).
+This is also why the driver has no hysteresis. A variant whose extra pull-up was switched
+off once the gate was high held the switch on down to about 0.65 V at tt, but at ss_cold
+it powered up on at 0.3 V, and at a detuned code it would cycle between the on state and
+the all-off state instead of settling.
+
+| Code at ss_cold | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| VOUT from 1.0 V (V) | 0.831 | 0.931 | 0.972 | 0.927 | 0.830 |
+| VOUT from 0.3 V (V) | | | 0.985 | 0.942 | 0.574 |
+
+The table comes from scratch copies of the harvest deck (4 us, the bank with drivers and
+the 20/0.15 um diodes, schematic). The best code was 2 there. Codes 2 and 3 agree within
+15 mV between the two starts. Code 4, two steps above the best, does not: from 1.0 V the
+drivers turn the switches off at about 0.8 V and VOUT stays in the all-off state, and from
+0.3 V the switches turn on at the threshold, VOUT falls again and the drivers, slow to turn
+off at 0 C, hold the gates half on at 0.57 V. With the 16/0.35 um diodes the best code at
+ss_cold is 3 and code 4 (best + 1) settles at 0.912 V from 1.0 V (harvest).
+
+### Trim range
+
+| Corner | Best code | VOUT (V) | S11 (dB) |
+|---|---|---|---|
+| tt | 4 | 1.080 | -19.0 |
+| ss_cold | 3 | 0.9997 | -21.9 |
+| ff_hot | | | |
+
+The bank's own MIM moves with the capacitor corner (about +14% at ss_cold and -14% at
+ff_hot), so the best code spreads wider than the capacitance the match asks for. With the
+old 12 fF step the best codes were 2, 4 and 7. The step is now about 15 fF at tt (17 fF at
+ss_cold, 12 fF at ff_hot), inside the S11 window of about 21 to 26 fF, and there is no
+fixed part. A wider step would centre the codes further but puts the all-off state of a
+cold start further below the tune at ss_cold.
+
+### Sensitivity at ss_cold
+
+Input power for VOUT 1.0 V from scratch sweeps of the rectifier alone at ss_cold (ideal
+sine, 100 kohm and 1 uA beside it), with the pump capacitors turned over unless noted:
+
+| Rectifier | Input power (uW) | Input capacitance (fF) |
+|---|---|---|
+| 20/0.15 um diodes, bottom plates on the pump nodes | 77.8 | 230 |
+| 20/0.15 um | 77.7 | 237 |
+| xd3, xd5 and xd7 in wells of their own | 104.1 | 359 |
+| xd4 in a well of its own | 80.8 | 259 |
+| 40/0.15 um | 75.0 | 327 |
+| xd5 and xd7 at 40 um | 77.0 | 255 |
+| pump capacitors 1 pF | 77.8 | 274 |
+| hold capacitors 2 pF | 77.7 | 238 |
+| 20/0.25 um | 75.2 | 246 |
+| 20/0.35 um | 73.8 | 256 |
+| 18/0.35 um | 74.4 | 243 |
+| 16/0.35 um (chosen) | 75.0 | 229 |
+| 14/0.35 um | 75.8 | 216 |
+| 10/0.5 um | 79.4 | 197 |
+| xd6 and xd8 wells without their npn (not buildable) | 67.4 | 195 |
+
+The last row shows that the wells of xd6 and xd8, which device stress needs, cost about
+10 uW. The other changes move the input power by a few percent at most, and those that
+save power add capacitance on rf, which moves every best code down. 16/0.35 um saves 2.7 uW
+and takes 8 fF off rf.
+
+| Attempt | What changed | VOUT ss_cold (V) | VOUT tt (V) | S11 ss_cold (dB) | Port power ss_cold (uW) |
+|---|---|---|---|---|---|
+| before | | 0.953 | 1.065 | -21.8 | 99.3 |
+| 1 | pump capacitors turned over, L1 77.77 nH, units of 23, 46 and 92 fF gated from the straps | 0.936 | 1.066 | -22.0 | 99.5 |
+| 2 | drivers on the switches, units of 19, 38 and 76 fF | 0.972 | not run | -19.5 | 99.0 |
+| 3 | diodes 16/0.35 um, L1 77.62 nH | 0.9997 | 1.080 | -21.9 | not printed |
+
+Attempts 1 and 2 are scratch copies of the harvest deck at the best code, attempt 3 is the
+harvest bench. In attempt 2 the bank took 3.5 uW at ss_cold against 4.4 uW before, because
+the units that are on at the best code are smaller and their gates are fully driven.
+
+### Where the sensitivity row stands
+
+At ss_cold the best code gives 0.9997 V at -10 dBm (harvest), so vout_m10dbm misses by
+0.3 mV and the 0.3 dB asked for extraction is not there. In scratch copies of the harvest
+deck at that code the port takes about 99 uW, the bank 4.5 uW and the rectifier 74.5 uW, so
+the inductor takes about 20 uW, as expected for a match of Q near 10 against 50. At
+-10.3 dBm the rectifier would get about 70 uW, while it needs about 75 uW for 1.0 V with
+the IP's draw beside the 100 kohm load, about 7% more than it gets. The sweeps above move
+the rectifier's input power by a few percent at most, and the changes that save power add
+capacitance on rf, which the trim range can't absorb at every corner. The wells of xd6 and
+xd8 cost about 10 uW, and device stress at +5 dBm needs them. After the three attempts we
+consider the row out of reach at ss_cold for a Dickson of diode-connected devices on the
+schematic, with 0.9997 V as the best figure. A lower drop per stage would need the diodes'
+gates biased from the chain, which this rectifier does not allow.
+
+### Run times
+
+The drivers' long devices at nanoampere currents slow the transient. On one thread a
+harvest run took 7.9 min at ss_cold and 7.1 min at tt (about 4.5 min before), and a
+startup run 11.9 min at ss_cold.
