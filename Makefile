@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole test pytest signoff deps largesignal plots crossings
+.PHONY: all whole test pytest signoff deps largesignal plots crossings FORCE
 
 all: whole
 
@@ -39,11 +39,18 @@ largesignal: deps
 plots: deps
 	$(PYTHON) doc/plots.py --spec build/signoff/sacharvest/spec --out doc
 
-# each block's shortest benches at the crossings of process, temperature and passives
-CROSSING_BENCHES ?= idle pgood pgood_slow startup
-crossings: deps
+# each block's shortest benches at the crossings of process, temperature and passives,
+# one run a bench and corner, so `make -j8 crossings` runs them side by side
+CROSSING_BENCHES ?= idle pgood pgood_slow pgood_no_ref pgood_brownout clamp_mismatch startup harvest
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_high_rc
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	@cat $^
+
+build/crossings/%.txt: FORCE | deps
 	@mkdir -p build/crossings
-	@set -e; for corner in ss_cold_low_rc ff_hot_high_rc; do for bench in $(CROSSING_BENCHES); do \
-		out=build/crossings/$$bench.$$corner.txt; \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner > $$out 2>&1 || echo "run failed" >> $$out; cat $$out; \
-	done; done
+	@$(SIGNOFF) sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+		--out build/crossings/$* > $@ 2>&1 || echo "run failed" >> $@
+
+FORCE:

@@ -241,8 +241,30 @@ schematic.
      - Severity
      - Result and fix
      - Covered by
-V1_ROW
-V2_ROW
+   * - V1
+     - ss_cold, -10 dBm, codes 4 to 7 settle at VOUT 0.61 to 0.64 V with S11 near -14 dB.
+       At code 4 the bank takes 31.7 uW of the port's 96.6 uW, because a bottom-plate
+       switch gated from its strap (VOUT) is half on, a resistor near its unit's reactance.
+     - traps a cold start
+     - Each switch has a driver that holds its gate at vss until the strap passes about
+       0.75 V and then drives it to the strap, with a diode that returns the gate to the
+       strap when the driver is unpowered. VOUT settled from 0.3 V and from 1.0 V at the
+       trimmed code differ by 0.13 mV at tt, 17.3 mV at ss_cold and 0.32 mV at ff_hot, and
+       the least start-up margin is 0.72, 0.14 and 1.74 uA (startup). The driver's long
+       pull-ups are built of l 5 segments, because the model swung floating nodes of l 20
+       stacks below vss (design notes).
+     - row low_start and cold_start_margin (startup) at every corner
+   * - V2
+     - vout_m10dbm at ss_cold is 0.953 V at the best code. About 1.0 V needs -9.8 dBm, and
+       tt has 0.27 dB in hand. Of 99.3 uW at the port the rectifier gets 73.5 uW, the bank
+       4.3 uW and the inductor about 21.5 uW.
+     - blocks vout_m10dbm at ss_cold
+     - Three recorded attempts (pump capacitors turned over and a re-centred bank, drivers on
+       the trim switches, diodes of 16/0.35 um with L1 at 77.62 nH) took ss_cold to 0.9997 V
+       at its best code 3. Scratch sweeps of the rectifier alone moved its input power by a
+       few percent at most, and the wells of xd6 and xd8 that device stress needs cost about
+       10 uW. *Open*: no margin for extraction, listed with its best figure.
+     - vout_m10dbm (harvest) at every corner; the attempts in the design notes
    * - V3
      - -10 dBm into 300 kohm at tt, hold capacitance only: VOUT saw-tooths between 1.47
        and 1.68 V with a period near 0.28 us, because about 21 uA of clamp current switched
@@ -265,8 +287,23 @@ V2_ROW
        The bench prints it as trim_code and then runs at the corner's own temperature.
      - whole_typical, whole_corners, cold_start_margin, low_start; trim codes in the
        README
-V5_ROW
-V6_ROW
+   * - V5
+     - The pump capacitors' bottom plates (about 12 fF each) sat on the pump nodes and
+       divided the pump swing.
+     - wrong sizing, small
+     - Turned over, so the 48 fF of bottom plate sits on rf and is absorbed by the match.
+       The rectifier alone at ss_cold needed 77.7 uW for 1.0 V against 77.8 uW before
+       (scratch sweep), and its input capacitance rose by 7 fF.
+     - vout_m10dbm and s11_m10dbm (harvest) at every corner
+   * - V6
+     - The best codes 2, 4 and 7 already reached the range's edges on the schematic, and
+       extraction adds capacitance on rf, which moves every best code down.
+     - risks vout_m10dbm once extracted
+     - Units of 19, 38 and 76 fF with no fixed part, a step of about 15 fF at tt (17 fF at
+       ss_cold, 12 fF at ff_hot). The best codes are now 3 at ss_cold, 4 at tt and 6 at
+       ff_hot (harvest), so there are three codes below and one above to spare, and the
+       capacitance that extraction adds moves the codes towards the middle.
+     - vout_m10dbm and s11_m10dbm (harvest, every code printed) at every corner
    * - V7
      - The clamp's set point was never run under mismatch. The loop gain is only about 4,
        so the OTA's and divider's offsets reach VOUT almost threefold, against 66 mV of

@@ -1,4 +1,15 @@
 * bias: PTAT reference from VOUT, a flat current for pgood and a clamp current that rises with VOUT
+
+* One segment of the start-up pull-up, gate on vss: four lvt pfets of l 5 in series stand
+* for one of l 20. At l 10 and above the kit's model swings a floating stack node several
+* volts below vss when VOUT rises fast.
+.subckt bias_pull top bottom well vss
+xp0 mid1 vss top well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 mid2 vss mid1 well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 mid3 vss mid2 well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 bottom vss mid3 well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bias_pull
+
 .subckt bias vout ibias_pg ibias_clamp vss
 
 * beta multiplier, both branches about 50 nA in weak inversion: I = n VT ln(4) / R
@@ -12,20 +23,20 @@ xmn2d pb nb ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xr ns vss vss sky130_fd_pr__res_xhigh_po_0p35 l=130 $ 0.96 Mohm sets 50 nA at 27 C
 
 * start-up: x stays high until the loop runs, then xms2 holds it low
-xms3_1 s1 vss vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ten lvt in series: beats the leakage of xms2 from 0.6 V, and stays under xms2 at 1.95 V
-xms3_2 s2 vss s1 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_3 s3 vss s2 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_4 s4 vss s3 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_5 s5 vss s4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_6 s6 vss s5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_7 s7 vss s6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_8 s8 vss s7 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_9 s9 vss s8 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3_10 x vss s9 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3_1 vout s1 vout vss bias_pull $ ten segments in series: beats the leakage of xms2 from 0.6 V, and stays under xms2 at 1.95 V
+xms3_2 s1 s2 vout vss bias_pull
+xms3_3 s2 s3 vout vss bias_pull
+xms3_4 s3 s4 vout vss bias_pull
+xms3_5 s4 s5 vout vss bias_pull
+xms3_6 s5 s6 vout vss bias_pull
+xms3_7 s6 s7 vout vss bias_pull
+xms3_8 s7 s8 vout vss bias_pull
+xms3_9 s8 s9 vout vss bias_pull
+xms3_10 s9 x vout vss bias_pull
 xms2 x nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 times xmn1, well above the pull-up at 1.95 V ff_hot
 xms1 pb x nb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick from pb into nb, small since it is off once running
 * The stack is a slow RC line, so on a fast VOUT edge this capacitor lifts x instead.
-xcsu vout x sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF against about 9 fF on x
+xcsu vout x sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF against at most about 9 fF on x
 cbp_su vout vss 0.4f
 
 * pgood current, about 50 nA

@@ -1,18 +1,28 @@
 * trim_bank: shunt MIM bank on rf, 3-bit binary, straps high at vout
 
+* One weak pull-up segment, gate on vss: four lvt pfets of l 5 in series stand for one of
+* l 20. At l 10 and above the kit's model swings a floating stack node several volts below
+* vss when the strap rises.
+.subckt trim_pull top bottom strap vss
+xp0 mid1 vss top strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 mid2 vss mid1 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 mid3 vss mid2 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 bottom vss mid3 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends trim_pull
+
 * Gate driver of one bottom-plate switch, powered from its own strap. It holds the gate at
 * vss until the strap (VOUT) passes about 0.75 V, where a gate at VOUT turns the switch
 * fully on, and then drives the gate to the strap. Gated straight from VOUT, a switch is
 * half on near 0.6 V, a resistor close to its unit's reactance, and a cold start stalls there.
 .subckt trim_drive strap gate vss
 
-* pull-up of the sense node, about 50 nA at 1.2 V
-xpull0 stack1 vss strap strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull1 stack2 vss stack1 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull2 stack3 vss stack2 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull3 stack4 vss stack3 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull4 stack5 vss stack4 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull5 sense vss stack5 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up of the sense node, about 50 nA at 1.2 V, six segments
+xpull0 strap stack1 strap vss trim_pull
+xpull1 stack1 stack2 strap vss trim_pull
+xpull2 stack2 stack3 strap vss trim_pull
+xpull3 stack3 stack4 strap vss trim_pull
+xpull4 stack4 stack5 strap vss trim_pull
+xpull5 stack5 sense strap vss trim_pull
 
 * threshold: a 5 V nfet in subthreshold loses to the pull-up until its gate (the strap)
 * nears its threshold, then wins within about 50 mV; l 8 puts the crossing near 0.75 V
@@ -20,7 +30,7 @@ xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 a
 
 * level restore: sense stays near 0.3 to 0.5 V below the threshold, so an inverter would
 * read it as low. This stage reads it against a weak pull-up instead.
-xenable_pull enable vss strap strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_pull strap enable strap vss trim_pull
 xenable_sink enable sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffers, lvt so that they switch at 0.7 V at ss_cold, l 1 to limit the crossover current

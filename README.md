@@ -79,27 +79,27 @@ The plots are drawn by doc/plots.py from the same run (`make plots` after `make 
 
 | Cell | File | What it is |
 |---|---|---|
-| trim_bank | ip/trim_bank.spice | 36 fF fixed MIM and units of 15, 30 and 60 fF, each grounded through an lvt bottom-plate switch on its strap |
-| rectifier | ip/rectifier.spice | four Dickson stages of diode-connected nfet_01v8_lvt (20 um, 2 fingers), 0.6 pF pump and 1 pF hold MIM |
+| trim_bank | ip/trim_bank.spice | MIM units of 19, 38 and 76 fF with no fixed part, each grounded through an lvt bottom-plate switch whose driver holds it off until its strap passes about 0.75 V |
+| rectifier | ip/rectifier.spice | four Dickson stages of diode-connected nfet_01v8_lvt (16/0.35 um, 2 fingers), 0.6 pF pump MIM with the bottom plate on rf, 1 pF hold MIM |
 | divider | ip/divider.spice | 65 res_xhigh_po units in segments of 22, 19, 4 and 20 with MIM speed-up capacitors, 0.3 uA at 1.2 V |
-| bias | ip/bias.spice | 50 nA beta-multiplier with start-up, a copy for pgood and a clamp current that turns on above VOUT 1.6 V |
-| clamp | ip/clamp.spice | five-transistor OTA on tap_clamp against vref, driving an nfet_01v8 shunt through a 100 kohm gate load |
-| pgood | ip/pgood.spice | NMOS pair with lvt loads, tap_rise or tap_fall chosen by PGOOD, and an output that stays low until the bias runs |
+| bias | ip/bias.spice | 50 nA beta-multiplier with start-up, a copy for pgood and a clamp current that rises smoothly with VOUT through 50 kohm of source degeneration |
+| clamp | ip/clamp.spice | five-transistor OTA on tap_clamp against vref, with a tail 18 times the bias cell's clamp current, driving an nfet_01v8 shunt through a 100 kohm gate load |
+| pgood | ip/pgood.spice | NMOS pair with lvt loads, tap_rise or tap_fall chosen by PGOOD, an output held low until a VOUT detector trips, and an lvt output pull-down for fast brown-outs |
 | sacharvest | ip/sacharvest.spice | top level, connections only |
 
 The off-core parts of a testbench are in benches/package.spice: the 50 ohm source, L1 of
-79.16 nH with the series resistance of Q 50 at 915 MHz, and a 50 fF pad estimate.
+77.62 nH with the series resistance of Q 50 at 915 MHz, and a 50 fF pad estimate.
 
 ## Matching
 
 L1 and the bank come from loss-aware matching synthesis. The benches/largesignal.py run
 (`make largesignal`) drives the rectifier alone at several RF peaks and takes its input as
 a parallel R and C from the fundamentals of the input voltage and current
-(doc/largesignal_tt.txt). At VOUT 1.05 V into 100 kohm the rectifier is 5.1 kohm in
-parallel with 216 fF and takes 67 uW. The L-network from 50 ohm with the inductor's
-series resistance in the solve then needs 79.16 nH and 164 fF added to the rectifier's
-own capacitance, and loses 0.87 dB in the inductor. A lossless solve would ask for
-87.44 nH and 127 fF, which is outside the S11 window of about 7%.
+(doc/largesignal_tt.txt). At VOUT 1.05 V into 100 kohm the rectifier is 4.890 kohm in
+parallel with 217.0 fF and takes 66.6 uW. The L-network from 50 ohm with the inductor's
+series resistance in the solve then needs 77.62 nH and 169.5 fF added to the rectifier's
+own capacitance, and loses 0.85 dB in the inductor. A lossless solve would ask for
+85.56 nH and 133.0 fF, which is outside the S11 window of about 7%.
 
 The solver is `python3 -m sacharvest.match l|t|pi`. For example,
 

@@ -270,13 +270,37 @@ drivers turn the switches off at about 0.8 V and VOUT stays in the all-off state
 off at 0 C, hold the gates half on at 0.57 V. With the 16/0.35 um diodes the best code at
 ss_cold is 3 and code 4 (best + 1) settles at 0.912 V from 1.0 V (harvest).
 
+### Long pfets in the drivers
+
+The first clamp run with the drivers reported 2.50 V of drain to source on a pull-up pfet of
+the code-4 driver at tt (empty store, +5 dBm). The stack nodes between the 0.42/20 um lvt
+pfets swung down to -1.8 V as the strap rose. Nothing in the circuit can pull a node that
+sits between two pfets in the strap's well below vss, and a scratch deck with one such
+pair, its source and well ramped from 0 to 1.8 V in 0.5 us, showed the same swing to
+-5.3 V. The swing was -0.2 V at l 8 and none at l 6 and below, so it comes from the model at
+long lengths. Each l 20 pfet of the drivers is now four of l 5 in series (trim_pull). The
+DC levels of the driver are unchanged (gate at vss up to a strap of 0.75 V and at the strap
+from 0.80 V at tt), and the stack nodes stay between vss and the strap.
+
+The same scratch ramps show that the driver lags a fast strap. Its sense node is charged
+through the long pull-up, so on a ramp of 0.05 V/us the gate follows the strap from 0.45 to
+0.64 V before the sense node catches up and turns it off until 0.74 V. A cold start from
+the antenna fills the store far more slowly, and the start-up bench holds each VOUT level
+long enough for the driver to settle.
+
+The bias core's start-up pull-up had the same ten-high stack of l 20 pfets, and a scratch
+deck of the bias alone with VOUT ramped to 1.8 V in 0.5 us swung its nodes to -5.5 V. It is
+now ten segments of four l 5 pfets (bias_pull). A DC sweep of the bias alone from VOUT 0.3
+to 1.9 V gives the same pgood and clamp currents as before, and the ramp leaves every stack
+node between vss and VOUT.
+
 ### Trim range
 
 | Corner | Best code | VOUT (V) | S11 (dB) |
 |---|---|---|---|
 | tt | 4 | 1.080 | -19.0 |
 | ss_cold | 3 | 0.9997 | -21.9 |
-| ff_hot | | | |
+| ff_hot | 6 | 1.135 | -17.9 |
 
 The bank's own MIM moves with the capacitor corner (about +14% at ss_cold and -14% at
 ff_hot), so the best code spreads wider than the capacitance the match asks for. With the
@@ -284,6 +308,10 @@ old 12 fF step the best codes were 2, 4 and 7. The step is now about 15 fF at tt
 ss_cold, 12 fF at ff_hot), inside the S11 window of about 21 to 26 fF, and there is no
 fixed part. A wider step would centre the codes further but puts the all-off state of a
 cold start further below the tune at ss_cold.
+
+The table comes from harvest runs at each corner (schematic). ss_cold has three codes to
+spare below its best and ff_hot one above, and the capacitance that extraction adds on rf
+moves every best code down, towards the middle.
 
 ### Sensitivity at ss_cold
 
