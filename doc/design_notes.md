@@ -372,3 +372,43 @@ gates biased from the chain, which this rectifier does not allow.
 The drivers' long devices at nanoampere currents slow the transient. On one thread a
 harvest run took 7.9 min at ss_cold and 7.1 min at tt (about 4.5 min before), and a
 startup run 11.9 min at ss_cold.
+
+## Crossings of process, temperature and passives
+
+The specification's ranges allow the slow process at 0 C with resistors and capacitors at
+their low ends, and the fast process at 70 C with them at their high ends. benches/crossings.toml
+defines these two corners, and `make -j6 crossings` runs each block's shortest benches at
+both, one ngspice thread a run, on the schematic. The table is from that run. Each bench runs
+at the VOUT its block must work at: the power-good benches from VOUT 0, the idle bench at
+1.2 V, the start-up bench from 0.1 V up, the harvest bench from 1.0 V and the clamp bench
+onto a core at 1.7 V. Mismatch rows take 30 fixed-seed samples.
+
+| Bench | Row | Limit | ss_cold_low_rc | ff_hot_high_rc | Status |
+|---|---|---|---|---|---|
+| idle | idle_current | at most 2 uA | 0.807 | 1.560 | met |
+| pgood | pg_rise, mean and 3 sigma | 0.91 to 0.99 V | 0.938 to 0.976 | 0.936 to 0.977 | met |
+| pgood | pg_hysteresis | 40 to 120 mV | 88.0 | 84.4 | met |
+| pgood | pg_low_at_start | at most 0.2 V | 0.015 | 0.005 | met |
+| pgood_slow | pg_slow_low | at most 0.2 V | 0.005 | 0.0001 | met |
+| pgood_slow | pg_slow_rise | 0.91 to 0.99 V | 0.955 | 0.956 | met |
+| pgood_no_ref | pg_low_no_ref | at most 0.2 V | 0.006 | 0.0003 | met |
+| pgood_brownout | pg_brownout, worst of 30 | at most 0.2 V | 0.003 | 0.010 | met |
+| clamp_mismatch | clamp_mismatch, 3 sigma | at most 1.95 V | 1.868 | 1.761 | met |
+| startup | trim_code | | 4 | 6 | |
+| startup | cold_start_margin | at least 0 uA | 0.102 | 2.227 | met |
+| startup | low_start | at most 25 mV | 24.59 | 0.3 | met, 0.4 mV in hand at ss_cold_low_rc |
+| harvest | vout_m10dbm at the best S11 | at least 1.0 V | 0.969 (code 5) | 1.145 (code 4) | missed at ss_cold_low_rc |
+| harvest | s11_m10dbm | at most -10 dB | -22.3 | -17.1 | met |
+
+With the capacitors low, the best match at ss_cold_low_rc moves up to code 5, and code 4
+gives the most VOUT there (0.984 V). Both stay below 1.0 V, so this crossing adds nothing new
+to the sensitivity row that signoff/pending already holds at ss_cold. Codes 0, 1 and 7 all
+settle near 0.737 V with S11 near -4.9 dB. They are detuned far enough that VOUT falls below
+the trim drivers' turn-on, so every switch opens and the bank sits at its all-off state,
+which is the intended behaviour of the drivers.
+
+At ss_cold_low_rc the start-up bench settles higher from 0.3 V (1.006 V) than from 1.0 V
+(0.982 V). The row is met with 0.4 mV in hand, so it is kept as it is and named here as the
+tightest figure of the crossings. The clamp, ripple and whole benches were not run at the
+crossings, because the clamp_mismatch bench is the clamp's shortest bench and the whole and
+ripple benches are not any block's shortest.
