@@ -3,52 +3,49 @@
 
 import sys
 
-import numpy as np
-
 import rfbench
 import trim
 
 LOAD_OHM = 100e3
-LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5] + [0.5 + 0.05 * k for k in range(1, 11)]
-STEP_DWELL = 1.2e-6
-STEP_WINDOW = 0.2e-6
+
+# A cold start into a 100 nF store is slow against the trim drivers, so each level runs
+# from its own operating point. Fine steps around the drivers' turn-on (0.60 to 0.72 V
+# over the corners) and the VOUT that the all-off bank reaches on its own (0.71 to 0.82 V).
+LEVELS = [0.1, 0.3, 0.5, 0.6, 0.65] + [round(0.675 + 0.025 * k, 3) for k in range(8)] + [0.9, 1.0]
+DWELL = 1.0e-6
+WINDOW = 0.2e-6
 
 LOW_STARTS = (0.3, 1.0)
 SETTLE = 4e-6
 MOVING = 2e-3
 
 
-def margin_deck(head, code, record):
-    points = ["0 0"]
-    time = 0.0
-    for level in LEVELS:
-        points.append(f"{time + 0.05e-6:.3e} {level:.2f}")
-        time += STEP_DWELL
-        points.append(f"{time:.3e} {level:.2f}")
+def level_name(level):
+    return f"margin_{round(level * 1000):04d}"
+
+
+def margin_deck(head, code, level, record):
     return head + f"""
 {trim.rf_source()}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 cpgood pgood 0 50f
 {trim.straps(code)}
 
-* VOUT forced in steps; what the source sinks is what the rectifier gives beyond the IP
-vforce force 0 pwl({" ".join(points)})
+* VOUT forced; what the source sinks is what the rectifier gives beyond the IP
+vforce force 0 {level:.4f}
 rforce force vout 10
 
 * vref is valid above VOUT 0.5 V and follows VOUT below it
 bref vref_bench 0 v = min(v(vout), {{vref}})
 rref vref_bench vref 10k
 
-""" + trim.transient(time, "i(vforce)", record)
+.ic v(vout)={level:.4f} {trim.hold_nodes(level)}
+""" + trim.transient(DWELL, "i(vforce)", record)
 
 
-def margins(t, current, levels=LEVELS, dwell=STEP_DWELL, window=STEP_WINDOW, load=LOAD_OHM):
-    """Current beyond the load at each forced level, from the last window of each step."""
-    result = {}
-    for k, level in enumerate(levels):
-        end = (k + 1) * dwell
-        result[level] = trim.delivered(t, current, end, window) - level / load
-    return result
+def margin(t, current, level, end=DWELL, window=WINDOW, load=LOAD_OHM):
+    """Current beyond the load at a forced level, from the last window of its run."""
+    return trim.delivered(t, current, end, window) - level / load
 
 
 def worst(values):
@@ -83,17 +80,19 @@ def main():
     folder, head = rfbench.header("cold start at -10 dBm, trimmed")
     code = trim.trimmed_code(folder, head)
 
-    # margin with VOUT forced
-    rfbench.simulate(folder, "margin", margin_deck(head, code, "margin.txt"))
-    t, columns = rfbench.read(folder / "margin.txt", ["i"])
-    try:
-        found = margins(t, columns["i"])
-    except ValueError as error:
-        sys.exit(f"startup: {error}")
-    for level, value in found.items():
-        print(f"margin_{round(level * 100):03d}_ua = {value * 1e6:.4f}")
+    # margin with VOUT forced, one run a level
+    found = {}
+    for level in LEVELS:
+        name = level_name(level)
+        rfbench.simulate(folder, name, margin_deck(head, code, level, f"{name}.txt"))
+        t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+        try:
+            found[level] = margin(t, columns["i"], level)
+        except ValueError as error:
+            sys.exit(f"startup, {name}: {error}")
+        print(f"{name}_ua = {found[level] * 1e6:.4f}")
     level, value = worst(found)
-    print(f"margin_level_v = {level:.2f}")
+    print(f"margin_level_v = {level:.3f}")
     print(f"margin_ua = {value * 1e6:.4f}")
 
     # settled VOUT from a low and a high start

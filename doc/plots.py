@@ -51,15 +51,15 @@ def startup(spec, out):
     fig, axis = plt.subplots(figsize=(5, 3))
     for corner in CORNERS:
         values = figures(spec / "startup" / corner)
-        points = sorted((int(name[7:10]) / 100, value) for name, value in values.items()
-                        if re.fullmatch(r"margin_\d{3}_ua", name))
+        points = sorted((int(name[7:11]) / 1000, value) for name, value in values.items()
+                        if re.fullmatch(r"margin_\d{4}_ua", name))
         if not points:
             sys.exit(f"plots: no startup figures at {corner} under {spec}")
         axis.plot(*zip(*points), "o-", label=corner)
     axis.axhline(0, color="gray", linestyle=":")
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("current beyond load and IP (uA)")
-    axis.set_title("-10 dBm, trimmed code, straps on VOUT, schematic")
+    axis.set_title("-10 dBm, trimmed code, schematic")
     axis.legend()
     fig.tight_layout()
     fig.savefig(out / "startup_margin.png", dpi=80)

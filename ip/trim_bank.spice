@@ -11,9 +11,11 @@ xp3 bottom vss mid3 strap sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12
 .ends trim_pull
 
 * Gate driver of one bottom-plate switch, powered from its own strap. It holds the gate at
-* vss until the strap (VOUT) passes about 0.75 V, where a gate at VOUT turns the switch
-* fully on, and then drives the gate to the strap. Gated straight from VOUT, a switch is
-* half on near 0.6 V, a resistor close to its unit's reactance, and a cold start stalls there.
+* vss until the strap (VOUT) passes about 0.69 V, where a gate at VOUT turns the switch
+* on, and then drives the gate to the strap. Gated straight from VOUT, a switch is half on
+* near 0.6 V, a resistor close to its unit's reactance, and a cold start stalls there. The
+* turn-on must also stay below the VOUT that the all-off bank reaches on its own (0.75 V at
+* ss, 0 C with capacitors low), or a slow cold start stalls just under it.
 .subckt trim_drive strap gate vss
 
 * pull-up of the sense node, about 50 nA at 1.2 V, six segments
@@ -25,8 +27,10 @@ xpull4 stack4 stack5 strap vss trim_pull
 xpull5 stack5 sense strap vss trim_pull
 
 * threshold: a 5 V nfet in subthreshold loses to the pull-up until its gate (the strap)
-* nears its threshold, then wins within about 50 mV; l 8 puts the crossing near 0.75 V
-xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nears its threshold, then wins within about 50 mV. l 3 puts the DC crossing at 0.69 V
+* (tt), 0.72 V (ss, 0 C) and 0.60 V (ff, 70 C). At l 2.5 a switch two codes above the
+* trimmed one is still too lossy at ss, 0 C when it turns on.
+xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level restore: sense stays near 0.3 to 0.5 V below the threshold, so an inverter would
 * read it as low. This stage reads it against a weak pull-up instead.

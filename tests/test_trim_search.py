@@ -73,15 +73,25 @@ def test_trip_time_refuses_a_ragged_record():
         whole.trip_time(t, np.full(10, np.nan), np.zeros(10))
 
 
-def test_margins_of_a_staircase():
-    levels = [0.2, 0.6]
-    t = np.linspace(0, 2.4e-6, 24001)
-    # 14 uA in the first step, 4 uA in the second
-    current = np.where(t <= 1.2e-6, 14e-6, 4e-6)
-    found = startup.margins(t, current, levels)
-    assert found[0.2] == pytest.approx(14e-6 - 2e-6, rel=1e-2)
-    assert found[0.6] == pytest.approx(4e-6 - 6e-6, rel=1e-2)
-    assert startup.worst(found) == (0.6, pytest.approx(-2e-6, rel=1e-2))
+def test_margin_of_one_level():
+    t = np.linspace(0, 1.0e-6, 20001)
+    # 14 uA with a 915 MHz ripple, then 4 uA over the last 0.3 us
+    current = np.where(t <= 0.7e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
+    assert startup.margin(t, current, 0.6) == pytest.approx(4e-6 - 6e-6, rel=1e-2)
+    assert startup.margin(t, current, 0.2) == pytest.approx(4e-6 - 2e-6, rel=2e-2)
+    assert startup.margin(t, -current, 0.2) == pytest.approx(-4e-6 - 2e-6, rel=1e-2)
+
+
+def test_margin_refuses_a_short_record():
+    t = np.linspace(0, 0.5e-6, 1000)
+    with pytest.raises(ValueError):
+        startup.margin(t, np.ones_like(t), 0.6)
+
+
+def test_levels_step_finely_around_the_turn_on():
+    steps = np.diff([level for level in startup.LEVELS if 0.6 <= level <= 0.85])
+    assert len(steps) and steps.max() <= 0.05 + 1e-9
+    assert startup.LEVELS[0] == 0.1 and startup.LEVELS[-1] == 1.0
 
 
 def test_worst_in_both_orders():

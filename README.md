@@ -79,7 +79,7 @@ The plots are drawn by doc/plots.py from the same run (`make plots` after `make 
 
 | Cell | File | What it is |
 |---|---|---|
-| trim_bank | ip/trim_bank.spice | MIM units of 19, 38 and 76 fF with no fixed part, each grounded through an lvt bottom-plate switch whose driver holds it off until its strap passes about 0.75 V |
+| trim_bank | ip/trim_bank.spice | MIM units of 19, 38 and 76 fF with no fixed part, each grounded through an lvt bottom-plate switch whose driver holds it off until its strap passes about 0.69 V |
 | rectifier | ip/rectifier.spice | four Dickson stages of diode-connected nfet_01v8_lvt (16/0.35 um, 2 fingers), 0.6 pF pump MIM with the bottom plate on rf, 1 pF hold MIM |
 | divider | ip/divider.spice | 65 res_xhigh_po units in segments of 22, 19, 4 and 20 with MIM speed-up capacitors, 0.3 uA at 1.2 V |
 | bias | ip/bias.spice | 50 nA beta-multiplier with start-up, a copy for pgood and a clamp current that rises smoothly with VOUT through 50 kohm of source degeneration |
