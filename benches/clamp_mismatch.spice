@@ -22,18 +22,23 @@ cpgood pgood 0 50f
 vreference reference 0 {vref}
 rreference reference vref 10k
 
-* The store starts at 1.7 V, where the operating point settles the bias, so VOUT meets the
-* clamp within 0.2 us of RF-on and the run only has to cover the approach and the settling.
-.ic v(vout)=1.7
+* The store is held at 1.7 V until 0.05 us, where the operating point settles the bias, so
+* VOUT meets the clamp within 0.2 us of RF-on and the run only has to cover the approach and
+* the settling. A bare .ic on the store let one mismatch draw at ss_cold run away to 20 V in
+* the first 4 ns, which no current in the circuit can do, so the solver is kept off that path.
+vprecharge precharge 0 1.7
+sprecharge vout precharge release 0 precharge_switch
+vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .save v(vout)
-.tran 34p 0.8u 0 34p
+.tran 34p 0.55u 0 34p
 
 .control
 run
 meas tran vout_peak max v(vout)
-meas tran vout_before avg v(vout) from=0.6u to=0.7u
-meas tran vout_late avg v(vout) from=0.7u to=0.8u
+meas tran vout_before avg v(vout) from=0.35u to=0.45u
+meas tran vout_late avg v(vout) from=0.45u to=0.55u
 * A VOUT still moving by more than 2 mV over the last 0.1 us may not have reached its
 * highest level yet, so the figure is set to fail the row.
 let vout_max_v = vout_peak

@@ -9,8 +9,8 @@
 .include package.spice
 
 * A load drains the store, so VOUT is driven through 100 ohm. It rises to 1.2 V, falls
-* in 1 us at 35 us, holds 0.4 V for 30 us, returns to 1.2 V and falls again in 10 us.
-vsource source 0 pwl(0 0 10u 1.2 35u 1.2 36u 0.4 66u 0.4 76u 1.2 100u 1.2 110u 0.4 140u 0.4)
+* in 1 us at 35 us, holds 0.4 V for 12 us, returns to 1.2 V and falls again in 10 us.
+vsource source 0 pwl(0 0 10u 1.2 35u 1.2 36u 0.4 48u 0.4 58u 1.2 82u 1.2 92u 0.4 104u 0.4)
 rsource source vout 100
 
 * vref is valid above 0.5 V and follows VOUT below it
@@ -36,7 +36,7 @@ save v(vout) v(pgood)
 * Every source is at 0 V at the start, so the run skips the operating point. In one
 * mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
 * Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by up to 0.17 V after a fall.
-tran 10n 140u 0 10n uic
+tran 10n 104u 0 10n uic
 
 * Levels are found on the vectors rather than with meas, so that a missing edge leaves
 * no stale value. The figure starts at a value that fails its row.
@@ -46,9 +46,9 @@ let index = vector(points)
 let fall_start = vector(2)
 let hold_end = vector(2)
 let fall_start[0] = 35u
-let hold_end[0] = 66u
-let fall_start[1] = 100u
-let hold_end[1] = 140u
+let hold_end[0] = 48u
+let fall_start[1] = 82u
+let hold_end[1] = 104u
 let worst = 0
 let valid = 1
 

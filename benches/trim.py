@@ -10,9 +10,10 @@ P_DBM = -10
 SEARCH_TEMP = 27
 HOLD_V = 1.0
 SOURCE_OHM = 100
-DWELL = 0.8e-6
-WINDOW = 0.25e-6
+DWELL = 0.6e-6
+WINDOW = 0.2e-6
 CODES = range(8)
+NOMINAL = 4
 
 
 def straps(code):
@@ -88,17 +89,48 @@ def best(currents):
     return max(sorted(currents), key=lambda code: currents[code])
 
 
+def climb(measure, start=NOMINAL, codes=CODES):
+    """Codes measured by a climb from start towards more current, as {code: current}.
+
+    start and its neighbours are measured first, and the climb goes on while the next code
+    delivers more, or as much when stepping down, since the lower code wins a tie. On a
+    curve with one peak this finds the same code as measuring every one.
+    """
+    currents = {}
+
+    def current(code):
+        if code not in currents:
+            currents[code] = measure(code)
+        return currents[code]
+
+    for code in (start - 1, start, start + 1):
+        if code in codes:
+            current(code)
+    peak = best(currents)
+    if peak == start:
+        return currents
+    step = 1 if peak > start else -1
+    while peak + step in codes:
+        gain = current(peak + step) - currents[peak]
+        if gain > 0 or (gain == 0 and step < 0):
+            peak += step
+        else:
+            break
+    return currents
+
+
 def search(folder, head, codes=CODES):
     """Run the trim search and return (code, {code: delivered current in A})."""
-    currents = {}
-    for code in codes:
+    def measure(code):
         name = f"trim_code{code}"
         rfbench.simulate(folder, name, search_deck(head, code, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
         try:
-            currents[code] = delivered(t, columns["i"])
+            return delivered(t, columns["i"])
         except ValueError as error:
             sys.exit(f"trim search, code {code}: {error}")
+
+    currents = climb(measure, NOMINAL, codes)
     return best(currents), currents
 
 

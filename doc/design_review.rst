@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and
 the plan. A second review read the plan alone, without simulating, and a third ran decks
-of its own on the plan as changed for the rectifier. Each finding below names the case
+of its own on the plan as changed for the rectifier. A fourth review had only the
+specification, the plan and the repaired circuit, and ran decks of its own on the repairs. Each finding below names the case
 that failed, how much it matters, what was changed and which run shows the change. Rows
 marked *open* are on the pending list.
 
@@ -283,7 +284,7 @@ schematic.
      - blocks whole_corners
      - The whole and startup benches first run a production trim search: VOUT held at
        1.0 V by a tester supply through 100 ohm, the corner's process and passives at
-       27 C, one 0.8 us run a code, and the code that delivers the most current into VOUT.
+       27 C, one 0.6 us run a code, and the code that delivers the most current into VOUT.
        The bench prints it as trim_code and then runs at the corner's own temperature.
      - whole_typical, whole_corners, cold_start_margin, low_start; trim codes in the
        README
@@ -349,3 +350,59 @@ schematic.
      - The clamp current has no detector to wait for (V3). The clamp bench takes the
        worst of the empty-store start and bursts onto a core settled at 1.0 and 1.2 V.
      - vout_p5dbm and device_stress at every corner
+
+Review of the repaired circuit
+------------------------------
+
+This review covered the changes made for the cases above: the trim drivers, the 16/0.35 um
+rectifier with L1 at 77.62 nH, the smooth clamp current, the power-good repairs and the
+trim search. It ran forced-level decks of the whole IP, DC sweeps of one driver
+and single ``signoff sim`` runs on the schematic with its estimated wire loads. It did not
+run the trim search at tt or ss_cold, a tt part trimmed at 27 C and used at 0 C or 70 C, a
+transient cold start into a 100 nF store, the clamp and ripple benches, the power-good
+mismatch rows or the drivers' turn-on under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - W1
+     - VOUT forced at one level from its operating point, -10 dBm: the all-off bank gives
+       -0.23 uA beyond 100 kohm at 0.775 V at tt, below the drivers' DC turn-on of
+       0.782 V, so a slow cold start stalls near 0.765 V and PGOOD never rises. At ss_cold
+       it balances at 0.816 V against a turn-on of 0.822 V. The start-up bench stepped VOUT
+       every 1.2 us in one run, faster than the drivers follow, and read +2.68 uA at 0.80 V
+       at ss_cold where the settled state gives +0.32 uA.
+     - traps a cold start
+     - The threshold device is l 3, for a DC turn-on of 0.69, 0.72 and 0.60 V at tt,
+       ss_cold and ff_hot, below the level that the all-off bank reaches at every corner
+       and crossing (0.75 V at ss_cold_low_rc). The start-up bench runs each level from its
+       own operating point, in 25 mV steps from 0.65 to 0.85 V. The least margin below
+       0.95 V is then +1.30 uA at ss_cold (0.90 V). At 1.0 V ss_cold gives -0.095 uA,
+       the rectifier's shortfall of vout_m10dbm, listed as open.
+     - cold_start_margin (startup) at every corner; the design notes' level runs
+   * - W2
+     - The README gave the sign-off run as 7 min 40 s and 45 min of CPU, and its bench
+       table had no CPU figures, while one whole run at ff_hot took 644 s and one
+       clamp_mismatch sample 38.8 s.
+     - upkeep
+     - The CPU time of every bench and the CI time are taken from the clean-clone run
+       and given in the README.
+     - README testbench table
+
+The review also found sound, from its own runs: the code picked at 27 C and used at
+70 C (whole at ff_hot, code 6, PGOOD at 4.16 us), the trim search's choice at ff_hot (code 6
+leads by 0.25 uA, against up to 0.07 uA of error from a window that is not a whole number
+of RF periods), PGOOD at +5 dBm into an empty 100 pF store (at most 18 mV until the bias
+runs), the all-off state at ff_hot, the clamp burst onto a core at 1.7 V without
+mismatch (1.818 V at ss_cold) and idle_current (0.823 uA at tt).
+
+The start-up bench's new level runs then led to one more repair. low_start at the crossing
+ss_cold_low_rc came to 25.26 mV, because the bias core's start-up device, fed from pb into
+nb, left the core under 5 nA for 5 us after a fast rise at ss, 0 C. It now pulls pb to vss,
+and low_start is 0.29 mV there (design notes, bias start on a fast rise).

@@ -3,10 +3,10 @@
 
 * bias input and tail
 xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 50 nA, long for mirror accuracy
-xtail_a common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units give a 200 nA tail, so a 1 us brown-out is seen before VOUT reaches 0.65 V
-xtail_b common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ saturated from 0.1 V, where the common node sits at ss_cold
-xtail_c common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtail_a
-xtail_d common ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtail_a
+xtail_a common ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four units give a 300 nA tail; at 200 nA one mismatch draw at ss_cold still left PGOOD at 0.25 V as a 1 us brown-out passed 0.6 V
+xtail_b common ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ saturated from 0.1 V, where the common node sits at ss_cold
+xtail_c common ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xtail_a
+xtail_d common ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xtail_a
 
 * tap selection
 * PGOOD low reads tap_rise and PGOOD high reads tap_fall, so the rising trip is the ratio alone

@@ -50,6 +50,42 @@ def test_best_code_in_both_orders():
         trim.best({})
 
 
+def climb_on(curve, start=4):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return curve[code]
+
+    currents = trim.climb(measure, start)
+    return trim.best(currents), calls
+
+
+def test_climb_finds_the_peak_in_either_direction():
+    # measured currents of the search at ss_cold, tt and ff_hot
+    assert climb_on([7.0, 9.05, 9.93, 9.74, 8.64, 6.75, 4.31, 1.82]) == (2, [3, 4, 5, 2, 1])
+    assert climb_on([4.88, 7.57, 9.58, 10.62, 10.95, 10.49, 9.41, 7.83]) == (4, [3, 4, 5])
+    assert climb_on([2.0, 4.53, 7.24, 9.16, 10.87, 11.56, 11.81, 11.56]) == (6, [3, 4, 5, 6, 7])
+
+
+def test_climb_stops_at_either_end_of_the_range():
+    assert climb_on([8, 7, 6, 5, 4, 3, 2, 1]) == (0, [3, 4, 5, 2, 1, 0])
+    assert climb_on([1, 2, 3, 4, 5, 6, 7, 8]) == (7, [3, 4, 5, 6, 7])
+    assert climb_on([5, 4, 3, 2, 1, 0, 0, 0], start=0) == (0, [0, 1])
+
+
+def test_climb_takes_the_lower_code_on_a_tie():
+    assert climb_on([1, 2, 3, 5, 5, 4, 3, 2]) == (3, [3, 4, 5, 2])
+    assert climb_on([1, 2, 3, 4, 6, 6, 3, 2]) == (4, [3, 4, 5])
+    assert climb_on([1, 2, 5, 5, 5, 4, 3, 2]) == (2, [3, 4, 5, 2, 1])
+
+
+def test_climb_agrees_with_a_full_search_on_one_peak():
+    for peak in range(8):
+        curve = [10 - abs(code - peak) * (1 + 0.1 * code) for code in range(8)]
+        assert climb_on(curve)[0] == trim.best(dict(enumerate(curve)))
+
+
 def test_trip_time_interpolates_the_first_rise():
     t = np.linspace(0, 10e-6, 1001)
     vout = np.full_like(t, 1.0)
@@ -74,9 +110,9 @@ def test_trip_time_refuses_a_ragged_record():
 
 
 def test_margin_of_one_level():
-    t = np.linspace(0, 1.0e-6, 20001)
+    t = np.linspace(0, startup.DWELL, 20001)
     # 14 uA with a 915 MHz ripple, then 4 uA over the last 0.3 us
-    current = np.where(t <= 0.7e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
+    current = np.where(t <= startup.DWELL - 0.3e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
     assert startup.margin(t, current, 0.6) == pytest.approx(4e-6 - 6e-6, rel=1e-2)
     assert startup.margin(t, current, 0.2) == pytest.approx(4e-6 - 2e-6, rel=2e-2)
     assert startup.margin(t, -current, 0.2) == pytest.approx(-4e-6 - 2e-6, rel=1e-2)

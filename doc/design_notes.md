@@ -239,9 +239,9 @@ state at the best code: scratch copies of the harvest deck at ss_cold, code 2, s
 Each switch now has its own driver (trim_drive), powered from its strap. It keeps the gate
 at vss until the strap passes a threshold and then drives the gate to the strap. The
 threshold comes from a 5 V nfet in subthreshold against a stack of long lvt pfets, so it
-follows the process roughly as the switch does. On a slow ramp of the strap (scratch,
-0.3 to 1.3 V in 20 us, 30 fF of gate load) the gate rose at 0.75 V at tt, between 0.72 and
-0.80 V at ss_cold and at 0.70 V at ff_hot. Each driver whose strap is high draws 69 nA at
+follows the process roughly as the switch does. With the first threshold device (l 8), on
+a slow ramp of the strap (scratch, 0.3 to 1.3 V in 20 us, 30 fF of gate load) the gate rose
+at 0.75 V at tt, between 0.72 and 0.80 V at ss_cold and at 0.70 V at ff_hot. Each driver whose strap is high draws 69 nA at
 tt, 45 nA at ss_cold and 75 nA at ff_hot with the strap at 1.2 V.
 
 A driver whose strap is at vss has no supply, and its output devices leave the gate
@@ -255,7 +255,8 @@ code is no more than about three steps up: code 0 settles at 0.81 V at ss_cold (
 This is also why the driver has no hysteresis. A variant whose extra pull-up was switched
 off once the gate was high held the switch on down to about 0.65 V at tt, but at ss_cold
 it powered up on at 0.3 V, and at a detuned code it would cycle between the on state and
-the all-off state instead of settling.
+the all-off state instead of settling. The turn-on on a ramp lags its DC value, and against
+the DC value the all-off state fell short (see the slow cold start below).
 
 | Code at ss_cold | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
@@ -279,20 +280,73 @@ sits between two pfets in the strap's well below vss, and a scratch deck with on
 pair, its source and well ramped from 0 to 1.8 V in 0.5 us, showed the same swing to
 -5.3 V. The swing was -0.2 V at l 8 and none at l 6 and below, so it comes from the model at
 long lengths. Each l 20 pfet of the drivers is now four of l 5 in series (trim_pull). The
-DC levels of the driver are unchanged (gate at vss up to a strap of 0.75 V and at the strap
-from 0.80 V at tt), and the stack nodes stay between vss and the strap.
+DC levels of the driver were unchanged by this (gate at vss up to a strap of 0.75 V and at
+the strap from 0.80 V at tt, with the threshold device of l 8 used then), and the stack nodes stay between vss and the strap.
 
 The same scratch ramps show that the driver lags a fast strap. Its sense node is charged
 through the long pull-up, so on a ramp of 0.05 V/us the gate follows the strap from 0.45 to
 0.64 V before the sense node catches up and turns it off until 0.74 V. A cold start from
-the antenna fills the store far more slowly, and the start-up bench holds each VOUT level
-long enough for the driver to settle.
+the antenna fills the store far more slowly. The start-up bench of that time stepped VOUT
+every 1.2 us and assumed that this was long enough for the driver to settle, which it was
+not (see the slow cold start below).
 
 The bias core's start-up pull-up had the same ten-high stack of l 20 pfets, and a scratch
 deck of the bias alone with VOUT ramped to 1.8 V in 0.5 us swung its nodes to -5.5 V. It is
 now ten segments of four l 5 pfets (bias_pull). A DC sweep of the bias alone from VOUT 0.3
 to 1.9 V gives the same pgood and clamp currents as before, and the ramp leaves every stack
 node between vss and VOUT.
+
+### Slow cold start under the drivers' turn-on
+
+The first drivers had a threshold device of l 8, which turned them on at 0.78 V at tt,
+0.82 V at ss_cold and 0.71 V at ff_hot (DC sweep of one driver into the largest switch).
+Below that every switch is off, and the all-off bank has to carry VOUT past the turn-on by
+itself. Scratch runs with VOUT forced at one level from its own operating point showed that
+it could not at tt: +0.54 uA beyond the load at 0.740 V and -0.23 uA at 0.775 V, so a slow
+cold start at tt stalled near 0.765 V and PGOOD never rose. At ss_cold the balance was at
+0.816 V against a turn-on of 0.822 V, and at ss_cold_low_rc the all-off state was already
+0.66 uA short at 0.78 V. The start-up bench missed all of this, because it raised VOUT by
+50 mV every 1.2 us in one run, faster than the drivers' sense node can follow, so the
+switches were still on at levels where their DC state is off.
+
+The threshold device is now l 3, for a DC turn-on of 0.69 V at tt, 0.72 V at ss_cold and
+0.60 V at ff_hot. Forced-level runs of the whole IP at -10 dBm (scratch, schematic, 2 us
+from the operating point):
+
+| Corner | Threshold | Code | VOUT (V) | Switches | Beyond 100 kohm (uA) |
+|---|---|---|---|---|---|
+| ss_cold_low_rc | l 8 | 4 | 0.700 | all off | +1.04 |
+| ss_cold_low_rc | l 8 | 4 | 0.740 | all off | +0.20 |
+| ss_cold_low_rc | l 3 | 4 | 0.735 | on | +2.50 |
+| ss_cold | l 3 | 2 | 0.735 | on | +2.82 |
+| ss_cold | l 3 | 4 | 0.735 | on | +0.59 |
+| tt | l 3 | 4 | 0.700 | on | +4.07 |
+| ff_hot | l 3 | 6 | 0.615 | on | +5.53 |
+| ss_cold | l 2.5 | 4 | 0.700 | on | -0.23 |
+
+The all-off state at ss_cold_low_rc balances near 0.75 V, so it carries VOUT about 25 mV past
+the new turn-on there. A shorter device (l 2.5, turn-on 0.69 V at ss_cold) lets the switches
+close at a gate voltage where they are still lossy, and code 4, two codes above the code
+that ss_cold trims to, then stalls at 0.70 V. Mismatch of the threshold device was not run.
+
+The start-up bench now runs each level as a run of its own from its operating point,
+0.8 us long, with the current averaged over the last 0.2 us (183 RF periods), and steps by
+25 mV from 0.65 to 0.85 V. In the 2 us scratch runs the averages over 0.6 to 0.8 us and over
+1.8 to 2.0 us agree within 0.07 uA, the all-off state at ss_cold_low_rc being the slowest.
+
+### Bias start on a fast rise
+
+With the new turn-on, the start-up bench at ss_cold_low_rc gave low_start 25.26 mV, with
+VOUT settling higher from 0.3 V (1.007 V) than from 1.0 V (0.982 V). A copy of the deck
+with more nodes saved showed the bias core still at 1 to 6 nA 6 us after VOUT had passed
+1.0 V. The IP drew less, so VOUT was higher, and PGOOD stayed low at VOUT 1.007 V. The
+start-up device fed pb into nb, so it had only x minus nb of gate drive, about 0.2 V at ss,
+0 C, and a wider one hardly helped. In a scratch deck of the bias alone, with VOUT from 0.3
+to 1.0 V in 1 us, the core reached 20 nA after 8.5 us at ss_cold and 7.1 us at tt, and
+after 6.6 us at ss_cold_low_rc with the device at 2/0.5 um. Fed from pb to vss instead, it
+reaches 20 nA within 1.3 us at tt, ss_cold, ff_hot and ss_cold_low_rc, the running currents
+are unchanged, and on a 1 ms ramp from 0 to 1.95 V the core reaches 20 nA at VOUT 0.32 to
+0.59 V. low_start at ss_cold_low_rc is now 0.29 mV and at ss_cold 0.07 mV (startup).
 
 ### Trim range
 
