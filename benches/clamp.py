@@ -19,19 +19,19 @@ STEP_MV = 10
 SETTLE_MV = 0.5
 
 # run plans in seconds: RF-on, reference step, RF removal, end
-# The empty store settles by about 4 us at every corner, the last few millivolts as the trim
-# drivers' sense nodes catch up with VOUT. A burst arrives 0.1 us after the
+# The empty store settles to within 0.25 mV by 3.0 us at every corner, the last few millivolts
+# as the trim drivers' sense nodes catch up with VOUT. A burst arrives 0.1 us after the
 # start, onto a core whose bias the operating point has settled at the starting VOUT, and
 # VOUT peaks within about 0.9 us of it. The -3 dBm run starts with the store at 1.80 V,
 # because its 50 uA would need 5 us to fill the store from 0 V. The clamp carries only a few
-# uA there, so VOUT follows the slow self-biasing of the off trim switches for about 2.5 us.
+# uA there, so VOUT follows the slow self-biasing of the off trim switches for about 2 us.
 RAMP = 0.2e-6
-EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": 4.4e-6, "off": 5.0e-6,
-         "end": 6.0e-6}
+EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": 3.4e-6, "off": 4.0e-6,
+         "end": 5.0e-6}
 BURSTS = {f"{start:.1f} V": {"emf": EMF_P5DBM, "start": start, "rf_on": 0.1e-6, "step": None,
                              "off": None, "end": 1.3e-6}
           for start in (1.0, 1.2)}
-WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 3.0e-6, "off": None, "end": 5.0e-6}
+WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 2.5e-6, "off": None, "end": 4.5e-6}
 MAX_STEP = PERIOD / 32
 SETTLE_WINDOW = 0.3e-6
 DROOP_TIME = 1e-6

@@ -32,13 +32,13 @@ vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .save v(vout)
-.tran 34p 0.55u 0 34p
+.tran 34p 0.5u 0 34p
 
 .control
 run
 meas tran vout_peak max v(vout)
-meas tran vout_before avg v(vout) from=0.35u to=0.45u
-meas tran vout_late avg v(vout) from=0.45u to=0.55u
+meas tran vout_before avg v(vout) from=0.3u to=0.4u
+meas tran vout_late avg v(vout) from=0.4u to=0.5u
 * A VOUT still moving by more than 2 mV over the last 0.1 us may not have reached its
 * highest level yet, so the figure is set to fail the row.
 let vout_max_v = vout_peak

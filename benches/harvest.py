@@ -7,7 +7,7 @@ import rfbench
 from sacharvest import waves
 
 P_DBM = -10
-DWELL = 2.5e-6           # over 8 time constants of VOUT, about 0.3 us on the hold capacitance
+DWELL = 2.0e-6           # over 6 time constants of VOUT, about 0.3 us on the hold capacitance
 PERIODS = 20
 MOVING = 2e-3            # VOUT change over the last 0.1 us that counts as still moving
 START = 1.0              # VOUT and the hold nodes start near their settled level

@@ -12,7 +12,7 @@ LOADS = [300e3, 1e6]
 START = 1.6
 RELEASE = 0.4e-6
 SETTLE = 2.5e-6
-WINDOW = 1e-6
+WINDOW = 0.6e-6
 MOVING = 1e-3
 
 

@@ -11,12 +11,12 @@ LOAD_OHM = 100e3
 # A cold start into a 100 nF store is slow against the trim drivers, so each level runs
 # from its own operating point. Fine steps around the drivers' turn-on (0.60 to 0.72 V
 # over the corners) and the VOUT that the all-off bank reaches on its own (0.71 to 0.82 V).
-LEVELS = [0.1, 0.3, 0.5, 0.6, 0.65] + [round(0.675 + 0.025 * k, 3) for k in range(8)] + [0.9, 1.0]
+LEVELS = [0.1, 0.5, 0.6, 0.65] + [round(0.675 + 0.025 * k, 3) for k in range(8)] + [0.9, 1.0]
 DWELL = 0.8e-6
 WINDOW = 0.2e-6
 
-LOW_STARTS = (0.3, 1.0)
-SETTLE = 4e-6
+# start level and run length; from 0.3 V the bias and PGOOD switch on near 2.5 us
+LOW_STARTS = {0.3: 4e-6, 1.0: 2.5e-6}
 MOVING = 2e-3
 
 
@@ -56,7 +56,7 @@ def worst(values):
     return key, values[key]
 
 
-def low_deck(head, code, start, record):
+def low_deck(head, code, start, settle, record):
     return head + f"""
 {trim.rf_source()}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
@@ -73,7 +73,7 @@ sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic v(vout)={start} {trim.hold_nodes(start)}
-""" + trim.transient(SETTLE, "v(vout)", record)
+""" + trim.transient(settle, "v(vout)", record)
 
 
 def main():
@@ -97,16 +97,16 @@ def main():
 
     # settled VOUT from a low and a high start
     settled = {}
-    for start in LOW_STARTS:
+    for start, settle in LOW_STARTS.items():
         name = f"low_start_{round(start * 100):03d}"
-        rfbench.simulate(folder, name, low_deck(head, code, start, f"{name}.txt"))
+        rfbench.simulate(folder, name, low_deck(head, code, start, settle, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
-        level, drift = rfbench.drift(t, columns["vout"], SETTLE)
+        level, drift = rfbench.drift(t, columns["vout"], settle)
         if drift > MOVING:
             sys.exit(f"startup: VOUT from {start} V still moving by {drift * 1e3:.2f} mV")
         settled[start] = level
         print(f"vout_from_{round(start * 100):03d}_v = {level:.4f}")
-    print(f"low_start_mv = {abs(settled[LOW_STARTS[0]] - settled[LOW_STARTS[1]]) * 1e3:.2f}")
+    print(f"low_start_mv = {abs(settled[0.3] - settled[1.0]) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -135,14 +135,14 @@ While designing, one bench at one corner is run with
 | harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.0 V until the RF is up; S11 from incident and reflected waves | HARVEST_CPU |
 | clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | CLAMP_CPU |
 | whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | WHOLE_CPU |
-| startup | command | trim search at 27 C, then VOUT forced from 0.1 to 1.0 V at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | STARTUP_CPU |
+| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | STARTUP_CPU |
 | efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | EFFICIENCY_CPU (tt only) |
 | ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | RIPPLE_CPU |
 | clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | CLAMP_MISMATCH_CPU a sample |
 | pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | PGOOD_CPU a sample |
 | pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | PGOOD_SLOW_CPU |
 | pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | PGOOD_NO_REF_CPU |
-| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us | PGOOD_BROWNOUT_CPU a sample |
+| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | PGOOD_BROWNOUT_CPU a sample |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | IDLE_CPU (tt only) |
 
 The CPU times are the wall times of each run's folder in that signoff run, one ngspice

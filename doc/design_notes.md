@@ -216,6 +216,22 @@ In the brown-out bench, 50 ns steps left PGOOD ringing by up to 0.17 V after the
 ff_hot, so the steps are 10 ns. In one mismatch draw at tt the operating point overflowed
 inside the clamp's poly gate resistor, so that bench starts from zero with uic.
 
+The sign-off configuration first ran the pg_brownout and clamp_mismatch samples at tt alone,
+because a row with samples runs at typical unless it names its corners. With the corners
+named, sample 21 of 30 at ss_cold left PGOOD at 0.246 V as VOUT passed 0.596 V in the 1 us
+fall (pgood_brownout, schematic). The comparator flipped about 330 ns after VOUT crossed the
+falling trip, and until then PGOOD stayed near 0.77 V, above the falling VOUT. The old bias
+start-up gave the same figure (0.245 V), so it was not caused by the start-up change. In
+reruns of that sample a 2 um second-stage pfet gave 0.096 V, an 8 um output pull-down made
+it worse (0.509 V, more gate on pgood_b), and tail units of 6 um instead of 4 um (300 nA)
+gave 2.3 uV. The tail is now 300 nA. The 30 samples give at most 2.5 mV at ss_cold and
+11 mV at ff_hot, pg_rise at ss_cold moved from 0.9760 to 0.9757 V (3 sigma), and idle_current
+at tt rose from 0.823 to 0.949 uA (signoff sim runs).
+
+The 10 ns steps are kept. On sample 1 at tt the figure was 0.013 V at 10 ns, 0.009 V at
+25 ns, 0.099 V at 50 ns and 0.25 uV at 5 ns, so what the row reads at 10 ns is solver
+ringing of a few millivolts on an output that is in fact at vss.
+
 ## Trim bank drivers, trim range and rectifier input power
 
 ### Pump capacitor bottom plates
@@ -426,6 +442,28 @@ gates biased from the chain, which this rectifier does not allow.
 The drivers' long devices at nanoampere currents slow the transient. On one thread a
 harvest run took 7.9 min at ss_cold and 7.1 min at tt (about 4.5 min before), and a
 startup run 11.9 min at ss_cold.
+
+With the sample rows at every corner the sign-off run came to about 268 CPU minutes, over
+what 8 cores finish in 30 minutes. The runs were shortened where their own records showed
+room:
+
+| Run | Before | Now | Evidence |
+|---|---|---|---|
+| trim search | every code, 0.8 us, mean of the last 0.25 us | a climb from code 4, 0.6 us, mean of the last 0.2 us (183 RF periods) | the first clean-clone run's records give the same code at every corner in both benches, currents within 0.1 uA |
+| start-up level | 1.0 us | 0.8 us | scratch level runs agree within 0.07 uA with 2 us |
+| clamp_mismatch | 0.8 us | 0.55 us | nominal runs at tt, ss_cold and ff_hot settle within 0.3 mV by 0.35 us |
+| pgood_brownout | 140 us, 0.4 V held 30 us | 104 us, 0.4 V held 12 us | PGOOD's highest level after a fall comes within the first microsecond |
+
+The climb measures code 4 and both neighbours, then steps towards more current while the
+next code gives more, or as much when stepping down, since the lower code wins a tie. On the
+recorded currents it runs 3 codes at tt and 5 at ss_cold and ff_hot.
+
+The clamp_mismatch deck first started from .ic v(vout)=1.7. With the pgood tail at 300 nA
+and the new bias start-up, sample 4 at ss_cold ran away to 20 V within 4 ns of the start
+with gear integration and stopped on a timestep too small with the trapezoidal rule. No
+current in the circuit can charge 100 pF at that rate, so it is a path of the solver. With
+either change alone the sample gave 1.793 V. The deck now holds the store at 1.7 V through a
+switch until 0.05 us, as the harvest and start-up benches do, and that sample gives 1.793 V.
 
 ## Crossings of process, temperature and passives
 
