@@ -247,13 +247,14 @@ schematic.
        At code 4 the bank takes 31.7 uW of the port's 96.6 uW, because a bottom-plate
        switch gated from its strap (VOUT) is half on, a resistor near its unit's reactance.
      - traps a cold start
-     - Each switch has a driver that holds its gate at vss until the strap passes about
-       0.75 V and then drives it to the strap, with a diode that returns the gate to the
-       strap when the driver is unpowered. VOUT settled from 0.3 V and from 1.0 V at the
-       trimmed code differ by 0.13 mV at tt, 17.3 mV at ss_cold and 0.32 mV at ff_hot, and
-       the least start-up margin is 0.72, 0.14 and 1.74 uA (startup). The driver's long
-       pull-ups are built of l 5 segments, because the model swung floating nodes of l 20
-       stacks below vss (design notes).
+     - Each switch has a driver that holds its gate at vss until the strap passes 0.69 V
+       (0.72 V at ss_cold, 0.60 V at ff_hot, DC) and then drives it to the strap, with a
+       diode that returns the gate to the strap when the driver is unpowered. VOUT settled
+       from 0.3 V and from 1.0 V at the trimmed code differ by 0.72 mV at tt, 1.85 mV at
+       ss_cold and 0.27 mV at ff_hot (startup, clean-clone run). The driver's long pull-ups
+       are built of l 5 segments, because the model swung floating nodes of l 20 stacks
+       below vss (design notes). The turn-on was lowered after the review of the repaired
+       circuit (W1 below).
      - row low_start and cold_start_margin (startup) at every corner
    * - V2
      - vout_m10dbm at ss_cold is 0.953 V at the best code. About 1.0 V needs -9.8 dBm, and
@@ -264,7 +265,8 @@ schematic.
        the trim switches, diodes of 16/0.35 um with L1 at 77.62 nH) took ss_cold to 0.9997 V
        at its best code 3. Scratch sweeps of the rectifier alone moved its input power by a
        few percent at most, and the wells of xd6 and xd8 that device stress needs cost about
-       10 uW. *Open*: no margin for extraction, listed with its best figure.
+       10 uW. The later bias and power-good repairs raise the IP's draw, and the row reads
+       0.986 V at ss_cold in the clean-clone run. *Open*, listed with its figure.
      - vout_m10dbm (harvest) at every corner; the attempts in the design notes
    * - V3
      - -10 dBm into 300 kohm at tt, hold capacitance only: VOUT saw-tooths between 1.47
@@ -284,8 +286,11 @@ schematic.
      - blocks whole_corners
      - The whole and startup benches first run a production trim search: VOUT held at
        1.0 V by a tester supply through 100 ohm, the corner's process and passives at
-       27 C, one 0.6 us run a code, and the code that delivers the most current into VOUT.
-       The bench prints it as trim_code and then runs at the corner's own temperature.
+       27 C, one 0.6 us run a code, and the code that delivers the most current into VOUT,
+       found by a climb from code 4 (the lower code on a tie). The bench prints it as
+       trim_code and then runs at the corner's own temperature. The codes are 4, 2 and 6 at
+       tt, ss_cold and ff_hot. *Open* at ss_cold, where VOUT reaches 0.948 V by 10 us at
+       code 2 (the shortfall of V2).
      - whole_typical, whole_corners, cold_start_margin, low_start; trim codes in the
        README
    * - V5
@@ -312,8 +317,8 @@ schematic.
      - risks vout_p5dbm
      - A short clamp deck (+5 dBm onto a core running at 1.7 V) runs 30 fixed-seed samples
        a corner. The larger tail of V3 lowered the settled VOUT at ss_cold from 1.873 to
-       1.817 V, and mean plus 3 sigma is 1.820, 1.848 and 1.783 V at tt, ss_cold and
-       ff_hot, so no change of loop gain was needed.
+       1.817 V, and mean plus 3 sigma is 1.816, 1.845 and 1.777 V at tt, ss_cold and
+       ff_hot (clean-clone run), so no change of loop gain was needed.
      - row clamp_mismatch (30 samples, 3 sigma) at every corner
    * - V8
      - benches/clamp.py carried its own ngspice runner and environment reader beside
@@ -338,9 +343,10 @@ schematic.
        the minimum standard-vt pull-down, with its gate at VOUT, leaves PGOOD at 0.67 V
        (tt) and 0.70 V (ss_cold).
      - breaks the PGOOD-low requirement
-     - 200 nA tail, short second-stage gates, a 3:1 stack limit and an lvt output
+     - 300 nA tail, short second-stage gates, a 3:1 stack limit and an lvt output
        pull-down of 4 um. Mismatch moved the figure by up to 80 mV with a 2 um pull-down,
-       so the row runs 30 samples a corner.
+       so the row runs 30 samples at each corner. With a 200 nA tail one sample at ss_cold
+       still gave 0.246 V once the samples ran at every corner (design notes).
      - row pg_brownout (pgood_brownout bench, falls of 1 us and 10 us) at every corner
    * - V11
      - +5 dBm onto a running core at VOUT 1.0 V, ss_cold, 100 pF: VOUT reaches 1.961 V and
@@ -383,8 +389,8 @@ mismatch rows or the drivers' turn-on under mismatch.
        ss_cold and ff_hot, below the level that the all-off bank reaches at every corner
        and crossing (0.75 V at ss_cold_low_rc). The start-up bench runs each level from its
        own operating point, in 25 mV steps from 0.65 to 0.85 V. The least margin below
-       0.95 V is then +1.30 uA at ss_cold (0.90 V). At 1.0 V ss_cold gives -0.095 uA,
-       the rectifier's shortfall of vout_m10dbm, listed as open.
+       0.95 V is then +1.22 uA at ss_cold (0.90 V, clean-clone run). At 1.0 V ss_cold gives
+       -0.18 uA, the rectifier's shortfall of vout_m10dbm, listed as open.
      - cold_start_margin (startup) at every corner; the design notes' level runs
    * - W2
      - The README gave the sign-off run as 7 min 40 s and 45 min of CPU, and its bench
@@ -392,7 +398,8 @@ mismatch rows or the drivers' turn-on under mismatch.
        clamp_mismatch sample 38.8 s.
      - upkeep
      - The CPU time of every bench and the CI time are taken from the clean-clone run
-       and given in the README.
+       and given in the README. With the sample rows at every corner the runs had to be
+       shortened, and CI now takes 29 min 54 s (design notes, run times).
      - README testbench table
 
 The review also found sound, from its own runs: the code picked at 27 C and used at
@@ -405,4 +412,4 @@ mismatch (1.818 V at ss_cold) and idle_current (0.823 uA at tt).
 The start-up bench's new level runs then led to one more repair. low_start at the crossing
 ss_cold_low_rc came to 25.26 mV, because the bias core's start-up device, fed from pb into
 nb, left the core under 5 nA for 5 us after a fast rise at ss, 0 C. It now pulls pb to vss,
-and low_start is 0.29 mV there (design notes, bias start on a fast rise).
+and low_start is 5.65 mV there (design notes, bias start on a fast rise).

@@ -26,37 +26,52 @@ no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sacharvest.toml` on a clean clone
-of this tree, with every block simulated from its schematic (hand-written SPICE with
-junction areas and estimated wire loads). No layout is drawn yet, so the rows that the
-specification states on extracted transistors are judged on the schematic. The run ended
-SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+Every figure below comes from one `signoff run signoff/sacharvest.toml` inside `.ci/run` on
+a clean clone of this tree, with every block simulated from its schematic (hand-written
+SPICE with junction areas and estimated wire loads). No layout is drawn yet, so the rows
+that the specification states on extracted transistors are judged on the schematic. The
+run ended SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| vout_m10dbm | at least 1.0 | V | 1.065 | 0.953 | 1.198 | open at ss_cold |
-| s11_m10dbm | at most -10 | dB | -19.7 | -21.8 | -16.3 | met |
-| vout_p5dbm | at most 1.95 | V | 1.866 | 1.884 | 1.839 | met |
-| clamp_phase_margin | at least 45 | deg | 76 (bound) | 76 (bound) | 76 (bound) | met |
-| device_stress | at most 1.95 | V | 1.886 | 1.906 | 1.857 | met |
-| pg_rise, mean and 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.935 to 0.975 | 0.939 to 0.978 | 0.933 to 0.975 | met |
-| pg_hysteresis | 40 to 120 | mV | 90.2 | 93.0 | 88.7 | met |
-| pg_low_at_start | at most 0.2 | V | 0.009 | 0.012 | 0.007 | met |
-| pg_slow_low | at most 0.2 | V | 0.008 | 0.017 | 0.003 | met |
-| pg_slow_rise | 0.91 to 0.99 | V | 0.952 | 0.954 | 0.952 | met |
-| idle_current | at most 2 | uA | 0.585 | | | met |
-| whole_typical | at most 10 | us | 7.33 | | | met |
-| whole_corners | at most 10 | us | 7.33 | no trip | 3.86 | open at ss_cold |
-| cold_start_margin | at least 0 | uA | 0.96 | -3.02 | 2.83 | open at ss_cold |
-| efficiency (stretch) | at least 25 | % | 13.2 | | | missed, gates nothing |
+| vout_m10dbm | at least 1.0 | V | 1.071 | 0.986 | 1.126 | open at ss_cold |
+| s11_m10dbm | at most -10 | dB | -19.0 | -21.6 | -17.8 | met |
+| vout_p5dbm | at most 1.95 | V | 1.797 | 1.830 | 1.753 | met |
+| clamp_phase_margin | at least 45 | deg | 75.6 | 70.5 | 76 (bound) | met |
+| device_stress | at most 1.95 | V | 1.876 | 1.926 | 1.811 | met |
+| pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.936 to 0.973 | 0.938 to 0.976 | 0.937 to 0.976 | met |
+| pg_hysteresis | 40 to 120 | mV | 85.9 | 88.1 | 83.8 | met |
+| pg_low_at_start | at most 0.2 | V | 0.009 | 0.015 | 0.005 | met |
+| pg_slow_low | at most 0.2 | V | 0.001 | 0.005 | 0.0001 | met |
+| pg_slow_rise | 0.91 to 0.99 | V | 0.954 | 0.956 | 0.956 | met |
+| pg_low_no_ref | at most 0.2 | V | 0.002 | 0.006 | 0.0003 | met |
+| pg_brownout, worst of 30 samples | at most 0.2 | V | 0.013 | 0.003 | 0.011 | met |
+| idle_current | at most 2 | uA | 0.949 | | | met |
+| whole_typical | at most 10 | us | 6.01 | | | met |
+| whole_corners | at most 10 | us | 6.01 | no trip (VOUT 0.948 V at 10 us) | 4.29 | open at ss_cold |
+| cold_start_margin | at least 0 | uA | 0.94 | -0.18 | 1.85 | open at ss_cold |
+| low_start | at most 25 | mV | 0.72 | 1.85 | 0.27 | met |
+| settled_ripple | at most 10 | mV | 0.018 | 0.016 | 0.018 | met |
+| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.816 | 1.845 | 1.777 | met |
+| efficiency (stretch) | at least 25 | % | 11.9 (150 kohm) | | | missed, gates nothing |
 | model_iout_error | at most 10 | % | | | | model not built |
 | cold_start (stretch) | reported | ms | | | | model not built |
 
-The harvest figures are at the code with the lowest S11 (4 at tt, 2 at ss_cold, 7 at
-ff_hot). At code 4, VOUT is 1.065 V at tt, 0.639 V at ss_cold and 1.172 V at ff_hot.
-pg_slow_low, pg_slow_rise, device_stress and cold_start_margin are the project's own rows.
-Everything still open is listed, with its reason, in signoff/pending, and
-doc/design_notes.md says why.
+The part is trimmed at 27 C, as production would do it. A tester holds VOUT at 1.0 V
+through 100 ohm, and the code that delivers the most current is kept. The search climbs
+from the nominal code 4, 0.6 us a code, and takes the lower code on a tie. The whole and
+startup benches run this search with the corner's process and passives and then run at
+the corner's own temperature. The trimmed codes were 4 at tt, 2 at ss_cold and 6 at
+ff_hot. The harvest figures (vout_m10dbm, s11_m10dbm) are at the code with the lowest S11
+instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. At ss_cold, code 2 gives
+0.986 V, and the 0 C part trimmed at 27 C misses PGOOD within the 10 us run, because
+VOUT at -10 dBm stops just short of 1.0 V at either code.
+
+cold_start_margin, low_start, settled_ripple, clamp_mismatch, pg_slow_low, pg_slow_rise,
+pg_low_no_ref, pg_brownout and device_stress are the project's own rows. cold_start_margin
+is short only at 1.0 V at ss_cold, the same shortfall of the rectifier as vout_m10dbm. Below
+that its least figure at ss_cold is +1.22 uA at 0.90 V. Everything still open is listed,
+with its reason, in signoff/pending, and doc/design_notes.md says why.
 
 ![VOUT and S11 against trim code](doc/harvest_codes.png)
 
@@ -123,7 +138,7 @@ substitute was needed.
 | `make test` | pytest on the sacharvest package, then `signoff run` on each configuration in signoff/ |
 | `make largesignal` | the rectifier's large-signal input table and the L-network it asks for |
 | `make plots` | the datasheet plots from the last `signoff run` |
-| `make -j6 crossings` | each block's shortest benches at the crossings of process, temperature and passives (benches/crossings.toml), outside CI |
+| `make -j8 crossings` | each block's shortest benches at the crossings of process, temperature and passives (benches/crossings.toml), outside CI |
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/sacharvest.toml BENCH --corner tt`.
@@ -132,23 +147,26 @@ While designing, one bench at one corner is run with
 
 | Bench | Kind | What it does | CPU a corner |
 |---|---|---|---|
-| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.0 V until the RF is up; S11 from incident and reflected waves | HARVEST_CPU |
-| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | CLAMP_CPU |
-| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | WHOLE_CPU |
-| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | STARTUP_CPU |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | EFFICIENCY_CPU (tt only) |
-| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | RIPPLE_CPU |
-| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | CLAMP_MISMATCH_CPU a sample |
-| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | PGOOD_CPU a sample |
-| pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | PGOOD_SLOW_CPU |
-| pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | PGOOD_NO_REF_CPU |
-| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | PGOOD_BROWNOUT_CPU a sample |
-| idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | IDLE_CPU (tt only) |
+| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.0 V until the RF is up; S11 from incident and reflected waves | 10.4 to 10.9 min |
+| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 10.8 to 10.9 min |
+| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.4 to 8.4 min |
+| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 13.1 to 14.2 min |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 10.0 min (tt only) |
+| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 4.0 to 4.3 min |
+| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 28 to 30 s a sample |
+| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 9 to 10 s a sample |
+| pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | 7 to 8 s |
+| pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | 3 to 4 s |
+| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 14 to 15 s a sample |
+| idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 2 s (tt only) |
 
-The CPU times are the wall times of each run's folder in that signoff run, one ngspice
-thread a run. The whole run took about 7 min 40 s of wall time and 45 min of CPU on 8 cores.
-CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On a clean
-clone with an empty HOME it took 7 min 59 s of wall time, 45 min of CPU, and exited 0.
+The CPU times are the spans of each run's folder in the signoff run of the results above,
+one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
+run at every corner. That run took 29 min 12 s of wall time and 232 min of CPU on 8
+cores. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On
+a clean clone with an empty HOME it took 29 min 54 s of wall time and exited 0, which is
+within the 30 minutes aimed at by only a few seconds. The run lengths of the longer benches
+were cut to reach it, each against its own records (design notes, run times).
 
 ## Documents
 

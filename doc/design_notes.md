@@ -362,7 +362,8 @@ to 1.0 V in 1 us, the core reached 20 nA after 8.5 us at ss_cold and 7.1 us at t
 after 6.6 us at ss_cold_low_rc with the device at 2/0.5 um. Fed from pb to vss instead, it
 reaches 20 nA within 1.3 us at tt, ss_cold, ff_hot and ss_cold_low_rc, the running currents
 are unchanged, and on a 1 ms ramp from 0 to 1.95 V the core reaches 20 nA at VOUT 0.32 to
-0.59 V. low_start at ss_cold_low_rc is now 0.29 mV and at ss_cold 0.07 mV (startup).
+0.59 V. low_start at ss_cold_low_rc then read 0.29 mV and at ss_cold 0.07 mV (startup). With
+the later 300 nA power-good tail it reads 5.65 mV and 1.85 mV.
 
 ### Trim range
 
@@ -437,6 +438,11 @@ consider the row out of reach at ss_cold for a Dickson of diode-connected device
 schematic, with 0.9997 V as the best figure. A lower drop per stage would need the diodes'
 gates biased from the chain, which this rectifier does not allow.
 
+The later repairs add to the IP's draw at 1.0 V. The bias now starts at once after a fast
+rise instead of creeping up over several microseconds, and the power-good tail is 300 nA.
+With them the harvest bench reads 0.986 V at ss_cold at code 3 (0.986 V at code 2 as well),
+1.071 V at tt and 1.126 V at ff_hot (clean-clone sign-off run).
+
 ### Run times
 
 The drivers' long devices at nanoampere currents slow the transient. On one thread a
@@ -444,15 +450,21 @@ harvest run took 7.9 min at ss_cold and 7.1 min at tt (about 4.5 min before), an
 startup run 11.9 min at ss_cold.
 
 With the sample rows at every corner the sign-off run came to about 268 CPU minutes, over
-what 8 cores finish in 30 minutes. The runs were shortened where their own records showed
-room:
+what 8 cores finish in 30 minutes. A first round of cuts brought it to 240 CPU minutes and
+30 min 45 s of wall time on a clean clone, still over, so a second round followed. Each cut
+rests on the records of an earlier clean-clone run or on scratch runs:
 
 | Run | Before | Now | Evidence |
 |---|---|---|---|
-| trim search | every code, 0.8 us, mean of the last 0.25 us | a climb from code 4, 0.6 us, mean of the last 0.2 us (183 RF periods) | the first clean-clone run's records give the same code at every corner in both benches, currents within 0.1 uA |
-| start-up level | 1.0 us | 0.8 us | scratch level runs agree within 0.07 uA with 2 us |
-| clamp_mismatch | 0.8 us | 0.55 us | nominal runs at tt, ss_cold and ff_hot settle within 0.3 mV by 0.35 us |
+| trim search | every code, 0.8 us, mean of the last 0.25 us | a climb from code 4, 0.6 us, mean of the last 0.2 us (183 RF periods) | the same code at every corner in both benches, currents within 0.1 uA |
+| start-up levels | 15 levels of 1.0 us | 14 levels of 0.8 us (0.3 V dropped) | scratch level runs agree within 0.07 uA with 2 us |
+| start-up from 1.0 V | 4 us | 2.5 us | VOUT within 0.2 mV of its 4 us value from 1.5 us on |
+| clamp_mismatch | 0.8 us | 0.5 us | nominal runs at tt, ss_cold and ff_hot settle within 0.3 mV by 0.35 us |
 | pgood_brownout | 140 us, 0.4 V held 30 us | 104 us, 0.4 V held 12 us | PGOOD's highest level after a fall comes within the first microsecond |
+| harvest | 2.5 us a code | 2.0 us | at 2.0 us every code moves by at most 1.34 mV in 0.1 us and lies within 4.4 mV of its 2.5 us level, the best codes within 0.4 mV |
+| clamp, +5 dBm from empty | step at 4.4 us, end 6.0 us | step at 3.4 us, end 5.0 us | the settling check reads at most 0.16 mV at 3.25 us (ss_cold) against its 0.5 mV bar |
+| clamp, -3 dBm | step at 3.0 us, end 5.0 us | step at 2.5 us, end 4.5 us | at most 0.09 mV at 2.25 us (ff_hot) |
+| ripple window | 1 us | 0.6 us | two periods of the 0.28 us saw-tooth that the row was made for |
 
 The climb measures code 4 and both neighbours, then steps towards more current while the
 next code gives more, or as much when stepping down, since the lower code wins a tie. On the
@@ -469,38 +481,39 @@ switch until 0.05 us, as the harvest and start-up benches do, and that sample gi
 
 The specification's ranges allow the slow process at 0 C with resistors and capacitors at
 their low ends, and the fast process at 70 C with them at their high ends. benches/crossings.toml
-defines these two corners, and `make -j6 crossings` runs each block's shortest benches at
-both, one ngspice thread a run, on the schematic. The table is from that run. Each bench runs
-at the VOUT its block must work at: the power-good benches from VOUT 0, the idle bench at
-1.2 V, the start-up bench from 0.1 V up, the harvest bench from 1.0 V and the clamp bench
-onto a core at 1.7 V. Mismatch rows take 30 fixed-seed samples.
+defines these two corners, and `make -j8 crossings` runs each block's shortest benches at
+both, one ngspice thread a run, on the schematic. The table is from that run, made once
+after the last change to the circuit. Each bench runs at the VOUT its block must work at:
+the power-good benches from VOUT 0, the idle bench at 1.2 V, the start-up bench from 0.1 V
+up, the harvest bench from 1.0 V and the clamp_mismatch bench onto a core at 1.7 V.
+Mismatch rows take 30 fixed-seed samples.
 
 | Bench | Row | Limit | ss_cold_low_rc | ff_hot_high_rc | Status |
 |---|---|---|---|---|---|
-| idle | idle_current | at most 2 uA | 0.807 | 1.560 | met |
-| pgood | pg_rise, mean and 3 sigma | 0.91 to 0.99 V | 0.938 to 0.976 | 0.936 to 0.977 | met |
-| pgood | pg_hysteresis | 40 to 120 mV | 88.0 | 84.4 | met |
+| idle | idle_current | at most 2 uA | 0.942 | 1.682 | met |
+| pgood | pg_rise, mean -/+ 3 sigma | 0.91 to 0.99 V | 0.938 to 0.975 | 0.938 to 0.978 | met |
+| pgood | pg_hysteresis | 40 to 120 mV | 88.0 | 83.8 | met |
 | pgood | pg_low_at_start | at most 0.2 V | 0.015 | 0.005 | met |
 | pgood_slow | pg_slow_low | at most 0.2 V | 0.005 | 0.0001 | met |
-| pgood_slow | pg_slow_rise | 0.91 to 0.99 V | 0.955 | 0.956 | met |
+| pgood_slow | pg_slow_rise | 0.91 to 0.99 V | 0.956 | 0.957 | met |
 | pgood_no_ref | pg_low_no_ref | at most 0.2 V | 0.006 | 0.0003 | met |
-| pgood_brownout | pg_brownout, worst of 30 | at most 0.2 V | 0.003 | 0.010 | met |
-| clamp_mismatch | clamp_mismatch, 3 sigma | at most 1.95 V | 1.868 | 1.761 | met |
-| startup | trim_code | | 4 | 6 | |
-| startup | cold_start_margin | at least 0 uA | 0.102 | 2.227 | met |
-| startup | low_start | at most 25 mV | 24.59 | 0.3 | met, 0.4 mV in hand at ss_cold_low_rc |
-| harvest | vout_m10dbm at the best S11 | at least 1.0 V | 0.969 (code 5) | 1.145 (code 4) | missed at ss_cold_low_rc |
-| harvest | s11_m10dbm | at most -10 dB | -22.3 | -17.1 | met |
+| pgood_brownout | pg_brownout, worst of 30 | at most 0.2 V | 0.004 | 0.010 | met |
+| clamp_mismatch | clamp_mismatch, mean + 3 sigma | at most 1.95 V | 1.868 | 1.761 | met |
+| startup | trim_code | | 4 | 4 | |
+| startup | cold_start_margin | at least 0 uA | -0.36 (at 1.0 V) | 2.09 | missed at 1.0 V at ss_cold_low_rc |
+| startup | low_start | at most 25 mV | 5.65 | 0.1 | met |
+| harvest | vout_m10dbm at the best S11 | at least 1.0 V | 0.960 (code 5) | 1.138 (code 4) | missed at ss_cold_low_rc |
+| harvest | s11_m10dbm | at most -10 dB | -22.0 | -17.0 | met |
 
 With the capacitors low, the best match at ss_cold_low_rc moves up to code 5, and code 4
-gives the most VOUT there (0.984 V). Both stay below 1.0 V, so this crossing adds nothing new
-to the sensitivity row that signoff/pending already holds at ss_cold. Codes 0, 1 and 7 all
-settle near 0.737 V with S11 near -4.9 dB. They are detuned far enough that VOUT falls below
-the trim drivers' turn-on, so every switch opens and the bank sits at its all-off state,
-which is the intended behaviour of the drivers.
+gives the most VOUT there (0.975 V). Both stay below 1.0 V, and the start-up margin there is
+short only at 1.0 V (+0.88 uA at 0.90 V, +1.10 uA at 0.70 V just below the drivers'
+turn-on). This is the rectifier's shortfall at 1.0 V that signoff/pending already holds at
+ss_cold, so the crossing adds no new item to the list. Codes 0 and 7 settle near 0.738 V
+with S11 near -4.9 dB, the all-off state, because VOUT stays near the drivers' turn-on.
 
-At ss_cold_low_rc the start-up bench settles higher from 0.3 V (1.006 V) than from 1.0 V
-(0.982 V). The row is met with 0.4 mV in hand, so it is kept as it is and named here as the
-tightest figure of the crossings. The clamp, ripple and whole benches were not run at the
-crossings, because the clamp_mismatch bench is the clamp's shortest bench and the whole and
-ripple benches are not any block's shortest.
+The first crossing run, before the bias and driver repairs, found low_start at 24.59 mV at
+ss_cold_low_rc, and the rerun of the start-up bench after the driver change 25.26 mV (the
+slow bias start in the notes above). It now reads 5.65 mV. The clamp, ripple and whole
+benches were not run at the crossings, because clamp_mismatch is the clamp's shortest bench
+and the whole and ripple benches are not any block's shortest.
