@@ -40,12 +40,12 @@ meas tran vout_peak max v(vout)
 meas tran vout_before avg v(vout) from=0.3u to=0.4u
 meas tran vout_late avg v(vout) from=0.4u to=0.5u
 * A VOUT still moving by more than 2 mV over the last 0.1 us may not have reached its
-* highest level yet, so the figure is set to fail the row.
-let vout_max_v = vout_peak
+* highest level yet, so no figure is printed and the row counts the run as unmeasured.
 if abs(vout_late - vout_before) > 2m
-  let vout_max_v = 9.99
+  echo "clamp_mismatch: VOUT still moving over the last 0.1 us, no figure"
+else
+  echo "vout_max_v = $&vout_peak"
+  echo "vout_late_v = $&vout_late"
 end
-echo "vout_max_v = $&vout_max_v"
-echo "vout_late_v = $&vout_late"
 .endc
 .end

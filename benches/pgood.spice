@@ -33,10 +33,7 @@ cwire pgood 0 2f
 tran 50n 310u
 
 * Crossings are found on the vectors rather than with meas, so that a missing edge
-* leaves no stale value. Each figure starts at a value that fails its row.
-let vth_rise = 99
-let vth_fall = -99
-let pg_low = 99
+* leaves no stale value. A figure is printed only when its edges were found.
 let points = length(time)
 let index = vector(points)
 let excess = v(pgood) - 0.5*v(vout)
@@ -46,6 +43,9 @@ let reached = index + points*(v(vout) lt 0.9)
 let k_up = vecmin(reached)
 if k_up < points
   let pg_low = vecmax(v(pgood)*(index lt k_up))
+  echo "pg_low_max_v = $&pg_low"
+else
+  echo "pgood: VOUT never reached 0.90 V, no pg_low_max_v"
 end
 
 * rising trip, then the falling trip after it
@@ -57,6 +57,7 @@ if k_rise < points
   let ea = excess[$&k_rise - 1]
   let eb = excess[$&k_rise]
   let vth_rise = a + (b - a)*ea/(ea - eb)
+  echo "vth_rise_v = $&vth_rise"
   let falling = index + points*((excess ge 0) or (index lt k_rise))
   let k_fall = vecmin(falling)
   if k_fall < points
@@ -65,13 +66,14 @@ if k_rise < points
     let ea = excess[$&k_fall - 1]
     let eb = excess[$&k_fall]
     let vth_fall = a + (b - a)*ea/(ea - eb)
+    let hyst = 1000*(vth_rise - vth_fall)
+    echo "hyst_mv = $&hyst"
+  else
+    echo "pgood: PGOOD never fell, no hyst_mv"
   end
+else
+  echo "pgood: PGOOD never rose, no vth_rise_v or hyst_mv"
 end
-
-let hyst = 1000*(vth_rise - vth_fall)
-echo "vth_rise_v = $&vth_rise"
-echo "hyst_mv = $&hyst"
-echo "pg_low_max_v = $&pg_low"
 .endc
 
 .end

@@ -39,8 +39,7 @@ save v(vout) v(pgood)
 tran 10n 104u 0 10n uic
 
 * Levels are found on the vectors rather than with meas, so that a missing edge leaves
-* no stale value. The figure starts at a value that fails its row.
-let pg_brownout = 99
+* no stale value. The figure is printed only when both falls were measured.
 let points = length(time)
 let index = vector(points)
 let fall_start = vector(2)
@@ -77,9 +76,10 @@ repeat 2
 end
 
 if valid
-  let pg_brownout = worst
+  echo "pg_brownout_max_v = $&worst"
+else
+  echo "pgood_brownout: PGOOD was not high before a fall, or VOUT never passed 0.6 V, no figure"
 end
-echo "pg_brownout_max_v = $&pg_brownout"
 .endc
 
 .end

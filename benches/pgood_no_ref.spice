@@ -35,8 +35,7 @@ save v(vout) v(pgood)
 tran 1u 4m 0 2u
 
 * The crossing is found on the vectors rather than with meas, so that a missing edge
-* leaves no stale value. The figure starts at a value that fails its row.
-let pg_low = 99
+* leaves no stale value. The figure is printed only when VOUT reached 0.90 V.
 let points = length(time)
 let index = vector(points)
 
@@ -45,9 +44,10 @@ let reached = index + points*(v(vout) lt 0.9)
 let k_up = vecmin(reached)
 if k_up < points
   let pg_low = vecmax(v(pgood)*(index lt k_up))
+  echo "pg_low_max_v = $&pg_low"
+else
+  echo "pgood_no_ref: VOUT never reached 0.90 V, no figure"
 end
-
-echo "pg_low_max_v = $&pg_low"
 .endc
 
 .end

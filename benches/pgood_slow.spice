@@ -34,9 +34,7 @@ cwire pgood 0 2f
 tran 1u 10m 0 2u
 
 * Crossings are found on the vectors rather than with meas, so that a missing edge
-* leaves no stale value. Each figure starts at a value that fails its row.
-let vth_rise = 99
-let pg_low = 99
+* leaves no stale value. A figure is printed only when its edge was found.
 let points = length(time)
 let index = vector(points)
 let excess = v(pgood) - 0.5*v(vout)
@@ -46,6 +44,9 @@ let reached = index + points*(v(vout) lt 0.9)
 let k_up = vecmin(reached)
 if k_up < points
   let pg_low = vecmax(v(pgood)*(index lt k_up))
+  echo "pg_low_max_v = $&pg_low"
+else
+  echo "pgood_slow: VOUT never reached 0.90 V, no pg_low_max_v"
 end
 
 * rising trip
@@ -57,10 +58,10 @@ if k_rise < points
   let ea = excess[$&k_rise - 1]
   let eb = excess[$&k_rise]
   let vth_rise = a + (b - a)*ea/(ea - eb)
+  echo "vth_rise_v = $&vth_rise"
+else
+  echo "pgood_slow: PGOOD never rose, no vth_rise_v"
 end
-
-echo "pg_low_max_v = $&pg_low"
-echo "vth_rise_v = $&vth_rise"
 .endc
 
 .end

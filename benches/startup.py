@@ -101,7 +101,10 @@ def main():
         name = f"low_start_{round(start * 100):03d}"
         rfbench.simulate(folder, name, low_deck(head, code, start, settle, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
-        level, drift = rfbench.drift(t, columns["vout"], settle)
+        try:
+            level, drift = rfbench.drift(t, columns["vout"], settle)
+        except ValueError as error:
+            sys.exit(f"startup, {name}: {error}")
         if drift > MOVING:
             sys.exit(f"startup: VOUT from {start} V still moving by {drift * 1e3:.2f} mV")
         settled[start] = level

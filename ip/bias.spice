@@ -33,7 +33,7 @@ xms3_7 s6 s7 vout vss bias_pull
 xms3_8 s7 s8 vout vss bias_pull
 xms3_9 s8 s9 vout vss bias_pull
 xms3_10 s9 x vout vss bias_pull
-xms2 x nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 times xmn1, well above the pull-up at 1.95 V ff_hot
+xms2 x nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8 times xmn1's, well above the pull-up at 1.95 V ff_hot
 xms1 pb x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick from pb to vss; a kick into nb had only x - nb of drive and left the core under 5 nA for 5 us at ss, 0 C
 * The stack is a slow RC line, so on a fast VOUT edge this capacitor lifts x instead.
 xcsu vout x sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF against at most about 9 fF on x

@@ -30,7 +30,7 @@ xpull5 stack5 sense strap vss trim_pull
 * nears its threshold, then wins within about 50 mV. l 3 puts the DC crossing at 0.69 V
 * (tt), 0.72 V (ss, 0 C) and 0.60 V (ff, 70 C). At l 2.5 a switch two codes above the
 * trimmed one is still too lossy at ss, 0 C when it turns on.
-xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l 3: turn-on below the all-off bank's VOUT, above a lossy switch
 
 * level restore: sense stays near 0.3 to 0.5 V below the threshold, so an inverter would
 * read it as low. This stage reads it against a weak pull-up instead.
