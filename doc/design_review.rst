@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and
 the plan. A second review read the plan alone, without simulating, and a third ran decks
 of its own on the plan as changed for the rectifier. A fourth review had only the
-specification, the plan and the repaired circuit, and ran decks of its own on the repairs. Each finding below names the case
-that failed, how much it matters, what was changed and which run shows the change. Rows
-marked *open* are on the pending list.
+specification, the plan and the repaired circuit, and ran decks of its own on the repairs.
+Each finding below names the case that failed, how much it matters, what was changed and
+which run shows the change. Rows marked *open* are on the pending list.
 
 First review
 ------------
@@ -399,7 +399,7 @@ mismatch rows or the drivers' turn-on under mismatch.
      - upkeep
      - The CPU time of every bench and the CI time are taken from the clean-clone run
        and given in the README. With the sample rows at every corner the runs had to be
-       shortened, and CI now takes 29 min 54 s (design notes, run times).
+       shortened, and CI took 29 min 54 s and then 25 min 42 s (design notes, run times).
      - README testbench table
 
 The review also found sound, from its own runs: the code picked at 27 C and used at

@@ -165,7 +165,9 @@ one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg
 run at every corner. That run took 29 min 12 s of wall time and 232 min of CPU on 8
 cores. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On
 a clean clone with an empty HOME it took 29 min 54 s of wall time and exited 0, which is
-within the 30 minutes aimed at by only a few seconds. The run lengths of the longer benches
+within the 30 minutes aimed at by only a few seconds. A later clean-clone run, after the
+decks were changed to print a figure only when it was measured, gave the same figures and
+took 25 min 42 s, so the wall time varies by a few minutes with the machine's load. The run lengths of the longer benches
 were cut to reach it, each against its own records (design notes, run times).
 
 ## Documents
