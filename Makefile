@@ -4,16 +4,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole test pytest signoff deps largesignal plots crossings FORCE
+LAYOUT_CELLS := rectifier trim_bank
+
+.PHONY: all whole test pytest signoff deps layout layout-plots largesignal plots crossings FORCE
 
 all: whole
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest, klayout.db" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # whole harvester at tt: when PGOOD rose and VOUT at the end of the run
-whole: deps
+whole: deps layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/sacharvest.toml whole --corner tt | tee build/whole_tt.txt
 	@$(PYTHON) -c "import re, sys; text = open('build/whole_tt.txt').read(); \
@@ -28,8 +30,19 @@ pytest: deps
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 		if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; exit 1; fi; exit $$status
 
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
+
+# drawn cells: GDS under build/gds, never committed
+layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.py layout/sky130.py | deps
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+# README pictures of the drawn cells
+layout-plots: layout
+	@for cell in $(LAYOUT_CELLS); do $(PYTHON) doc/layout_plot.py build/gds/$$cell.gds doc/layout_$$cell.png; done
 
 # rectifier input table and the L-network it asks for
 largesignal: deps
@@ -48,7 +61,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	@cat $^
 
-build/crossings/%.txt: FORCE | deps
+build/crossings/%.txt: FORCE | deps layout
 	@mkdir -p build/crossings
 	@$(SIGNOFF) sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 		--out build/crossings/$* > $@ 2>&1 || echo "run failed" >> $@
