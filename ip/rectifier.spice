@@ -20,10 +20,8 @@ xd6 pump3 pump3 hold3 pump3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32
 xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 
-* wells of xd6 and xd8: the kit npn carries the p-well to deep n-well and deep n-well
-* to substrate junctions of a minimum device, about the size of these wells
-xq6 hold3 pump3 hold3 vss sky130_fd_pr__npn_05v5_W1p00L1p00
-xq8 vout pump4 vout vss sky130_fd_pr__npn_05v5_W1p00L1p00
+* The wells of xd6 and xd8 (p-well to deep n-well, deep n-well to substrate) are drawn
+* but not in this netlist: Magic does not extract them as devices, so LVS can't match them.
 
 * pump capacitors, 0.6 pF: about 15 times a diode's capacitance. The bottom plate is on rf,
 * where the match absorbs it, so that it does not divide the pump swing.
@@ -37,16 +35,4 @@ xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch3 hold3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch4 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* pump bottom plates (2% of 4 x 0.6 pF) and wiring
-cbp_rf rf vss 48f
-cw_rf rf vss 8f
-cw_pump1 pump1 vss 2f
-cw_pump2 pump2 vss 2f
-cw_pump3 pump3 vss 2f
-cw_pump4 pump4 vss 2f
-cw_hold1 hold1 vss 2f
-cw_hold2 hold2 vss 2f
-cw_hold3 hold3 vss 2f
-cw_vout vout vss 5f
 .ends rectifier
