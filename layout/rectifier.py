@@ -30,7 +30,7 @@ CATHODE_BUS = (-0.9, -0.5)
 TAP_X = (-1.6, -1.1)
 
 # isolated p-well of xd6 and xd8, as the hole in the n-well ring
-WELL_HOLE = (-2.4, -1.9, 3.0, 10.0)
+WELL_HOLE = (-2.0, -1.2, 2.3, 8.8)
 
 # vss bus and row levels
 VSS_BUS = (-5.5, -4.5)
