@@ -1,5 +1,6 @@
 """Rectifier layout: eight diode units in a row, pump MIMs above on rf, hold MIMs below on vss."""
 
+import os
 import sys
 
 import klayout.db as db
@@ -7,19 +8,19 @@ import klayout.db as db
 from sky130 import (CAPM, DIFF, DNWELL, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL,
                     POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, cuts, new_layout, port)
 
-# diode finger: w 8, l 0.35, contacted source and drain 0.29 long
+# diode finger: w 8, l 0.35. Source and drain are 0.29 long, the least that holds a licon
+# 0.06 from the gate, and the schematic's ad, as, pd and ps are taken from that length.
 WIDTH = 8.0
 LENGTH = 0.35
 CONTACTED = 0.29
 DIFF_LONG = 3 * CONTACTED + 2 * LENGTH
 
-# row and capacitor pitches
+# row and capacitor pitches; two diodes to a hold capacitor, so every plate sits on its riser
 DIODE_PITCH = 12.25
 LINK_OFFSET = DIFF_LONG / 2 + DIODE_PITCH / 2
 PUMP_SIDE = 17.2
 HOLD_SIDE = 22.2
 PUMP_PITCH = 19.5
-HOLD_PITCH = 2 * DIODE_PITCH
 PLATE_MARGIN = 0.14
 
 # unit buses
@@ -53,25 +54,23 @@ def ring(cell, layer, outer, inner):
     box(cell, layer, ix2, iy1, ox2, iy2)
 
 
-def strip(cell, x1, y1, x2, y2, top=MET1):
-    """Contacted diffusion strip: licon, li, mcon and, if asked, met1."""
+def strip(cell, x1, y1, x2, y2):
+    """Contacted diffusion strip up to met1."""
     cuts(cell, LICON, x1, y1, x2, y2)
     box(cell, LI, x1, y1 - 0.08, x2, y2 + 0.08)
     cuts(cell, MCON, x1, y1, x2, y2)
-    if top == MET1:
-        box(cell, MET1, x1 - 0.03, y1 - 0.08, x2 + 0.03, y2 + 0.08)
+    box(cell, MET1, x1 - 0.03, y1 - 0.08, x2 + 0.03, y2 + 0.08)
 
 
-def stack(cell, x, y, top):
-    """Via tower from met1 up to met3 or met4, centred on (x, y)."""
+def stack(cell, x, y):
+    """Via tower from met1 up to met4, centred on (x, y)."""
     box(cell, MET1, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
     cuts(cell, VIA1, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     box(cell, MET2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
     cuts(cell, VIA2, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
     box(cell, MET3, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    if top == MET4:
-        cuts(cell, VIA3, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-        box(cell, MET4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+    cuts(cell, VIA3, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+    box(cell, MET4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
 
 
 def draw_diode(layout):
@@ -193,7 +192,7 @@ def build(path):
         box(top, MET1, x - 0.3, CATHODE_BUS[0], x + 0.3, ANODE_BUS[1] if index < 7 else RISER_Y + 0.4)
         if index < 7:
             box(top, MET1, x - 0.3, ANODE_BUS[0], origins[index + 1] + 0.1, ANODE_BUS[1])
-        stack(top, x, RISER_Y, MET4)
+        stack(top, x, RISER_Y)
 
     # pump capacitors on a tighter pitch than the diodes, so that the rf plate stays small
     middle = (links[0] + links[6]) / 2
@@ -228,6 +227,7 @@ def build(path):
     vout_x = links[7]
     port(top, MET4, "vout", vout_x - 1.0, HOLD_TOP - 1.0, vout_x + 1.0, HOLD_TOP + 1.0)
 
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
 
