@@ -37,16 +37,17 @@ xthreshold sense strap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.12 a
 xenable_pull strap enable strap vss trim_pull
 xenable_sink enable sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* buffers, lvt so that they switch at 0.7 V at ss_cold, l 1 to limit the crossover current
-xbuffer0_p enable_bar enable strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
-xbuffer0_n enable_bar enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbuffer1_p gate enable_bar strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
-xbuffer1_n gate enable_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* buffers, lvt so that they switch at 0.7 V at ss_cold, l 1 to limit the crossover current;
+* each pair shares its source, and the gate-return device shares the output drain
+xbuffer0_p enable_bar enable strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.12 pd=2.26 ps=1.13
+xbuffer0_n enable_bar enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xbuffer1_p gate enable_bar strap strap sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.12 pd=2.26 ps=1.13
+xbuffer1_n gate enable_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.06 as=0.06 pd=0.71 ps=0.71
 
 * With its strap at vss the driver has no supply and the gate would float, pumped by the
 * RF on the switch's drain. This diode returns it to the strap and is reverse or unbiased
 * whenever the strap is high.
-xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.71 ps=1.42
 .ends trim_drive
 
 .subckt trim_bank rf trim0 trim1 trim2 vss
@@ -54,9 +55,14 @@ xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1
 * units 19, 38 and 76 fF with no fixed part; an off switch leaves about 20% of its unit on
 * rf, so the step is about 15 fF at tt, 17 fF at ss_cold and 12 fF at ff_hot. The top
 * plates face the switches, so the bottom plates sit on rf and add nothing to the off state.
+* Every unit is the same 2.90 um square in one array, so the three branches scale together.
 xc_unit0 node0 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
-xc_unit1 node1 rf sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17
-xc_unit2 node2 rf sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
+xc_unit1a node1 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit1b node1 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit2a node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit2b node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit2c node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xc_unit2d node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 
 * bottom-plate switches, 0.5 um a fF: Q about 50 at ss_cold with the gate at 1.0 V
 xs0 node0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
@@ -66,13 +72,4 @@ xs2 node2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 pd=4
 xdrive0 trim0 gate0 vss trim_drive
 xdrive1 trim1 gate1 vss trim_drive
 xdrive2 trim2 gate2 vss trim_drive
-
-* bottom plates (2% of each unit) and wiring
-cbp0 rf vss 0.38f
-cbp1 rf vss 0.76f
-cbp2 rf vss 1.5f
-cw_rf rf vss 3f
-cw0 node0 vss 1f
-cw1 node1 vss 1f
-cw2 node2 vss 1f
 .ends trim_bank
