@@ -4,11 +4,9 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db
 
-import klayout.db as db  # noqa: E402
-
-from sky130 import (  # noqa: E402
+from sky130 import (
     CAPM, DIFF, HVI, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL,
     POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, cuts, new_layout, port)
 
@@ -21,7 +19,8 @@ ENCLOSURE = {MCON: (0.0, 0.06), VIA1: (0.085, 0.085), VIA2: (0.085, 0.065), VIA3
 BELOW = {MCON: LI, VIA1: MET1, VIA2: MET2, VIA3: MET3}
 ABOVE = {MCON: MET1, VIA1: MET2, VIA2: MET3, VIA3: MET4}
 
-# MIM unit and array pitch
+# MIM unit and array pitch. Bottom plates on different nets must be 1.2 um apart (capm.2b),
+# so the dummies' plates set a 1.6 um gap between capm, and every gap is made the same.
 UNIT = 2.90
 PITCH = 4.50
 COLUMNS = 9
@@ -37,12 +36,11 @@ def via(cell, cut, x1, y1, x2, y2):
     box(cell, ABOVE[cut], x1 - above, y1 - above, x2 + above, y2 + above)
 
 
-def stack(cell, top, x, y, size=0.17):
-    """Cuts from li up to the given metal at one point."""
-    half = size / 2
+def stack(cell, top, x, y):
+    """One cut of each kind from li up to the given metal, centred on (x, y)."""
     for cut in (MCON, VIA1, VIA2, VIA3):
-        extent = max(half, {MCON: 0.085, VIA1: 0.075, VIA2: 0.1, VIA3: 0.1}[cut])
-        via(cell, cut, x - extent, y - extent, x + extent, y + extent)
+        half = {MCON: 0.085, VIA1: 0.075, VIA2: 0.1, VIA3: 0.1}[cut]
+        via(cell, cut, x - half, y - half, x + half, y + half)
         if ABOVE[cut] == top:
             return
 
@@ -96,14 +94,12 @@ def tap(cell, kind, x1, y1, x2, y2):
     """Tap with licons, li and mcons to met1 along it."""
     box(cell, TAP, x1, y1, x2, y2)
     implant(cell, kind, x1, y1, x2, y2)
+    cuts(cell, LICON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
     if x2 - x1 > y2 - y1:
-        cuts(cell, LICON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
         box(cell, LI, x1 + 0.04, y1 + 0.12, x2 - 0.04, y2 - 0.12)
-        via(cell, MCON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
     else:
-        cuts(cell, LICON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
         box(cell, LI, x1 + 0.12, y1 + 0.04, x2 - 0.12, y2 - 0.04)
-        via(cell, MCON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    via(cell, MCON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
 
 
 def mcon_on(cell, x, y):
