@@ -52,9 +52,9 @@ xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0
 
 .subckt trim_bank rf trim0 trim1 trim2 vss
 
-* units 19, 38 and 76 fF with no fixed part; an off switch leaves about 20% of its unit on
-* rf, so the step is about 15 fF at tt, 17 fF at ss_cold and 12 fF at ff_hot. The top
-* plates face the switches, so the bottom plates sit on rf and add nothing to the off state.
+* units 19, 38 and 76 fF; an off switch leaves about 20% of its unit on rf, so the step is
+* about 12 fF at tt, 15 fF at ss_cold and 9 fF at ff_hot once extracted. The top plates face
+* the switches, so the bottom plates sit on rf and add nothing to the off state.
 * Every unit is the same 2.90 um square in one array, so the three branches scale together.
 xc_unit0 node0 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 xc_unit1a node1 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
@@ -63,6 +63,10 @@ xc_unit2a node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 xc_unit2b node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 xc_unit2c node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 xc_unit2d node2 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+
+* fixed part, one unit: on the extracted cells it brings the best codes from 5, 7 and about
+* 4 (tt, ff_hot, ss_cold) back towards the middle of the range
+xc_fixed vss rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
 
 * bottom-plate switches, 0.5 um a fF: Q about 50 at ss_cold with the gate at 1.0 V
 xs0 node0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16

@@ -307,8 +307,20 @@ def place(top, cell, x, y):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
+def fixed_unit(top, x, y):
+    """Fixed part: the dummy place at the left end of the active row, bottom plate on rf. The
+    top plate reaches the vss ring on met4 and met2, since vss met3 must keep 1.34 um from a
+    capm on another bottom plate (capm.11)."""
+    box(top, MET4, x - 2.6, y + 0.6, x + UNIT, y + UNIT - 0.6)
+    box(top, MET4, x, y, x + UNIT, y + UNIT)
+    via(top, VIA3, x - 2.4, y + 0.7, x - 2.2, y + UNIT - 0.7)
+    via(top, VIA2, x - 2.4, y + 0.7, x - 2.2, y + UNIT - 0.7)
+    box(top, MET2, x - 2.5, y + 0.6, x - 0.4, y + UNIT - 0.6)
+
+
 def bank(layout, top, x0, y0):
-    """MIM array: one row of seven units in a ring of dummies; returns the node trace positions."""
+    """MIM array: one row of seven switched units and the fixed unit in a ring of dummies;
+    returns the node trace positions."""
     capacitor = unit(layout)
     order = [2, 1, 2, 0, 2, 1, 2]
     escape = {1: -1, 2: -1, 3: -1, 4: -1, 5: 1, 6: 1, 7: 1}
@@ -320,6 +332,9 @@ def bank(layout, top, x0, y0):
             y = y0 + row * PITCH
             place(top, capacitor, x, y)
             if row == 1 and 0 < column < COLUMNS - 1:
+                continue
+            if row == 1 and column == 0:
+                fixed_unit(top, x, y)
                 continue
 
             # dummy: own met3 plate widened outward for the tie to its top plate and to vss
@@ -355,7 +370,7 @@ def bank(layout, top, x0, y0):
 
     # active units on one rf plate; each top plate escapes on met4 to a gap beside it
     middle = y0 + PITCH
-    box(top, MET3, x0 + PITCH - 0.14, middle - 0.14, x0 + (COLUMNS - 2) * PITCH + UNIT + 0.14, middle + UNIT + 0.14)
+    box(top, MET3, x0 - 0.14, middle - 0.14, x0 + (COLUMNS - 2) * PITCH + UNIT + 0.14, middle + UNIT + 0.14)
     for column in range(1, COLUMNS - 1):
         x = x0 + column * PITCH
         side = escape[column]
