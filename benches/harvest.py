@@ -57,26 +57,52 @@ wrdata harvest_code{code}.txt v(port) iport v(vout)
     rfbench.simulate(folder, f"harvest_code{code}", deck)
     t, columns = rfbench.read(folder / f"harvest_code{code}.txt", ["v", "i", "vout"])
     vout, drift = rfbench.drift(t, columns["vout"], DWELL)
-    if drift > MOVING:
-        sys.exit(f"harvest: VOUT still moving by {drift * 1e3:.2f} mV at code {code}")
     s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
-    return vout, s11
+    return vout, s11, drift
+
+
+def best_settled(results):
+    """Code with the lowest S11 among those whose VOUT settled; results maps a code to
+    (vout, s11, settled).
+
+    A code far from the tune can leave VOUT cycling across the drivers' turn-on, and such a
+    code can't be the one strapped. It is left out only while its S11 over the last periods
+    is worse than the chosen code's, since otherwise the run can't tell which code is best.
+    """
+    settled = {code: result for code, result in results.items() if result[2]}
+    if not settled:
+        raise ValueError("VOUT settled at no code")
+    best = rfbench.lowest(settled, 1)
+    for code, (_, s11, done) in results.items():
+        if not done and s11 <= settled[best][1]:
+            raise ValueError(f"code {code} did not settle and reads {s11:.2f} dB, "
+                             f"no worse than code {best}")
+    return best
 
 
 def main():
     folder, head = rfbench.header("harvest at -10 dBm, one trim code")
     results = {}
     for code in range(8):
-        vout, s11 = run_code(folder, head, code)
-        results[code] = (vout, s11)
-        print(f"code{code}_vout_v = {vout:.4f}")
-        print(f"code{code}_s11_db = {s11:.2f}")
+        vout, s11, drift = run_code(folder, head, code)
+        settled = drift <= MOVING
+        results[code] = (vout, s11, settled)
+        if settled:
+            print(f"code{code}_vout_v = {vout:.4f}")
+            print(f"code{code}_s11_db = {s11:.2f}")
+        else:
+            print(f"harvest: code {code} not settled, VOUT still moving by {drift * 1e3:.2f} mV "
+                  f"(last reading {vout:.4f} V, {s11:.2f} dB)")
 
-    best = rfbench.lowest(results, 1)
+    try:
+        best = best_settled(results)
+    except ValueError as error:
+        sys.exit(f"harvest: {error}")
     print(f"best_code = {best}")
     print(f"vout_v = {results[best][0]:.4f}")
     print(f"s11_db = {results[best][1]:.2f}")
-    print(f"vout_code4_v = {results[4][0]:.4f}")
+    if results[4][2]:
+        print(f"vout_code4_v = {results[4][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,27 +1,30 @@
-* rectifier: four-stage Dickson of diode-connected lvt nfets
+* rectifier: four-stage Dickson of diode-connected lvt devices
 .subckt rectifier rf vout vss
 
-* Bodies sit on vss, in the substrate. A body at the anode needs an isolated p-well over
-* deep n-well, whose vertical npn (cathode, p-well, deep n-well at vout) pulls VOUT down
-* to 0.2 to 0.4 V once counted at every cathode's area; see the design notes.
-* xd6 and xd8 are the exceptions, because their gates reach 2.3 V and 2.6 V above vss at
-* +5 dBm. Each sits in its own p-well with the body on its anode and its deep n-well on
-* its own cathode, so its npn has no collector voltage and does no harm.
+* Bodies of the nfets sit on vss, in the substrate. A body at the anode needs an isolated
+* p-well over deep n-well, whose vertical npn (cathode, p-well, deep n-well at vout) pulls
+* VOUT down to 0.2 to 0.4 V once counted at every cathode's area; see the design notes.
+* The top two diodes are pfets instead, because their gates reach 2.3 V and 2.6 V above vss
+* at +5 dBm. Each sits in its own n-well with the body on its cathode, so no oxide sees more
+* than the stage's reverse voltage. The n-well junction then lies from a hold node to vss,
+* where it costs nothing. An nfet in an isolated p-well would put the p-well to deep n-well
+* junction, about 27 fF, across its own diode.
 
-* diodes: w 16 um in 2 fingers of 8 um, l 0.35 um. At ss_cold the lvt threshold is lower at
-* l 0.35 um than at 0.15 um, so 1.0 V needs 3.5% less input power, with 8 fF less on rf.
-* drain (anode) is the shared middle diffusion, the cathode the two outer ones
+* nfet diodes: w 16 um in 2 fingers of 8 um, l 0.35 um. At ss_cold the lvt threshold is
+* lower at l 0.35 um than at 0.15 um, so 1.0 V needs 3.5% less input power, with 8 fF less
+* on rf. The drain (anode) is the shared middle diffusion, the cathode the two outer ones.
 xd1 vss vss pump1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd2 pump1 pump1 hold1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd3 hold1 hold1 pump2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd4 pump2 pump2 hold2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd5 hold2 hold2 pump3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
-xd6 pump3 pump3 hold3 pump3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 xd7 hold3 hold3 pump4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
-xd8 pump4 pump4 vout pump4 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 
-* The wells of xd6 and xd8 (p-well to deep n-well, deep n-well to substrate) are drawn
-* but not in this netlist: Magic does not extract them as devices, so LVS can't match them.
+* pfet diodes: w 32 um in 4 fingers of 8 um, l 0.35 um, twice the nfets' width for the
+* holes' lower mobility (at ss_cold 1.133 V against 1.045 V at w 16, both at code 2).
+* Gate, drain and body on the cathode; the source (anode) is the outer and middle diffusions.
+xd6 hold3 hold3 pump3 hold3 sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
+xd8 vout vout pump4 vout sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * pump capacitors, 0.6 pF: about 15 times a diode's capacitance. The bottom plate is on rf,
 * where the match absorbs it, so that it does not divide the pump swing.
