@@ -11,6 +11,7 @@ DWELL = 2.0e-6           # over 6 time constants of VOUT, about 0.3 us on the ho
 PERIODS = 20
 MOVING = 2e-3            # VOUT change over the last 0.1 us that counts as still moving
 START = 1.0              # VOUT and the hold nodes start near their settled level
+LATE = 1.0e-6            # end of the run in which a code that does not settle is watched
 
 # Every code gets its own run from the same start. With the straps on VOUT a detuned
 # code pulls VOUT down and weakens its own switches, so a reading in one long run
@@ -57,26 +58,31 @@ wrdata harvest_code{code}.txt v(port) iport v(vout)
     rfbench.simulate(folder, f"harvest_code{code}", deck)
     t, columns = rfbench.read(folder / f"harvest_code{code}.txt", ["v", "i", "vout"])
     vout, drift = rfbench.drift(t, columns["vout"], DWELL)
+    late = t > DWELL - LATE
+    peak = float(columns["vout"][late].max())
+    if drift > MOVING:
+        return vout, None, False, peak
     s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
-    return vout, s11, drift
+    return vout, s11, True, peak
 
 
 def best_settled(results):
     """Code with the lowest S11 among those whose VOUT settled; results maps a code to
-    (vout, s11, settled).
+    (vout, s11, settled, highest VOUT late in the run).
 
-    A code far from the tune can leave VOUT cycling across the drivers' turn-on, and such a
-    code can't be the one strapped. It is left out only while its S11 over the last periods
-    is worse than the chosen code's, since otherwise the run can't tell which code is best.
+    A code far from the tune can leave VOUT cycling across the drivers' turn-on, with no
+    steady S11, and such a code can't be the one strapped. It is left out only while VOUT
+    stays below the chosen code's level all through the end of its run, since otherwise the
+    run can't tell which code is best.
     """
     settled = {code: result for code, result in results.items() if result[2]}
     if not settled:
         raise ValueError("VOUT settled at no code")
     best = rfbench.lowest(settled, 1)
-    for code, (_, s11, done) in results.items():
-        if not done and s11 <= settled[best][1]:
-            raise ValueError(f"code {code} did not settle and reads {s11:.2f} dB, "
-                             f"no worse than code {best}")
+    for code, (_, _, done, peak) in results.items():
+        if not done and peak >= settled[best][0]:
+            raise ValueError(f"code {code} did not settle and reaches {peak:.4f} V, "
+                             f"no lower than code {best}")
     return best
 
 
@@ -84,15 +90,14 @@ def main():
     folder, head = rfbench.header("harvest at -10 dBm, one trim code")
     results = {}
     for code in range(8):
-        vout, s11, drift = run_code(folder, head, code)
-        settled = drift <= MOVING
-        results[code] = (vout, s11, settled)
+        vout, s11, settled, peak = run_code(folder, head, code)
+        results[code] = (vout, s11, settled, peak)
         if settled:
             print(f"code{code}_vout_v = {vout:.4f}")
             print(f"code{code}_s11_db = {s11:.2f}")
         else:
-            print(f"harvest: code {code} not settled, VOUT still moving by {drift * 1e3:.2f} mV "
-                  f"(last reading {vout:.4f} V, {s11:.2f} dB)")
+            print(f"harvest: code {code} did not settle, VOUT up to {peak:.4f} V over the last "
+                  f"{LATE * 1e6:g} us")
 
     try:
         best = best_settled(results)
