@@ -5,8 +5,8 @@ import sys
 
 import klayout.db as db
 
-from sky130 import (CAPM, DIFF, DNWELL, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL,
-                    POLY, PSDM, TAP, VIA1, VIA2, VIA3, box, cuts, new_layout, port)
+from sky130 import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY,
+                    PSDM, TAP, VIA1, VIA2, VIA3, box, cuts, new_layout, port)
 
 # diode finger: w 8, l 0.35. Source and drain are 0.29 long, the least that holds a licon
 # 0.06 from the gate, and the schematic's ad, as, pd and ps are taken from that length.
@@ -14,6 +14,12 @@ WIDTH = 8.0
 LENGTH = 0.35
 CONTACTED = 0.29
 DIFF_LONG = 3 * CONTACTED + 2 * LENGTH
+FINGER_PITCH = CONTACTED + LENGTH
+
+# pfet units (xd6, xd8): four fingers, so twice the nfets' width
+PFETS = (5, 7)
+PFET_FINGERS = 4
+PFET_LONG = PFET_FINGERS * FINGER_PITCH + CONTACTED
 
 # row and capacitor pitches; two diodes to a hold capacitor, so every plate sits on its riser
 DIODE_PITCH = 12.25
@@ -27,31 +33,14 @@ PLATE_MARGIN = 0.14
 ANODE_BUS = (8.7, 9.1)
 CATHODE_BUS = (-0.9, -0.5)
 
-# tap strip beside each unit: vss in the substrate, the anode in an isolated p-well
+# tap strip beside each unit: vss in the substrate, the cathode in a pfet's n-well
 TAP_X = (-1.6, -1.1)
-
-# isolated p-well of xd6 and xd8, as the hole in the n-well ring
-WELL_HOLE = (-2.0, -1.2, 2.3, 8.8)
 
 # vss bus and row levels
 VSS_BUS = (-5.5, -4.5)
 RISER_Y = 4.0
 PUMP_BOTTOM = 12.14
 HOLD_TOP = -6.5
-
-
-def grown(rect, margin):
-    x1, y1, x2, y2 = rect
-    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
-
-
-def ring(cell, layer, outer, inner):
-    ox1, oy1, ox2, oy2 = outer
-    ix1, iy1, ix2, iy2 = inner
-    box(cell, layer, ox1, oy1, ox2, iy1)
-    box(cell, layer, ox1, iy2, ox2, oy2)
-    box(cell, layer, ox1, iy1, ix1, iy2)
-    box(cell, layer, ix2, iy1, ox2, iy2)
 
 
 def strip(cell, x1, y1, x2, y2):
@@ -119,6 +108,47 @@ def draw_diode(layout):
     return cell
 
 
+def draw_pfet(layout):
+    """Diode-connected lvt pfet in its own n-well, four fingers, anode on the outer and middle diffusions."""
+    cell = layout.create_cell("rectifier_pfet")
+    gates = [CONTACTED + finger * FINGER_PITCH for finger in range(PFET_FINGERS)]
+    strips = [0.06 + column * FINGER_PITCH for column in range(PFET_FINGERS + 1)]
+
+    box(cell, DIFF, 0, 0, PFET_LONG, WIDTH)
+    box(cell, PSDM, -0.2, -0.2, PFET_LONG + 0.2, WIDTH + 0.2)
+    box(cell, LVTN, -0.65, -0.7, PFET_LONG + 0.65, WIDTH + 0.5)
+    box(cell, NWELL, TAP_X[0] - 0.4, -1.1, PFET_LONG + 0.75, WIDTH + 0.6)
+
+    # gates and both field-poly dummies joined below the diffusion, so the dummies sit on the
+    # cathode with the gates and leave no floating node
+    for x in gates:
+        box(cell, POLY, x, -0.15, x + LENGTH, WIDTH + 0.15)
+    for x in (-0.45, PFET_LONG + 0.10):
+        box(cell, POLY, x, -0.5, x + 0.35, WIDTH + 0.15)
+    box(cell, POLY, -0.45, -0.5, PFET_LONG + 0.45, -0.15)
+    box(cell, NPC, -0.1, -0.51, PFET_LONG + 0.1, -0.14)
+
+    # n-tap strip for the body, down to the cathode bus
+    box(cell, TAP, TAP_X[0], 0, TAP_X[1], WIDTH)
+    box(cell, NSDM, TAP_X[0] - 0.125, -0.125, TAP_X[1] + 0.125, WIDTH + 0.125)
+    strip(cell, TAP_X[0] + 0.165, 0.175, TAP_X[1] - 0.165, WIDTH - 0.175)
+    box(cell, MET1, TAP_X[0] + 0.135, CATHODE_BUS[0], TAP_X[1] - 0.135, 0.175)
+
+    # drains and gates to the lower bus (cathode), sources to the upper one (anode)
+    low, high = 0.175, WIDTH - 0.175
+    for column, x in enumerate(strips):
+        strip(cell, x, low, x + 0.17, high)
+        if column % 2:
+            box(cell, LI, x, -0.49, x + 0.17, low)
+            box(cell, LICON, x, -0.41, x + 0.17, -0.24)
+            box(cell, MET1, x - 0.03, CATHODE_BUS[0], x + 0.2, low)
+        else:
+            box(cell, MET1, x - 0.03, high, x + 0.2, ANODE_BUS[1])
+    box(cell, MET1, TAP_X[0] + 0.135, CATHODE_BUS[0], strips[-1] + 0.2, CATHODE_BUS[1])
+    box(cell, MET1, strips[0] - 0.03, ANODE_BUS[0], strips[-1] + 0.2, ANODE_BUS[1])
+    return cell
+
+
 def draw_capacitor(layout, name, side):
     """MIM with its top plate contacted on met4 over the whole area."""
     cell = layout.create_cell(name)
@@ -129,56 +159,30 @@ def draw_capacitor(layout, name, side):
     return cell
 
 
-def tie_tap(cell, x0, to_vss):
-    """Tap strip of a unit to the vss bus, or up to its own anode bus."""
+def tie_tap(cell, x0):
+    """Tap strip of an nfet unit to the vss bus."""
     x1, x2 = x0 + TAP_X[0], x0 + TAP_X[1]
-    if to_vss:
-        box(cell, MET1, x1 + 0.1, VSS_BUS[0], x2 - 0.1, WIDTH - 0.1)
-        box(cell, MET1, x1 - 0.2, VSS_BUS[0], x2 + 0.2, VSS_BUS[1])
-        cuts(cell, VIA1, x1 - 0.1, VSS_BUS[0] + 0.1, x2 + 0.1, VSS_BUS[1] - 0.1)
-    else:
-        box(cell, MET1, x1 + 0.1, 0.1, x2 - 0.1, ANODE_BUS[1])
-        box(cell, MET1, x1 + 0.1, ANODE_BUS[0], x0 + 0.1, ANODE_BUS[1])
-
-
-def draw_isolation(cell, x0):
-    """Deep n-well under its own p-well, the n-well ring tapped to the cathode bus."""
-    hole = (x0 + WELL_HOLE[0], WELL_HOLE[1], x0 + WELL_HOLE[2], WELL_HOLE[3])
-    box(cell, DNWELL, *grown(hole, 1.1))
-    ring(cell, NWELL, grown(hole, 1.6), hole)
-    ring(cell, TAP, grown(hole, 1.1), grown(hole, 0.5))
-    ring(cell, NSDM, grown(hole, 1.225), grown(hole, 0.375))
-    ring(cell, LI, grown(hole, 1.1), grown(hole, 0.5))
-
-    # contacts along each side, clear of the corners
-    ox1, oy1, ox2, oy2 = grown(hole, 1.1)
-    ix1, iy1, ix2, iy2 = grown(hole, 0.5)
-    cuts(cell, LICON, ix1 + 0.3, oy1 + 0.215, ix2 - 0.3, iy1 - 0.215)
-    cuts(cell, LICON, ix1 + 0.3, iy2 + 0.215, ix2 - 0.3, oy2 - 0.215)
-    cuts(cell, LICON, ox1 + 0.215, iy1 + 0.3, ix1 - 0.215, iy2 - 0.3)
-    cuts(cell, LICON, ix2 + 0.215, iy1 + 0.3, ox2 - 0.215, iy2 - 0.3)
-
-    # cathode bus down to the bottom of the ring
-    middle = x0 + DIFF_LONG / 2
-    box(cell, MET1, middle - 0.3, oy1, middle + 0.3, CATHODE_BUS[1])
-    cuts(cell, MCON, middle - 0.25, oy1 + 0.1, middle + 0.25, iy1 - 0.1)
+    box(cell, MET1, x1 + 0.1, VSS_BUS[0], x2 - 0.1, WIDTH - 0.1)
+    box(cell, MET1, x1 - 0.2, VSS_BUS[0], x2 + 0.2, VSS_BUS[1])
+    cuts(cell, VIA1, x1 - 0.1, VSS_BUS[0] + 0.1, x2 + 0.1, VSS_BUS[1] - 0.1)
 
 
 def build(path):
     layout = new_layout()
     top = layout.create_cell("rectifier")
     diode = draw_diode(layout)
+    pfet = draw_pfet(layout)
     pump = draw_capacitor(layout, "rectifier_pump_cap", PUMP_SIDE)
     hold = draw_capacitor(layout, "rectifier_hold_cap", HOLD_SIDE)
 
-    # diode row; xd6 and xd8 (indices 5 and 7) sit in isolated p-wells
-    isolated = (5, 7)
+    # diode row, nfets on the substrate and the pfets in their own n-wells
     origins = [index * DIODE_PITCH for index in range(8)]
     for index, x0 in enumerate(origins):
-        top.insert(db.DCellInstArray(diode.cell_index(), db.DTrans(x0, 0)))
-        tie_tap(top, x0, to_vss=index not in isolated)
-        if index in isolated:
-            draw_isolation(top, x0)
+        if index in PFETS:
+            top.insert(db.DCellInstArray(pfet.cell_index(), db.DTrans(x0, 0)))
+        else:
+            top.insert(db.DCellInstArray(diode.cell_index(), db.DTrans(x0, 0)))
+            tie_tap(top, x0)
 
     # xd1 anode straight to its tap on vss
     box(top, MET1, origins[0] + TAP_X[0] + 0.1, ANODE_BUS[0], origins[0] + 0.1, ANODE_BUS[1])
