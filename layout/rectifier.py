@@ -16,8 +16,8 @@ CONTACTED = 0.29
 DIFF_LONG = 3 * CONTACTED + 2 * LENGTH
 FINGER_PITCH = CONTACTED + LENGTH
 
-# pfet units (xd6, xd8): four fingers, so twice the nfets' width
-PFETS = (5, 7)
+# pfet units (xd2, xd4, xd6, xd8): four fingers, so twice the nfets' width
+PFETS = (1, 3, 5, 7)
 PFET_FINGERS = 4
 PFET_LONG = PFET_FINGERS * FINGER_PITCH + CONTACTED
 
