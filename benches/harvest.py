@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """-10 dBm into 100 kohm through every trim code: VOUT and large-signal S11."""
 
+import math
 import sys
 
 import rfbench
@@ -60,27 +61,49 @@ wrdata harvest_code{code}.txt v(port) iport v(vout)
     vout, drift = rfbench.drift(t, columns["vout"], DWELL)
     late = t > DWELL - LATE
     peak = float(columns["vout"][late].max())
-    if drift > MOVING:
-        return vout, None, False, peak
-    s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
-    return vout, s11, True, peak
+    if drift <= MOVING:
+        s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
+        return vout, s11, True, peak, s11
+    return vout, None, False, peak, least_s11(t, columns["v"], columns["i"])
+
+
+def least_s11(t, v, i):
+    """Lowest S11 over windows of PERIODS periods through the last LATE of a run that did
+    not settle, each window taken as it stands."""
+    window = PERIODS / rfbench.F0
+    readings = []
+    end = DWELL
+    while end - 2 * window >= DWELL - LATE:
+        kept = t <= end
+        readings.append(waves.s11(t[kept], v[kept], i[kept], rfbench.F0, PERIODS,
+                                  tolerance=math.inf)["s11_db"])
+        end -= window
+    if not readings:
+        raise ValueError("no S11 window fits in the end of the run")
+    return min(readings)
 
 
 def best_settled(results):
     """Code with the lowest S11 among those whose VOUT settled; results maps a code to
-    (vout, s11, settled, highest VOUT late in the run).
+    (vout, s11, settled, highest VOUT late in the run, lowest S11 of any late window).
 
     A code far from the tune can leave VOUT cycling across the drivers' turn-on, with no
-    steady S11, and such a code can't be the one strapped. It is left out only while VOUT
-    stays below the chosen code's level all through the end of its run, since otherwise the
-    run can't tell which code is best.
+    steady S11, and such a code can't be the one strapped. It is left out only while no
+    late window of it reaches the chosen code's S11 and its VOUT stays below the chosen
+    code's level, since otherwise the run can't tell which code is best.
     """
     settled = {code: result for code, result in results.items() if result[2]}
     if not settled:
         raise ValueError("VOUT settled at no code")
     best = rfbench.lowest(settled, 1)
-    for code, (_, _, done, peak) in results.items():
-        if not done and peak >= settled[best][0]:
+    vout_best, s11_best = settled[best][0], settled[best][1]
+    for code, (_, _, done, peak, least) in results.items():
+        if done:
+            continue
+        if least <= s11_best:
+            raise ValueError(f"code {code} did not settle and reads {least:.2f} dB in a late "
+                             f"window, no worse than code {best}")
+        if peak >= vout_best:
             raise ValueError(f"code {code} did not settle and reaches {peak:.4f} V, "
                              f"no lower than code {best}")
     return best
@@ -90,14 +113,14 @@ def main():
     folder, head = rfbench.header("harvest at -10 dBm, one trim code")
     results = {}
     for code in range(8):
-        vout, s11, settled, peak = run_code(folder, head, code)
-        results[code] = (vout, s11, settled, peak)
+        vout, s11, settled, peak, least = run_code(folder, head, code)
+        results[code] = (vout, s11, settled, peak, least)
         if settled:
             print(f"code{code}_vout_v = {vout:.4f}")
             print(f"code{code}_s11_db = {s11:.2f}")
         else:
-            print(f"harvest: code {code} did not settle, VOUT up to {peak:.4f} V over the last "
-                  f"{LATE * 1e6:g} us")
+            print(f"harvest: code {code} did not settle, VOUT up to {peak:.4f} V and S11 down "
+                  f"to {least:.2f} dB over the last {LATE * 1e6:g} us")
 
     try:
         best = best_settled(results)
