@@ -11,7 +11,7 @@ P_DBM = -10
 DWELL = 2.0e-6           # over 6 time constants of VOUT, about 0.3 us on the hold capacitance
 PERIODS = 20
 MOVING = 2e-3            # VOUT change over the last 0.1 us that counts as still moving
-START = 1.0              # VOUT and the hold nodes start near their settled level
+START = 1.25             # VOUT and the hold nodes start near their settled level
 LATE = 1.0e-6            # end of the run in which a code that does not settle is watched
 
 # Every code gets its own run from the same start. With the straps on VOUT a detuned
