@@ -413,3 +413,141 @@ The start-up bench's new level runs then led to one more repair. low_start at th
 ss_cold_low_rc came to 25.26 mV, because the bias core's start-up device, fed from pb into
 nb, left the core under 5 nA for 5 us after a fast rise at ss, 0 C. It now pulls pb to vss,
 and low_start is 5.65 mV there (design notes, bias start on a fast rise).
+
+Review of the drawn cells
+-------------------------
+
+This review ran on a copy of the tree with the rectifier and trim bank as first drawn: xd6
+and xd8 as nfets in isolated p-wells over deep n-well, and the bank with its fixed unit. It
+rebuilt the harvest bench's per-code decks on Magic's netlist and edited that netlist for
+each variant, and ran the trim search directly. It ran Magic's antenna check on both
+layouts. It did not run the clamp, whole or start-up benches on the extracted cells, the
+junction variant at tt and ff_hot, resistance extraction at tt and ff_hot, latch-up rules,
+mismatch or current densities at +5 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - W3
+     - Magic extracts no device for the p-well to deep n-well junction of xd6 and xd8, only
+       8.7 fF across each diode, while the kit's junction model at the drawn 43 um2 and
+       28.6 um gives 30.7 fF at 0 V and 22.6 fF at 1 V reverse. With 28.1 fF across each
+       diode and 87 fF from hold3 and vout to vss, ss_cold at code 2 gives 0.999 V and
+       -11.5 dB against 1.118 V and -22.1 dB as extracted, and the best code moves down by
+       one. The kit's junction diodes stopped every transient with a timestep too small.
+     - false pass
+     - Every diode whose cathode is a hold node is now an lvt pfet in its own n-well with
+       gate, drain and body on that hold node, so the well junction lies from a hold node
+       to vss. No isolated p-well is left, and no junction that Magic leaves out lies
+       across a diode (design notes, drawn cells).
+     - vout_m10dbm and s11_m10dbm on the extracted cells
+   * - W4
+     - The harvest bench stopped at ss_cold, because code 5 never settled (VOUT cycling) and
+       its S11 raised a not-periodic error, so vout_m10dbm and s11_m10dbm had no figure.
+     - no figure
+     - A code that does not settle is reported and left out only while no late window of it
+       reaches the chosen code's S11 and its VOUT stays below the chosen code's; otherwise
+       the bench fails. Short tests cover the choice both ways.
+     - harvest at every corner; tests/test_harvest_choice.py
+   * - W5
+     - At ss_cold a code two or more steps above the tune leaves VOUT cycling (code 5:
+       0.67 to 0.93 V), because the drivers switch the units off below their turn-on and
+       on again above it. A part strapped there never reaches PGOOD at 0 C, where the
+       all-off bank alone would settle at 0.98 V. No row fails, because the 27 C trim
+       stays within one code of the 0 C tune.
+     - mis-strapped part
+     - Open: turn-off hysteresis in the drivers larger than the VOUT step when a unit
+       switches, with a row that PGOOD stays low or VOUT settles at every code. Listed in
+       signoff/pending.
+     - not yet
+   * - W6
+     - With the junctions of W3 counted, the trim search at 27 C picks code 0 at ss, so no
+       code is left below it.
+     - trim range
+     - After the pfet change the best codes on the extracted cells are 4, 3 and 6 (harvest)
+       and 3 or 4, 2 and 5 or 6 (trim search at 27 C), from the single-bench runs given in
+       the design notes.
+     - README trim codes at each corner
+   * - W7
+     - Magic counts met4 over met3 inside every MIM at 84 aF/um2, although the top plate
+       shields it: 24.9 fF on each pump capacitor, 41.4 fF on each hold capacitor and
+       0.71 fF on each bank unit. Removing it at ss_cold, code 2, gives 1.1166 V against
+       1.1179 V.
+     - known offset
+     - Kept in the judged netlist as a known offset of about 4% on every MIM; it moves the
+       figures by about 1 mV.
+     - none
+   * - W8
+     - Capacitance-only extraction hides series resistance. The bank extracted with
+       resistance costs 25 mV at ss_cold (node nets 35 to 69 ohm); 367 ohm of distributed
+       gate resistance on each 8 um diode finger contacted at one end costs 18 mV.
+     - optimistic by about 40 mV
+     - Open: contact the diode gates at both ends and give the bank risers more cuts. The
+       plan judges the cells on capacitance only, and the figures in the README carry this
+       offset.
+     - none
+   * - W9
+     - Each bank branch reaches its switch through one via1 and one via2: bit 2 at 1.2 V rf
+       peak carries 0.37 mA rms against the kit's 0.29 mA average for one via1. Arithmetic
+       only, not simulated.
+     - reliability
+     - Open: two by two cuts at the bank risers, with W8.
+     - none
+
+The review found sound, from its own runs: Magic's antenna check on both layouts, the bank's
+units (identical 2.90 um squares in the order 2-1-2-0-2-1-2 inside a dummy ring), body taps
+within 1.6 um of every diode, and injection from the p-well to deep n-well junction
+(32 nA at 0.5 V forward).
+
+Review of the changed rectifier
+-------------------------------
+
+A second review took the pfet diodes at xd6 and xd8, the fixed unit and the first form of
+the harvest rule, on a copy with the redrawn layout. It ran the harvest and start-up benches
+at ss_cold and harvest at ff_hot on the extracted cells, harvest at ss_cold with
+``--schematic``, and its own deck at +5 dBm into an empty 100 pF store with a kit pnp beside
+each pfet. It did not run harvest at tt, the clamp bench, cold start at ff_hot, the whole and
+efficiency benches or mismatch. xd2 and xd4 became pfets after this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - X1
+     - The first rule chose by S11 but left a code out by its VOUT, so at ss_cold_low_rc a
+       code 5 still moving at -22.03 dB, below code 4's VOUT, would have been dropped
+       without an error and the row judged at code 4.
+     - wrong code
+     - A code is left out only while no late window of it reaches the chosen code's S11
+       and its VOUT stays below the chosen code's; the case is a test.
+     - tests/test_harvest_choice.py
+   * - X2
+     - With the wire loads gone from the schematics, ``--schematic`` harvest runs are
+       detuned by about four codes (ss_cold picks code 7 at 1.095 V).
+     - testing hazard
+     - The RF benches are judged on the extracted cells only; the README says that
+       ``--schematic`` runs of them are not representative.
+     - README
+   * - X3
+     - The same cycling as W5 at codes 5 to 7 at ss_cold, with peaks of 0.934 V, 4 mV below
+       the lowest power-good trip sample, so PGOOD could chatter on such a part (not run).
+     - mis-strapped part
+     - As W5.
+     - not yet
+
+The review found sound: the pfets' source-to-well junction at +5 dBm (0.665 V peak at
+RF-on, 22 uA peak and 0.9 uA mean into the substrate with a kit pnp of 1.7 times the drawn
+source area, and settled VOUT 1.7509 V against 1.7514 V without it), at most 1.44 V of
+reverse gate-to-source voltage on the pfets, code 0 at 0.97 V above the drivers' turn-on,
+and the start-up margin at ss_cold (+1.92 uA at 1.0 V, trim code 2).

@@ -477,6 +477,69 @@ current in the circuit can charge 100 pF at that rate, so it is a path of the so
 either change alone the sample gave 1.793 V. The deck now holds the store at 1.7 V through a
 switch until 0.05 us, as the harvest and start-up benches do, and that sample gives 1.793 V.
 
+## Drawn rectifier and trim bank
+
+The two RF cells are drawn by layout/rectifier.py and layout/trim_bank.py and judged on
+Magic's capacitance-only extraction from here on. The schematics lost their estimated wire
+loads, which now come from the extraction.
+
+### What extraction changed
+
+The rectifier's rf net has 23.7 fF to vss as extracted, against the 56 fF estimated before
+(48 fF of pump bottom plates and 8 fF of wiring), because the pump capacitors sit on one
+met3 plate that is the whole of rf. The bank's rf net picks up about 18 fF at code 0 at tt
+against the bare schematic, mostly from the top-plate nodes to vss. Magic also counts the
+met4 over met3 overlap inside every MIM (84 aF/um2), although the top plate shields it, so
+each MIM reads about 4% large. Removing it moves VOUT at ss_cold by about 1 mV (review W7).
+
+The first harvest runs on both extracted cells found the best codes at 5 (tt) and 7
+(ff_hot), with the rectifier's 32 fF less on rf. One fixed unit, the same 19 fF MIM as the
+switched units with its top plate on vss, brought them back to 4, 2 and 6.
+
+### Wells that Magic does not extract
+
+As first drawn, xd6 and xd8 were nfets in isolated p-wells over deep n-well on their own
+cathodes. Magic extracts no device for the p-well to deep n-well junction and gave only
+8.7 fF across each diode, while the kit's junction model at the drawn 43 um2 and 28.6 um
+gives about 27 fF at zero bias. In a scratch copy of the harvest run at ss_cold, code 2,
+18 fF more across each of the two diodes took VOUT from 1.118 V to 0.986 V. The kit's
+junction diodes themselves stopped the transient on a timestep too small. The extracted
+netlist therefore overstated VOUT by about 130 mV at ss_cold (review W3).
+
+The fix turns the diodes whose cathode is a hold node into lvt pfets, each in its own
+n-well with gate, drain and body on that hold node. The n-well junction then lies from a
+hold node to vss, where it costs nothing, and no oxide sees more than the stage's reverse
+voltage. In scratch copies at ss_cold, code 3, on the extracted netlist:
+
+| Diodes as pfets (w 32, 4 fingers) | VOUT (V) | Largest device voltage at +5 dBm, empty store (V) |
+|---|---|---|
+| xd6, xd8 | 1.113 | 1.956 (gate of xd4 to vss) |
+| xd4, xd6, xd8 | 1.171 | 1.842 |
+| xd2, xd4, xd6, xd8 (chosen) | 1.208 | 1.843 |
+
+With xd6 and xd8 alone, the stronger top stages lifted pump2 so far that the gate of the
+nfet xd4 reached 1.956 V above vss, over the 1.95 V of device_stress. With every even diode
+a pfet, each nfet's gate sits on vss or a hold node. The pfets also have no body effect,
+which is why VOUT rises. At ss_cold, code 2, w 16 gave 1.045 V and w 48 1.143 V with only
+xd6 and xd8 changed, so w 32 was kept.
+
+### A code far from the tune
+
+With the fixed unit in place, code 5 at ss_cold left VOUT cycling between about 0.69 and
+0.88 V. The detuned bank pulls VOUT below the drivers' turn-on, the units switch off, the
+bank comes near the tune, VOUT rises, and the units switch on again. The harvest bench
+stopped on it. A code that does not settle is now reported and left out of the best-code
+choice only while no late window of it reaches the chosen code's S11 and its VOUT stays
+below the chosen code's; otherwise the bench fails. A part strapped two or more codes above
+its tune at 0 C has this behaviour, which signoff/pending lists (review W5).
+
+### Harvest bench start
+
+With the pfet rectifier, VOUT at tt settles near 1.29 V. From a start at 1.0 V codes 3 and
+4 overshot to 1.305 V by 1.6 us and were still falling by 4.5 mV a 0.2 us at 2 us, as the
+slow nodes set up at the 1.0 V operating point caught up. Started at 1.25 V, code 3
+settles at 1.2908 V within 1.0 us, so the bench now starts there.
+
 ## Crossings of process, temperature and passives
 
 The specification's ranges allow the slow process at 0 C with resistors and capacitors at
