@@ -31,6 +31,12 @@ sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* The operating point goes straight to gmin stepping. One mismatch draw at ss_cold and one at
+* ss_cold_low_rc sent the first plain Newton step through the gate load's voltage coefficient
+* out of range, which voids the run, although gmin stepping then found the operating point.
+* All 30 draws at ss_cold give the same peaks either way.
+.option noopiter
+
 .save v(vout)
 .tran 34p 0.5u 0 34p
 

@@ -79,6 +79,37 @@ with its reason, in signoff/pending, and doc/design_notes.md says why.
 
 The plots are drawn by doc/plots.py from the same run (`make plots` after `make test`).
 
+## Layout
+
+The rectifier and trim bank are drawn by short klayout.db scripts (layout/rectifier.py,
+layout/trim_bank.py, with the layer table in layout/sky130.py), and every bench simulates
+their capacitance-only extraction by Magic, with the inductor and pad re-attached in the
+testbench. Each cell has its own configuration of kind analog (signoff/rectifier.toml,
+signoff/trim_bank.toml), which runs DRC in Magic and in the kit's KLayout deck, LVS with
+netgen, the extraction, and one block row at tt, ss_cold and ff_hot. The other blocks are
+simulated from their schematics.
+
+The rectifier's eight diode units sit in one row in one orientation, with field-poly
+dummies beside the end fingers. The four pump MIMs are identical, in one orientation, on one
+met3 plate that is the whole of rf, and the four hold MIMs sit below on a vss plate. The
+pfet diodes each have their own n-well tapped to their cathode.
+
+![Rectifier layout](doc/layout_rectifier.png)
+
+The bank's switched units are 1, 2 and 4 copies of one 2.90 um MIM, interleaved in one row
+(2-1-2-0-2-1-2) with the fixed unit at its left end, inside a ring of 20 dummies whose plates
+are both on vss. The three drivers are one cell placed three times, each under its switch.
+
+![Trim bank layout](doc/layout_trim_bank.png)
+
+| Cell | Area (um2) | Extracted wiring (fF) | Block row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+RESULTS_LAYOUT
+
+A planted slip in the rectifier script, each pump capacitor's riser taken from the hold link
+beside it (tests/faults/rectifier_pump_riser.patch), must fail LVS, and signoff checks that
+it does. The pictures are drawn by doc/layout_plot.py (`make layout-plots`).
+
 ## Ports
 
 | Port | Direction | Range | Notes |
@@ -94,8 +125,8 @@ The plots are drawn by doc/plots.py from the same run (`make plots` after `make 
 
 | Cell | File | What it is |
 |---|---|---|
-| trim_bank | ip/trim_bank.spice | MIM units of 19, 38 and 76 fF with no fixed part, each grounded through an lvt bottom-plate switch whose driver holds it off until its strap passes about 0.69 V |
-| rectifier | ip/rectifier.spice | four Dickson stages of diode-connected nfet_01v8_lvt (16/0.35 um, 2 fingers), 0.6 pF pump MIM with the bottom plate on rf, 1 pF hold MIM |
+| trim_bank | ip/trim_bank.spice, layout/trim_bank.py | one fixed unit and switched units of 1, 2 and 4 copies of one 19 fF MIM, each switched branch grounded through an lvt bottom-plate switch whose driver holds it off until its strap passes about 0.69 V |
+| rectifier | ip/rectifier.spice, layout/rectifier.py | four Dickson stages; diodes with a pump-node cathode are nfet_01v8_lvt (16/0.35 um, 2 fingers) on vss, those with a hold-node cathode pfet_01v8_lvt (32/0.35 um, 4 fingers) in their own n-well on that cathode; 0.6 pF pump MIM with the bottom plate on rf, 1 pF hold MIM |
 | divider | ip/divider.spice | 65 res_xhigh_po units in segments of 22, 19, 4 and 20 with MIM speed-up capacitors, 0.3 uA at 1.2 V |
 | bias | ip/bias.spice | 50 nA beta-multiplier with start-up, a copy for pgood and a clamp current that rises smoothly with VOUT through 50 kohm of source degeneration |
 | clamp | ip/clamp.spice | five-transistor OTA on tap_clamp against vref, with a tail 18 times the bias cell's clamp current, driving an nfet_01v8 shunt through a 100 kohm gate load |
@@ -116,6 +147,11 @@ series resistance in the solve then needs 77.62 nH and 169.5 fF added to the rec
 own capacitance, and loses 0.85 dB in the inductor. A lossless solve would ask for
 85.56 nH and 133.0 fF, which is outside the S11 window of about 7%.
 
+That table was made on the first rectifier, all nfets on the schematic with estimated wire
+loads, and L1 has been kept since. On the drawn cells the bank's fixed unit re-centres the
+codes instead, and the best S11 is -16.3 dB at tt and -12.4 dB at ff_hot (single harvest
+runs on the extracted cells), which leaves 2.4 dB of margin at ff_hot.
+
 The solver is `python3 -m sacharvest.match l|t|pi`. For example,
 
     python3 -m sacharvest.match l --f 915e6 --load-r 200 --load-c 1p
@@ -135,13 +171,18 @@ substitute was needed.
 | Command | What it does |
 |---|---|
 | `make` | the whole harvester at tt, -10 dBm, code 4, 100 pF from 0.85 V; prints when PGOOD rose and VOUT at the end |
-| `make test` | pytest on the sacharvest package, then `signoff run` on each configuration in signoff/ |
+| `make test` | pytest, then the layouts, then `signoff run` on each configuration in signoff/ |
 | `make largesignal` | the rectifier's large-signal input table and the L-network it asks for |
+| `make layout` | the GDS of the drawn cells under build/gds (never committed), from layout/*.py |
+| `make layout-plots` | the layout pictures in doc/ |
 | `make plots` | the datasheet plots from the last `signoff run` |
 | `make -j8 crossings` | each block's shortest benches at the crossings of process, temperature and passives (benches/crossings.toml), outside CI |
 
 While designing, one bench at one corner is run with
-`signoff sim signoff/sacharvest.toml BENCH --corner tt`.
+`signoff sim signoff/sacharvest.toml BENCH --corner tt`. The rectifier and trim bank are
+simulated from their extracted layouts, so `make layout` must come first. Their schematics
+carry no wire loads, so RF benches run with `--schematic` are detuned by about four codes
+and are not representative.
 
 ## Testbenches
 
@@ -159,6 +200,8 @@ While designing, one bench at one corner is run with
 | pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | 3 to 4 s |
 | pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 14 to 15 s a sample |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 2 s (tt only) |
+| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | CPU_RB |
+| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | CPU_TB |
 
 The CPU times are the spans of each run's folder in the signoff run of the results above,
 one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
