@@ -470,9 +470,9 @@ mismatch or current densities at +5 dBm.
      - With the junctions of W3 counted, the trim search at 27 C picks code 0 at ss, so no
        code is left below it.
      - trim range
-     - After the pfet change the best codes on the extracted cells are 4, 3 and 6 (harvest)
-       and 3 or 4, 2 and 5 or 6 (trim search at 27 C), from the single-bench runs given in
-       the design notes.
+     - After the pfet change the best codes on the extracted cells are 4, 3 and 6 at tt,
+       ss_cold and ff_hot (harvest) and 3, 2 and 5 (trim search at 27 C), each at least one
+       step inside 0 to 7 (clean-clone run).
      - README trim codes at each corner
    * - W7
      - Magic counts met4 over met3 inside every MIM at 84 aF/um2, although the top plate

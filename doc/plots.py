@@ -42,7 +42,7 @@ def harvest(spec, out):
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("trim code")
     top.legend()
-    top.set_title("-10 dBm, 915 MHz, schematic")
+    top.set_title("-10 dBm, 915 MHz, extracted rectifier and bank")
     fig.tight_layout()
     fig.savefig(out / "harvest_codes.png", dpi=80)
 
@@ -59,7 +59,7 @@ def startup(spec, out):
     axis.axhline(0, color="gray", linestyle=":")
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("current beyond load and IP (uA)")
-    axis.set_title("-10 dBm, trimmed code, schematic")
+    axis.set_title("-10 dBm, trimmed code, extracted rectifier and bank")
     axis.legend()
     fig.tight_layout()
     fig.savefig(out / "startup_margin.png", dpi=80)

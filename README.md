@@ -2,8 +2,8 @@
 
 sacharvest is a 915 MHz RF energy-harvesting front end on SKY130 for a batteryless
 microcontroller. It takes a 50 ohm antenna feed through an off-core series inductor into
-an on-core shunt MIM trim bank and a four-stage Dickson rectifier of diode-connected
-nfet_01v8_lvt, and charges VOUT, the microcontroller's rail. A shunt clamp holds VOUT
+an on-core shunt MIM trim bank and a four-stage Dickson rectifier of diode-connected lvt
+nfets and pfets, and charges VOUT, the microcontroller's rail. A shunt clamp holds VOUT
 below 1.95 V at the strong end, and a power-good comparator with hysteresis releases the
 microcontroller once VOUT has risen past 0.95 V. Every block runs from VOUT, so there is
 no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V into
@@ -26,34 +26,39 @@ no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sacharvest.toml` inside `.ci/run` on
-a clean clone of this tree, with every block simulated from its schematic (hand-written
-SPICE with junction areas and estimated wire loads). No layout is drawn yet, so the rows
-that the specification states on extracted transistors are judged on the schematic. The
-run ended SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+Every figure below comes from one `signoff run` of each configuration inside `.ci/run` on a
+clean clone of this tree. In every bench the rectifier and trim bank are their extracted
+layouts (capacitance only, Magic) with the inductor and pad re-attached, and the divider,
+bias, clamp and power-good comparator are their hand-written schematics with junction
+areas. signoff marks a row "schematic" whenever any cell of its bench is simulated from its
+schematic, so every row of the main configuration carries that mark. The RF rows
+(vout_m10dbm, s11_m10dbm, efficiency) are the ones that the specification states on
+extracted transistors, and the RF path in them is extracted. The main configuration ended
+SIGNOFF OPEN, with only model_iout_error failing, and the two cell configurations ended
+SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| vout_m10dbm | at least 1.0 | V | 1.071 | 0.986 | 1.126 | open at ss_cold |
-| s11_m10dbm | at most -10 | dB | -19.0 | -21.6 | -17.8 | met |
-| vout_p5dbm | at most 1.95 | V | 1.797 | 1.830 | 1.753 | met |
-| clamp_phase_margin | at least 45 | deg | 75.6 | 70.5 | 76 (bound) | met |
-| device_stress | at most 1.95 | V | 1.876 | 1.926 | 1.811 | met |
-| pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.936 to 0.973 | 0.938 to 0.976 | 0.937 to 0.976 | met |
+| vout_m10dbm | at least 1.0 | V | 1.294 | 1.196 | 1.271 | met |
+| s11_m10dbm | at most -10 | dB | -16.3 | -18.7 | -12.4 | met |
+| vout_p5dbm | at most 1.95 | V | 1.798 | 1.831 | 1.754 | met |
+| clamp_phase_margin | at least 45 | deg | 75.2 | 70.2 | 76 (bound) | met |
+| device_stress | at most 1.95 | V | 1.808 | 1.842 | 1.762 | met |
+| pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.940 to 0.971 | 0.942 to 0.974 | 0.942 to 0.973 | met |
 | pg_hysteresis | 40 to 120 | mV | 85.9 | 88.1 | 83.8 | met |
 | pg_low_at_start | at most 0.2 | V | 0.009 | 0.015 | 0.005 | met |
 | pg_slow_low | at most 0.2 | V | 0.001 | 0.005 | 0.0001 | met |
-| pg_slow_rise | 0.91 to 0.99 | V | 0.954 | 0.956 | 0.956 | met |
+| pg_slow_rise | 0.91 to 0.99 | V | 0.954 | 0.955 | 0.956 | met |
 | pg_low_no_ref | at most 0.2 | V | 0.002 | 0.006 | 0.0003 | met |
-| pg_brownout, worst of 30 samples | at most 0.2 | V | 0.013 | 0.003 | 0.011 | met |
-| idle_current | at most 2 | uA | 0.949 | | | met |
-| whole_typical | at most 10 | us | 6.01 | | | met |
-| whole_corners | at most 10 | us | 6.01 | no trip (VOUT 0.948 V at 10 us) | 4.29 | open at ss_cold |
-| cold_start_margin | at least 0 | uA | 0.94 | -0.18 | 1.85 | open at ss_cold |
-| low_start | at most 25 | mV | 0.72 | 1.85 | 0.27 | met |
-| settled_ripple | at most 10 | mV | 0.018 | 0.016 | 0.018 | met |
-| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.816 | 1.845 | 1.777 | met |
-| efficiency (stretch) | at least 25 | % | 11.9 (150 kohm) | | | missed, gates nothing |
+| pg_brownout, worst of 30 samples | at most 0.2 | V | 0.013 | 0.002 | 0.013 | met |
+| idle_current | at most 2 | uA | 0.956 | | | met |
+| whole_typical | at most 10 | us | 2.60 | | | met |
+| whole_corners | at most 10 | us | 2.60 | 3.61 | 2.17 | met |
+| cold_start_margin | at least 0 | uA | 4.41 | 2.91 | 5.56 | met |
+| low_start | at most 25 | mV | 0.35 | 0.60 | 0.01 | met |
+| settled_ripple | at most 10 | mV | 0.029 | 0.068 | 0.034 | met |
+| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.833 | 1.862 | 1.793 | met |
+| efficiency (stretch) | at least 25 | % | 16.7 (100 kohm) | | | missed, gates nothing |
 | model_iout_error | at most 10 | % | | | | model not built |
 | cold_start (stretch) | reported | ms | | | | model not built |
 
@@ -61,23 +66,27 @@ The part is trimmed at 27 C, as production would do it. A tester holds VOUT at 1
 through 100 ohm, and the code that delivers the most current is kept. The search climbs
 from the nominal code 4, 0.6 us a code, and takes the lower code on a tie. The whole and
 startup benches run this search with the corner's process and passives and then run at
-the corner's own temperature. The trimmed codes were 4 at tt, 2 at ss_cold and 6 at
+the corner's own temperature. The trimmed codes were 3 at tt, 2 at ss_cold and 5 at
 ff_hot. The harvest figures (vout_m10dbm, s11_m10dbm) are at the code with the lowest S11
-instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. At ss_cold, code 2 gives
-0.986 V, and the 0 C part trimmed at 27 C misses PGOOD within the 10 us run, because
-VOUT at -10 dBm stops just short of 1.0 V at either code.
+instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. At ss_cold, codes 6 and 7 left
+VOUT cycling below 0.98 V and were left out of that choice (design notes, a code far from
+the tune).
+
+The figures carry two known offsets of the capacitance-only extraction. Series resistance
+is not extracted, which the review puts at about 40 mV of VOUT at ss_cold, and Magic counts
+about 4% too much capacitance in every MIM, which moves VOUT by about 1 mV. L1 was solved
+for the first rectifier, so the match at ff_hot has 2.4 dB in hand.
 
 cold_start_margin, low_start, settled_ripple, clamp_mismatch, pg_slow_low, pg_slow_rise,
-pg_low_no_ref, pg_brownout and device_stress are the project's own rows. cold_start_margin
-is short only at 1.0 V at ss_cold, the same shortfall of the rectifier as vout_m10dbm. Below
-that its least figure at ss_cold is +1.22 uA at 0.90 V. Everything still open is listed,
-with its reason, in signoff/pending, and doc/design_notes.md says why.
+pg_low_no_ref, pg_brownout and device_stress are the project's own rows. Everything still
+open is listed, with its reason, in signoff/pending, and doc/design_notes.md says why.
 
 ![VOUT and S11 against trim code](doc/harvest_codes.png)
 
 ![Start-up margin against VOUT](doc/startup_margin.png)
 
-The plots are drawn by doc/plots.py from the same run (`make plots` after `make test`).
+The plots are drawn by doc/plots.py from the same run (`make plots` after `make test`). The
+harvest plot leaves out the codes that did not settle.
 
 ## Layout
 
@@ -102,9 +111,14 @@ are both on vss. The three drivers are one cell placed three times, each under i
 
 ![Trim bank layout](doc/layout_trim_bank.png)
 
+Both cells have zero DRC errors in Magic and in the kit's KLayout deck and match their
+schematics in LVS (clean-clone run). Most of the rectifier's extracted wiring is Magic's
+count of met4 over met3 inside the MIMs.
+
 | Cell | Area (um2) | Extracted wiring (fF) | Block row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-RESULTS_LAYOUT
+| rectifier | 6170 | 425 | rectifier_vout, at least 1.0 V | 2.263 | 1.953 | 2.606 |
+| trim_bank | 1883 | 165 | trim_step, at least 5 fF | 12.43 | 15.17 | 9.00 |
 
 A planted slip in the rectifier script, each pump capacitor's riser taken from the hold link
 beside it (tests/faults/rectifier_pump_riser.patch), must fail LVS, and signoff checks that
@@ -149,8 +163,8 @@ own capacitance, and loses 0.85 dB in the inductor. A lossless solve would ask f
 
 That table was made on the first rectifier, all nfets on the schematic with estimated wire
 loads, and L1 has been kept since. On the drawn cells the bank's fixed unit re-centres the
-codes instead, and the best S11 is -16.3 dB at tt and -12.4 dB at ff_hot (single harvest
-runs on the extracted cells), which leaves 2.4 dB of margin at ff_hot.
+codes instead, and the best S11 is -16.3 dB at tt and -12.4 dB at ff_hot (clean-clone
+run), which leaves 2.4 dB of margin at ff_hot.
 
 The solver is `python3 -m sacharvest.match l|t|pi`. For example,
 
@@ -188,30 +202,32 @@ and are not representative.
 
 | Bench | Kind | What it does | CPU a corner |
 |---|---|---|---|
-| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.0 V until the RF is up; S11 from incident and reflected waves | 10.4 to 10.9 min |
-| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 10.8 to 10.9 min |
-| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.4 to 8.4 min |
-| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 13.1 to 14.2 min |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 10.0 min (tt only) |
-| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 4.0 to 4.3 min |
-| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 28 to 30 s a sample |
-| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 9 to 10 s a sample |
+| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.25 V until the RF is up; S11 from incident and reflected waves; a code whose VOUT does not settle is reported and left out only while it stays below the chosen code in VOUT and S11 | 9.9 to 10.8 min |
+| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 10.3 to 10.9 min |
+| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.6 to 7.9 min |
+| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 12.7 to 13.4 min |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 9.2 min (tt only) |
+| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 3.8 to 4.2 min |
+| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 27 to 37 s a sample |
+| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 8 to 11 s a sample |
 | pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | 7 to 8 s |
 | pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | 3 to 4 s |
-| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 14 to 15 s a sample |
+| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 13 to 16 s a sample |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 2 s (tt only) |
-| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | CPU_RB |
-| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | CPU_TB |
+| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 4 s |
+| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | 1 s |
 
-The CPU times are the spans of each run's folder in the signoff run of the results above,
+The CPU times are the spans of each run's folder in the signoff runs of the results above,
 one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
-run at every corner. That run took 29 min 12 s of wall time and 232 min of CPU on 8
-cores. CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending. On
-a clean clone with an empty HOME it took 29 min 54 s of wall time and exited 0, which is
-within the 30 minutes aimed at by only a few seconds. A later clean-clone run, after the
-decks were changed to print a figure only when it was measured, gave the same figures and
-took 25 min 42 s, so the wall time varies by a few minutes with the machine's load. The run lengths of the longer benches
-were cut to reach it, each against its own records (design notes, run times).
+run at every corner. The main configuration's rows took 28 min 32 s of wall time and about
+227 min of CPU on 8 cores, and the two cell configurations, with DRC, LVS, extraction and the
+layout fault, under a minute each. CI (.ci/run) installs what it uses, runs `make test`
+(pytest, the layouts, then `signoff run` on each configuration) and prints signoff/pending.
+On a clean clone with an empty HOME it took 29 min 21 s of wall time and exited 0, within the
+30 minutes aimed at by under a minute. Earlier clean-clone runs on the schematic took 25 min
+42 s and 29 min 54 s, so the wall time varies by a few minutes with the machine's load. The
+run lengths of the longer benches were cut to reach it, each against its own records (design
+notes, run times), and the extracted cells cost no more CPU than the schematics did.
 
 ## Documents
 

@@ -382,7 +382,9 @@ cold start further below the tune at ss_cold.
 
 The table comes from harvest runs at each corner (schematic). ss_cold has three codes to
 spare below its best and ff_hot one above, and the capacitance that extraction adds on rf
-moves every best code down, towards the middle.
+moves every best code down, towards the middle. The extraction did the opposite, because
+it put less capacitance on rf than estimated, and the bank now has one fixed unit (drawn
+rectifier and trim bank, below).
 
 ### Sensitivity at ss_cold
 
@@ -418,9 +420,11 @@ and takes 8 fF off rf.
 | 1 | pump capacitors turned over, L1 77.77 nH, units of 23, 46 and 92 fF gated from the straps | 0.936 | 1.066 | -22.0 | 99.5 |
 | 2 | drivers on the switches, units of 19, 38 and 76 fF | 0.972 | not run | -19.5 | 99.0 |
 | 3 | diodes 16/0.35 um, L1 77.62 nH | 0.9997 | 1.080 | -21.9 | not printed |
+| 4 | drawn and extracted cells, every diode with a hold-node cathode an lvt pfet, one fixed bank unit | 1.196 (code 3) | 1.294 (code 4) | -18.7 | not printed |
 
-Attempts 1 and 2 are scratch copies of the harvest deck at the best code, attempt 3 is the
-harvest bench. In attempt 2 the bank took 3.5 uW at ss_cold against 4.4 uW before, because
+Attempts 1 and 2 are scratch copies of the harvest deck at the best code, attempts 3 and 4
+are the harvest bench, attempt 4 on the extracted rectifier and bank (single runs at each
+corner with `signoff sim`; ff_hot gives 1.271 V at code 6). In attempt 2 the bank took 3.5 uW at ss_cold against 4.4 uW before, because
 the units that are on at the best code are smaller and their gates are fully driven.
 
 ### Where the sensitivity row stands
@@ -442,6 +446,11 @@ The later repairs add to the IP's draw at 1.0 V. The bias now starts at once aft
 rise instead of creeping up over several microseconds, and the power-good tail is 300 nA.
 With them the harvest bench reads 0.986 V at ss_cold at code 3 (0.986 V at code 2 as well),
 1.071 V at tt and 1.126 V at ff_hot (clean-clone sign-off run).
+
+The row is met on the drawn cells (attempt 4). The "out of reach" conclusion above held for
+diode-connected nfets with their bodies on vss and two of them in isolated p-wells, and the
+pfet diodes change that premise: they have no body effect, and their wells cost nothing
+where they sit. VOUT at ss_cold now has about 0.2 V in hand on the extracted cells.
 
 ### Run times
 
@@ -492,9 +501,12 @@ against the bare schematic, mostly from the top-plate nodes to vss. Magic also c
 met4 over met3 overlap inside every MIM (84 aF/um2), although the top plate shields it, so
 each MIM reads about 4% large. Removing it moves VOUT at ss_cold by about 1 mV (review W7).
 
-The first harvest runs on both extracted cells found the best codes at 5 (tt) and 7
-(ff_hot), with the rectifier's 32 fF less on rf. One fixed unit, the same 19 fF MIM as the
-switched units with its top plate on vss, brought them back to 4, 2 and 6.
+The first harvest runs on both extracted cells (single `signoff sim` runs of the harvest
+bench) found the best codes at 5 (tt) and 7 (ff_hot), with the rectifier's 32 fF less on
+rf. One fixed unit, the same 19 fF MIM as the switched units with its top plate on vss,
+brought them back to 4, 2 and 6 in the same kind of runs, and it sets the fixed part. It was
+kept after the pfet change below, and the clean-clone run gives best codes of 4, 3 and 6 at
+tt, ss_cold and ff_hot (harvest) and 3, 2 and 5 (trim search at 27 C).
 
 ### Wells that Magic does not extract
 
@@ -545,38 +557,47 @@ settles at 1.2908 V within 1.0 us, so the bench now starts there.
 The specification's ranges allow the slow process at 0 C with resistors and capacitors at
 their low ends, and the fast process at 70 C with them at their high ends. benches/crossings.toml
 defines these two corners, and `make -j8 crossings` runs each block's shortest benches at
-both, one ngspice thread a run, on the schematic. The table is from that run, made once
-after the last change to the circuit. Each bench runs at the VOUT its block must work at:
+both, one ngspice thread a run, with the rectifier and trim bank extracted from their
+layouts and the other blocks from their schematics. The table is from that run, made once
+after the last change to the circuit, with clamp_mismatch at ss_cold_low_rc run again
+after its deck was changed (below). Each bench runs at the VOUT its block must work at:
 the power-good benches from VOUT 0, the idle bench at 1.2 V, the start-up bench from 0.1 V
-up, the harvest bench from 1.0 V and the clamp_mismatch bench onto a core at 1.7 V.
+up, the harvest bench from 1.25 V and the clamp_mismatch bench onto a core at 1.7 V.
 Mismatch rows take 30 fixed-seed samples.
 
 | Bench | Row | Limit | ss_cold_low_rc | ff_hot_high_rc | Status |
 |---|---|---|---|---|---|
-| idle | idle_current | at most 2 uA | 0.942 | 1.682 | met |
-| pgood | pg_rise, mean -/+ 3 sigma | 0.91 to 0.99 V | 0.938 to 0.975 | 0.938 to 0.978 | met |
+| idle | idle_current | at most 2 uA | 0.943 | 1.682 | met |
+| pgood | pg_rise, mean -/+ 3 sigma | 0.91 to 0.99 V | 0.942 to 0.974 | 0.943 to 0.975 | met |
 | pgood | pg_hysteresis | 40 to 120 mV | 88.0 | 83.8 | met |
 | pgood | pg_low_at_start | at most 0.2 V | 0.015 | 0.005 | met |
 | pgood_slow | pg_slow_low | at most 0.2 V | 0.005 | 0.0001 | met |
 | pgood_slow | pg_slow_rise | 0.91 to 0.99 V | 0.956 | 0.957 | met |
 | pgood_no_ref | pg_low_no_ref | at most 0.2 V | 0.006 | 0.0003 | met |
-| pgood_brownout | pg_brownout, worst of 30 | at most 0.2 V | 0.004 | 0.010 | met |
-| clamp_mismatch | clamp_mismatch, mean + 3 sigma | at most 1.95 V | 1.868 | 1.761 | met |
-| startup | trim_code | | 4 | 4 | |
-| startup | cold_start_margin | at least 0 uA | -0.36 (at 1.0 V) | 2.09 | missed at 1.0 V at ss_cold_low_rc |
-| startup | low_start | at most 25 mV | 5.65 | 0.1 | met |
-| harvest | vout_m10dbm at the best S11 | at least 1.0 V | 0.960 (code 5) | 1.138 (code 4) | missed at ss_cold_low_rc |
-| harvest | s11_m10dbm | at most -10 dB | -22.0 | -17.0 | met |
+| pgood_brownout | pg_brownout, worst of 30 | at most 0.2 V | 0.002 | 0.012 | met |
+| clamp_mismatch | clamp_mismatch, mean + 3 sigma | at most 1.95 V | 1.885 | 1.777 | met |
+| startup | trim_code | | 4 | 2 | |
+| startup | cold_start_margin | at least 0 uA | 2.53 (at 1.0 V) | 5.84 | met |
+| startup | low_start | at most 25 mV | 0.03 | 0.05 | met |
+| harvest | vout_m10dbm at the best S11 | at least 1.0 V | 1.189 (code 5) | 1.271 (code 3) | met |
+| harvest | s11_m10dbm | at most -10 dB | -20.1 | -11.9 | met |
 
-With the capacitors low, the best match at ss_cold_low_rc moves up to code 5, and code 4
-gives the most VOUT there (0.975 V). Both stay below 1.0 V, and the start-up margin there is
-short only at 1.0 V (+0.88 uA at 0.90 V, +1.10 uA at 0.70 V just below the drivers'
-turn-on). This is the rectifier's shortfall at 1.0 V that signoff/pending already holds at
-ss_cold, so the crossing adds no new item to the list. Codes 0 and 7 settle near 0.738 V
-with S11 near -4.9 dB, the all-off state, because VOUT stays near the drivers' turn-on.
+With the capacitors low, the best match at ss_cold_low_rc moves up to code 5, and with them
+high at ff_hot_high_rc down to code 3. The match at ff_hot_high_rc is the poorest of all
+(-11.9 dB), as at ff_hot (-12.4 dB), because L1 was solved for the first rectifier and has
+not been solved again for the pfet one.
 
-The first crossing run, before the bias and driver repairs, found low_start at 24.59 mV at
-ss_cold_low_rc, and the rerun of the start-up bench after the driver change 25.26 mV (the
-slow bias start in the notes above). It now reads 5.65 mV. The clamp, ripple and whole
-benches were not run at the crossings, because clamp_mismatch is the clamp's shortest bench
-and the whole and ripple benches are not any block's shortest.
+In the first run of this table on the drawn cells, sample 4 of clamp_mismatch at
+ss_cold_low_rc stopped with an ngspice error in the operating point. The first plain Newton
+step took the voltage coefficient of the clamp's gate load (res_xhigh_po) out of range, and
+ngspice reported it before gmin stepping found the operating point, which voids the run. A
+run of the row at ss_cold found the same in sample 12. The deck now goes straight to gmin
+stepping (`.option noopiter`), and all 30 samples at ss_cold give the same peaks as before
+to the last digit printed.
+
+The crossing runs before the layout, on the schematic with its estimated wire loads, found
+VOUT at -10 dBm below 1.0 V and the start-up margin short at 1.0 V at ss_cold_low_rc, and
+low_start at 24.59 mV and then 25.26 mV there before the bias and driver repairs (the slow
+bias start in the notes above). The clamp, ripple and whole benches were not run at the
+crossings, because clamp_mismatch is the clamp's shortest bench and the whole and ripple
+benches are not any block's shortest.
