@@ -551,3 +551,50 @@ RF-on, 22 uA peak and 0.9 uA mean into the substrate with a kit pnp of 1.7 times
 source area, and settled VOUT 1.7509 V against 1.7514 V without it), at most 1.44 V of
 reverse gate-to-source voltage on the pfets, code 0 at 0.97 V above the drivers' turn-on,
 and the start-up margin at ss_cold (+1.92 uA at 1.0 V, trim code 2).
+
+Review of the final rectifier
+-----------------------------
+
+A third review took the rectifier with every even diode a pfet. It ran its own decks on the
+extracted netlist at ss_cold: VOUT forced at 1.0 V and 0.1 V at -10 dBm, with and without a
+bound on the pfets' body-source voltage and with a kit pnp beside each pfet, and the clamp
+bench's empty-store run at +5 dBm at codes 2, 3 and 4 with every device pair recorded. It
+ran the cold-start case at ff_hot as well. It did not run DRC or LVS, the whole, harvest or
+start-up benches, stress at ff_hot, the lateral npn or latch-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - Y1
+     - Every pfet conducts with its source junction forward-biased by up to 0.53 V, beyond
+       the kit's validated body-source range of -0.1 V. With the body voltage held at that
+       edge through a probe source in the run only, the margin at ss_cold, code 2, VOUT
+       1.0 V falls from +2.91 to +1.10 uA. xd1 reaches +0.565 V against the nfet's +0.3 V,
+       as before the change.
+     - model range
+     - Open: a recorded design run with the bound at every corner and the crossings, and
+       wider pfets if a row fails under it. The design notes no longer say that the pfets
+       have no body effect. Listed in signoff/pending.
+     - not yet
+   * - Y2
+     - The pump-side junctions of the nfets, body on vss, reach 2.70 V reverse at +5 dBm
+       (xd7, ss_cold, the same at codes 2, 3 and 4), beyond the kit's validated
+       body-source range of -1.95 V for 1.8 V nfets. The clamp bench prints body_stress_v,
+       but no row holds it.
+     - unchecked stress
+     - Open: a project row on body_stress_v with the junction's written limit. Listed in
+       signoff/pending.
+     - not yet
+
+The review found sound: device_stress at codes 2 and 3 (1.846 V) against code 4 (1.842 V)
+at ss_cold, the vertical pnp of each pfet at a cold start (margin 16.07 against 16.19 uA at
+0.1 V at ss_cold, 19.84 against 20.60 uA at ff_hot, with a kit pnp of 1.66 times the drawn
+source area), and the n-well to substrate junction (about 23 fF from a hold node to vss,
+beside 1 pF). It noted that swapping the pfets' anode and cathode strips would take a third
+off the anode-to-well capacitance, which was not simulated.

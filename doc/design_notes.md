@@ -531,8 +531,13 @@ voltage. In scratch copies at ss_cold, code 3, on the extracted netlist:
 
 With xd6 and xd8 alone, the stronger top stages lifted pump2 so far that the gate of the
 nfet xd4 reached 1.956 V above vss, over the 1.95 V of device_stress. With every even diode
-a pfet, each nfet's gate sits on vss or a hold node. The pfets also have no body effect,
-which is why VOUT rises. At ss_cold, code 2, w 16 gave 1.045 V and w 48 1.143 V with only
+a pfet, each nfet's gate sits on vss or a hold node. The pfets' bodies sit on the cathode,
+so while a pfet conducts its source junction is forward-biased by the diode's drop (up to
+0.53 V at ss_cold), which lowers its threshold, and that is why VOUT rises. It is also
+beyond the kit's validated range of the body-source voltage, which stops at -0.1 V. With the
+body voltage held at that edge in a review run, the start-up margin at ss_cold is +1.10 uA
+at 1.0 V instead of +2.91 uA, so the design still starts there but rests partly on the
+model outside its range (review Y1). At ss_cold, code 2, w 16 gave 1.045 V and w 48 1.143 V with only
 xd6 and xd8 changed, so w 32 was kept.
 
 ### A code far from the tune
