@@ -224,8 +224,10 @@ run at every corner. The main configuration's rows took 28 min 32 s of wall time
 layout fault, under a minute each. CI (.ci/run) installs what it uses, runs `make test`
 (pytest, the layouts, then `signoff run` on each configuration) and prints signoff/pending.
 On a clean clone with an empty HOME it took 29 min 21 s of wall time and exited 0, within the
-30 minutes aimed at by under a minute. Earlier clean-clone runs on the schematic took 25 min
-42 s and 29 min 54 s, so the wall time varies by a few minutes with the machine's load. The
+30 minutes aimed at by under a minute. A last clean-clone run, after only documents and
+signoff/pending had changed, gave the same figures, exited 0 and took 30 min 4 s, 4 s over
+the aim. Earlier clean-clone runs on the schematic took 25 min 42 s and 29 min 54 s, so the
+wall time varies by a few minutes with the machine's load and sits at the aim. The
 run lengths of the longer benches were cut to reach it, each against its own records (design
 notes, run times), and the extracted cells cost no more CPU than the schematics did.
 
