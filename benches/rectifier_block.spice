@@ -1,7 +1,9 @@
 * rectifier alone at -10 dBm: 915 MHz, 1.0 V peak through 50 ohm, 100 kohm on VOUT
 .include ../ip/rectifier.spice
 
-* 1.0 V peak is about what -10 dBm puts across the matched 5.5 kohm input
+* 1.0 V peak is about what -10 dBm puts across the matched 5.5 kohm input. The inductor is
+* left out: without the bank the rectifier alone is not matched, so the row sets the input
+* amplitude that the matched network gives instead.
 vrf source 0 sin(0 1.0 915meg)
 rsource source rf 50
 xdut rf vout 0 rectifier

@@ -1,5 +1,6 @@
 * trim bank alone: capacitance on rf at 915 MHz at each of the eight codes
 .include ../ip/trim_bank.spice
+.include package.spice
 
 .param vout_level=1.0 bit0=0 bit1=0 bit2=0
 
@@ -11,12 +12,13 @@ rstrap0 level0 trim0 1k
 rstrap1 level1 trim1 1k
 rstrap2 level2 trim2 1k
 
-* rf: small-signal drive through 1 ohm, held at 0 V by a large resistor
-vrf drive 0 dc 0 ac 1
-rdrive drive rf 1
-rhold rf 0 100meg
+* rf: small-signal drive through the 50 ohm feed, the inductor and the pad; the bank's own
+* admittance is read through a 0 V sense source at its pin
+vrf emf 0 dc 0 ac 1
+xpkg emf port rf 0 package
+vsense rf bank_rf 0
 
-xdut rf trim0 trim1 trim2 0 trim_bank
+xdut bank_rf trim0 trim1 trim2 0 trim_bank
 
 .control
 let cap_ff = vector(8)
@@ -31,7 +33,7 @@ foreach b2 0 1
       destroy all
       let cap_ff[index] = -1
       ac lin 1 915meg 915meg
-      let admittance = -i(vrf) / v(rf)
+      let admittance = i(vsense) / v(bank_rf)
       let cap_ff[index] = imag(admittance) / (2 * pi * 915e6) * 1e15
       let index = index + 1
     end

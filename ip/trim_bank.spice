@@ -53,7 +53,7 @@ xgate_return gate gate strap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0
 .subckt trim_bank rf trim0 trim1 trim2 vss
 
 * units 19, 38 and 76 fF; an off switch leaves about 20% of its unit on rf, so the step is
-* about 12 fF at tt, 15 fF at ss_cold and 9 fF at ff_hot once extracted. The top plates face
+* about 13 fF at tt, 15 fF at ss_cold and 10 fF at ff_hot once extracted. The top plates face
 * the switches, so the bottom plates sit on rf and add nothing to the off state.
 * Every unit is the same 2.90 um square in one array, so the three branches scale together.
 xc_unit0 node0 rf sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90

@@ -73,5 +73,5 @@ def test_least_s11_in_both_orders():
 def test_least_s11_of_a_short_record_fails():
     t, v, i = reflected((0.5, 0.1))
     kept = t > harvest.DWELL - 0.01e-6
-    with pytest.raises(Exception):
+    with pytest.raises(ValueError):
         harvest.least_s11(t[kept], v[kept], i[kept])

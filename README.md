@@ -106,19 +106,23 @@ pfet diodes each have their own n-well tapped to their cathode.
 ![Rectifier layout](doc/layout_rectifier.png)
 
 The bank's switched units are 1, 2 and 4 copies of one 2.90 um MIM, interleaved in one row
-(2-1-2-0-2-1-2) with the fixed unit at its left end, inside a ring of 20 dummies whose plates
-are both on vss. The three drivers are one cell placed three times, each under its switch.
+(2-1-2-0-2-1-2) with the fixed unit at its left end, inside a ring of 19 dummies whose plates
+are both on vss. The fixed unit takes a dummy's place and has none outside it, which costs
+little because its value is trimmed out with the rest of the tune. The three drivers are one cell placed three times, each under its switch.
 
 ![Trim bank layout](doc/layout_trim_bank.png)
 
 Both cells have zero DRC errors in Magic and in the kit's KLayout deck and match their
-schematics in LVS (clean-clone run). Most of the rectifier's extracted wiring is Magic's
+schematics in LVS (clean-clone run). The trim_step figures are from a later `signoff run
+signoff/trim_bank.toml`, after its bench was changed to feed rf through the 50 ohm source,
+the inductor and the pad. Its rf had rested on a 100 Mohm resistor before, which let
+leakage lift rf and gave 12.43 fF at tt and 9.00 fF at ff_hot. Most of the rectifier's extracted wiring is Magic's
 count of met4 over met3 inside the MIMs.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Block row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | rectifier | 6170 | 425 | rectifier_vout, at least 1.0 V | 2.263 | 1.953 | 2.606 |
-| trim_bank | 1883 | 165 | trim_step, at least 5 fF | 12.43 | 15.17 | 9.00 |
+| trim_bank | 1883 | 165 | trim_step, at least 5 fF | 12.76 | 15.17 | 10.04 |
 
 A planted slip in the rectifier script, each pump capacitor's riser taken from the hold link
 beside it (tests/faults/rectifier_pump_riser.patch), must fail LVS, and signoff checks that

@@ -540,6 +540,16 @@ at 1.0 V instead of +2.91 uA, so the design still starts there but rests partly 
 model outside its range (review Y1). At ss_cold, code 2, w 16 gave 1.045 V and w 48 1.143 V with only
 xd6 and xd8 changed, so w 32 was kept.
 
+### Bank bench's rf level
+
+The bank's block bench first held rf at 0 V through 100 Mohm and drove it through 1 ohm.
+The drivers' and switches' leakage then lifted rf off 0 V at tt and ff_hot, where leakage
+is highest, and trim_step read 12.43 fF at tt and 9.00 fF at ff_hot. In use rf sits at 0 V
+through the inductor and the feed. The bench now drives rf through the 50 ohm feed, the
+inductor and the pad and reads the bank's admittance through a 0 V sense source at its pin,
+and trim_step reads 12.76, 15.17 and 10.04 fF at tt, ss_cold and ff_hot (`signoff run
+signoff/trim_bank.toml`). ss_cold, where leakage is least, did not move.
+
 ### A code far from the tune
 
 With the fixed unit in place, code 5 at ss_cold left VOUT cycling between about 0.69 and
@@ -550,7 +560,7 @@ choice only while no late window of it reaches the chosen code's S11 and its VOU
 below the chosen code's; otherwise the bench fails. A part strapped two or more codes above
 its tune at 0 C has this behaviour, which signoff/pending lists (review W5).
 
-### Harvest bench start
+### Harvest start with the pfet rectifier
 
 With the pfet rectifier, VOUT at tt settles near 1.29 V. From a start at 1.0 V codes 3 and
 4 overshot to 1.305 V by 1.6 us and were still falling by 4.5 mV a 0.2 us at 2 us, as the
