@@ -6,8 +6,8 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from .wrdata import (InputError, Parser, complex_argument, number_argument,
-                     print_figures, q_argument, run)
+from .cli import Parser, complex_argument, number_argument, print_figures, q_argument, run
+from .errors import InputError
 
 FORMS = ("lowpass", "highpass")
 

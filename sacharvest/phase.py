@@ -7,8 +7,9 @@ import numpy as np
 from scipy import optimize
 
 from . import wrdata
-from .largesignal import check_record
-from .wrdata import InputError, Parser, number_argument, print_figures, run
+from .cli import Parser, number_argument, print_figures, run
+from .errors import InputError
+from .signals import check_record
 
 BOUND_DEG = 76.0
 PERIODS_BEFORE = 100

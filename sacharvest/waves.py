@@ -7,8 +7,9 @@ import numpy as np
 import skrf
 
 from . import wrdata
-from .largesignal import average_product, fundamentals
-from .wrdata import InputError, Parser, count_argument, number_argument, print_figures, run
+from .cli import Parser, count_argument, number_argument, print_figures, run
+from .errors import InputError
+from .signals import average_product, fundamentals
 
 
 class NotPeriodicError(InputError):

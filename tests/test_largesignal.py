@@ -6,8 +6,8 @@ import pytest
 
 from conftest import figures, write_wrdata
 from sacharvest import largesignal
+from sacharvest.errors import InputError
 from sacharvest.largesignal import parallel_rc
-from sacharvest.wrdata import InputError
 
 F0 = 915e6
 OMEGA = 2 * math.pi * F0

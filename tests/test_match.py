@@ -3,8 +3,8 @@ import math
 import pytest
 
 from conftest import figures
+from sacharvest.errors import InputError
 from sacharvest.match import l_network, parallel_load, pi_network, t_network
-from sacharvest.wrdata import InputError
 
 F = 915e6
 OMEGA = 2 * math.pi * F

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import figures, write_wrdata
+from sacharvest.errors import InputError
 from sacharvest.phase import BOUND_DEG, measure, phase_margin, step_response
-from sacharvest.wrdata import InputError
 
 F0 = 915e6
 T_STEP = 2e-6

@@ -6,8 +6,8 @@ import skrf
 
 from conftest import figures, write_wrdata
 from sacharvest import waves
+from sacharvest.errors import InputError
 from sacharvest.waves import NotPeriodicError, available_power, efficiency, s11
-from sacharvest.wrdata import InputError
 
 F0 = 915e6
 OMEGA = 2 * math.pi * F0

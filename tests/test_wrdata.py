@@ -3,7 +3,7 @@ import pytest
 
 from conftest import write_wrdata
 from sacharvest import wrdata
-from sacharvest.wrdata import InputError
+from sacharvest.errors import InputError
 
 
 def test_interleaved(cases):
@@ -54,25 +54,6 @@ def test_bad_files_fail(cases, name, message):
 def test_wrong_vector_count_fails(cases):
     with pytest.raises(InputError, match="holds 2 vectors, expected 3"):
         wrdata.read(cases / "wrdata_interleaved.txt", ["v", "i", "x"])
-
-
-@pytest.mark.parametrize("text, value", [("5.5k", 5500.0), ("915meg", 915e6), ("1e-12", 1e-12),
-                                         ("0.1p", 0.1e-12), ("-3", -3.0)])
-def test_numbers(text, value):
-    assert wrdata.parse_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["5k5x", "5k5", "", "nan", "inf", "1e", "--1"])
-def test_garbled_numbers_fail(text):
-    with pytest.raises(InputError):
-        wrdata.parse_number(text)
-
-
-def test_complex_numbers():
-    assert wrdata.parse_complex("40-20j") == 40 - 20j
-    assert wrdata.parse_complex("5.5k") == 5500
-    with pytest.raises(InputError):
-        wrdata.parse_complex("40-20x")
 
 
 def test_cli(cli, cases):

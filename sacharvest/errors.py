@@ -1,0 +1,5 @@
+"""Error raised for bad input to the tools."""
+
+
+class InputError(ValueError):
+    pass
