@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT_CELLS := rectifier trim_bank
 
-.PHONY: all whole test pytest signoff deps layout layout-plots largesignal plots crossings FORCE
+.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots crossings FORCE
 
 all: whole
 
@@ -30,7 +30,7 @@ pytest: deps
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 		if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; exit 1; fi; exit $$status
 
-signoff: deps layout
+signoff: deps layout model
 	@set -e; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 
 # drawn cells: GDS under build/gds, never committed
@@ -39,6 +39,13 @@ layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/sky130.py | deps
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# front-end envelope model, compiled for ngspice
+model: build/model/frontend.osdi
+
+build/model/frontend.osdi: model/frontend.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # README pictures of the drawn cells
 layout-plots: layout
