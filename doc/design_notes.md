@@ -567,6 +567,96 @@ With the pfet rectifier, VOUT at tt settles near 1.29 V. From a start at 1.0 V c
 slow nodes set up at the 1.0 V operating point caught up. Started at 1.25 V, code 3
 settles at 1.2908 V within 1.0 us, so the bench now starts there.
 
+## Front-end model
+
+The model (model/frontend.va, with the same equations in sacharvest/frontend.py for the fit)
+is an envelope model: no 915 MHz carrier, only the available power in dBm on the pav pin and
+the current that the front end pushes into VOUT. It solves the L-network for the rf peak
+V<sub>p</sub> on every call. The series arm is the 50 ohm source, L1 and its loss at Q 50,
+the shunt is the pad, the bank and the rectifier, and V<sub>p</sub> is the part of the EMF
+that the divider of the two leaves on rf. Each diode of the ladder sees the pump swing
+alpha*V<sub>p</sub> less its eighth of VOUT, and the current follows the interpolation law
+I = I<sub>spec</sub> ln(1 + exp((u - V<sub>on</sub>)/2nV<sub>T</sub>))<sup>m</sup>, which
+is exponential at low drive and a power of the overdrive at high drive. The rectifier's
+input conductance and capacitance are each a constant, a term in VOUT and a term in
+I/V<sub>p</sub>. The bank is a fixed capacitance and the strapped units behind switches
+that snap on at one VOUT and then strengthen with their overdrive.
+
+The model bench fits all of this at the corner from 16 runs of the extracted bank and
+rectifier (package, bank and rectifier only, VOUT forced, -13, -11, -7 and +5 dBm at 0.3,
+0.8, 1.2 and 1.7 V) and a small-signal sweep of the bank against VOUT in 5 mV steps, and
+then compares the compiled model with a longer transistor run at 1.0 V and -10 dBm, which
+is not in the grid.
+
+### What did not work
+
+The first law was the textbook exponential diode (the Bessel form of a rectifier with
+identical diodes). At the measured rf peak it missed the current by 25 to 45% between -10
+and 0 dBm, because the lvt diodes carry tens of microamperes in moderate inversion. The
+interpolation law above fits the same runs within 5% from -16 to +5 dBm.
+
+Fitting the law and the admittance each on its own left the whole model 10.8% high at the
+check point, although each part was within 2% of the runs. The network turns a few
+femtofarads of error in the shunt capacitance into about 2% of rf peak, and the current
+follows the peak about ninefold. The fit now refits all the rectifier's parameters and the
+switch law together on what the whole model predicts from the available power (current,
+peak, R and C of every run).
+
+The runs first used the gear integration of the other RF benches, at a 50 ps step. Their
+rf peak then disagreed with what the network equation gives for their own measured
+admittance by -4 to +7%. At a 10 ps step the disagreement was within 0.1%, and the current
+at 1.0 V and -10 dBm rose from 15.15 to 15.82 uA at tt. Gear damps the high-Q network at
+22 steps a period. The trapezoidal rule at 50 ps came within 1% of the 10 ps figures at -10
+and +5 dBm, at the same CPU time, so the model's runs use it. The other RF benches still
+use gear at 50 ps, so their currents are about 4% low, which errs on the safe side for
+every row. Their whole-IP trim search picks one code below the front-end search of the
+model benches at every corner (3, 2 and 5 against 4, 3 and 6), and the harvest bench's best
+S11 codes (4, 3 and 6) agree with the latter. Moving the long RF benches to the trapezoidal
+rule is listed in signoff/pending.
+
+The bank's small-signal sweep puts the switches' snap exactly (0.685 V at tt, 0.723 V at
+ss_cold, 0.603 V at ff_hot), but right after the snap the branch loses more under a 0.7 V
+rf swing than the sweep shows. With the switch law taken from the sweep alone the model was
+11% high at VOUT 0.7 V. The switch law is now part of the joint fit and the sweep gives only
+the snap and the two capacitances. Within about 10 mV of the snap the model's switch is half
+on while the transistors' is still off, and the model's current there can be 20% low.
+
+The compiled model first disagreed with its own equations by 0.9%. ngspice settles the rf
+peak node to its default 0.1% relative tolerance, which is 0.9% of current. The bench's
+model deck runs at a relative tolerance of 1e-7 and fails if the two differ by more than
+0.5%.
+
+### Fit grid
+
+The grid was chosen on dense runs (10 powers from -20 to +5 dBm at 15 levels from 0 to
+1.95 V at each corner, run once outside CI). With the fit on the chosen 16 runs, the model
+was within 1% of the transistors at 1.0 V and -10 dBm at every corner, and within 4% along
+the -10 dBm line from 0 to 1.2 V except within 10 mV of the snap. Grids that reached down to
+-16 dBm fitted the weak end better and missed the check point by 3 to 6%. Below -13 dBm the
+model extrapolates, and at -20 dBm, where the transistors deliver under 0.2 uA, it is not
+to be trusted.
+
+### Planted rectifier fault
+
+The fault must move the model's current at 1.0 V and -10 dBm below the 100 kohm load and the
+IP's draw, and the layout must be changed with the schematic, because the benches simulate
+the extracted rectifier and a schematic that no longer matches the layout changes nothing
+there. Three slips were tried first in both views, each clean in DRC and LVS:
+
+| Slip | Transistor current at 1.0 V, -10 dBm, tt | Outcome |
+|---|---|---|
+| second pump capacitor on pump3 | 17.0 uA (trim moved to code 7) | not caught |
+| xd3 turned round | 18.6 uA | not caught |
+| output taken from the second stage | 20.4 uA | not caught |
+| pump capacitors on the hold nodes | -0.38 uA | caught, margin -11.1 uA |
+
+The rectifier has about half its current in hand at 1.0 V, so losing a stage only raises
+the rf peak. A turned-round nfet diode is bypassed by its own source junction to the
+substrate, which conducts once the pump node swings below vss. The planted fault is the
+last one (tests/faults/rectifier_pump_on_hold.patch). With it, the model agrees with the
+broken rectifier within 0.1%, so model_iout_error stays met and only model_margin fails,
+as expected of a model refitted from whatever is built.
+
 ## Crossings of process, temperature and passives
 
 The specification's ranges allow the slow process at 0 C with resistors and capacitors at
