@@ -4,6 +4,8 @@
 import os
 import sys
 
+import numpy as np
+
 import modelfit
 import rfbench
 
@@ -63,7 +65,9 @@ def main():
         index = trip(t, columns["vout"], columns["pgood"])
     except ValueError as error:
         sys.exit(f"coldstart: {error} within {STOP * 1e3:g} ms")
-    before = columns["vout"] < 0.9
+    before = (np.arange(len(t)) < index) & (columns["vout"] < 0.9)
+    if not before.any():
+        sys.exit("coldstart: no sample below VOUT 0.9 V before PGOOD rose")
     print(f"pg_low_max_v = {columns['pgood'][before].max():.4f}")
     print(f"vout_at_trip_v = {columns['vout'][index]:.4f}")
     print(f"time_ms = {t[index] * 1e3:.4f}")

@@ -12,7 +12,7 @@ LOAD_OHM = 100e3
 # from its own operating point. Fine steps around the drivers' turn-on (0.60 to 0.72 V
 # over the corners) and the VOUT that the all-off bank reaches on its own (0.71 to 0.82 V).
 LEVELS = [0.1, 0.5, 0.6, 0.65] + [round(0.675 + 0.025 * k, 3) for k in range(8)] + [0.9, 1.0]
-DWELL = 0.8e-6
+DWELL = 0.6e-6
 WINDOW = 0.2e-6
 
 # start level and run length; from 0.3 V the bias and PGOOD switch on near 2.5 us

@@ -45,10 +45,17 @@ module frontend(pav, vout, vss, peak, rp, cp, s11);
     real grect, crect, enable, gswitch, bswitch, re_branch, im_branch, den;
     real g, b, rs, xs, re_loop, im_loop, re_in, im_in, den_in, gamma2;
 
+    // ln(1 + e^x) without overflow, and without the bend that limexp puts in at large x
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
+
     analog function real law;
         input u, ispec, von, n, m, vt;
         real u, ispec, von, n, m, vt;
-        law = ispec * pow(ln(1 + exp(min((u - von) / (2 * n * vt), 80))), m);
+        law = ispec * pow(softplus((u - von) / (2 * n * vt)), m);
     endfunction
 
     analog begin
@@ -70,7 +77,7 @@ module frontend(pav, vout, vss, peak, rp, cp, s11);
         // strapped units reach vss through switches that snap on at vswitch and then
         // strengthen with their overdrive above vgate
         enable = 1 / (1 + limexp(-(v - vswitch) / vsnap));
-        gswitch = enable * 0.02 * ln(1 + limexp((v - vgate) / 0.02)) / rvolt;
+        gswitch = enable * 0.02 * softplus((v - vgate) / 0.02) / rvolt;
         bswitch = omega * cswitched;
         den = gswitch * gswitch + bswitch * bswitch + 1e-300;
         re_branch = bswitch * bswitch * gswitch / den;

@@ -17,6 +17,10 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 NETWORK = {"f0": F0, "r0": R0, "l1": 77.62e-9, "q": 50.0, "cpad": 50e-15}
 
 MAX_EVALUATIONS = 60
+
+# ranges of the law in its first fit (ispec as itself here)
+LAW_RANGE = {"ispec": (1e-18, 1.0), "von": (-1.0, 2.0), "n": (0.5, 5.0), "m": (0.5, 6.0),
+             "alpha": (0.1, 1.5)}
 LAW = ("ispec", "von", "n", "m", "alpha")
 ADMITTANCE = ("g0", "gv", "kg", "c0", "cv", "kc")
 BANK = ("gbank", "cbank", "cswitched", "vswitch", "vsnap", "rvolt", "vgate")
@@ -31,10 +35,15 @@ def emf_peak(p_dbm, r0=R0):
     return math.sqrt(8 * r0 * 1e-3 * 10 ** (p_dbm / 10))
 
 
+def softplus(x):
+    """ln(1 + e^x), written so that it neither overflows nor flattens at large x."""
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
 def law(u, p, vt):
     """Diode law of the pump: exponential at low drive, a power of the overdrive at high."""
-    x = np.minimum((np.asarray(u, dtype=float) - p["von"]) / (2 * p["n"] * vt), 80.0)
-    return p["ispec"] * np.log1p(np.exp(x)) ** p["m"]
+    return p["ispec"] * softplus((np.asarray(u, dtype=float) - p["von"]) / (2 * p["n"] * vt)) ** p["m"]
 
 
 def output_current(p, vp, vout, vt):
@@ -47,7 +56,7 @@ def bank_admittance(p, vout, omega=OMEGA):
     """Trim bank: a fixed part, and the strapped units behind switches gated from VOUT."""
     vout = np.asarray(vout, dtype=float)
     enable = 1 / (1 + np.exp(-np.clip((vout - p["vswitch"]) / p["vsnap"], -80, 80)))
-    overdrive = np.log1p(np.exp(np.clip((vout - p["vgate"]) / 0.02, -80, 80))) * 0.02
+    overdrive = softplus((vout - p["vgate"]) / 0.02) * 0.02
     conductance = enable * overdrive / p["rvolt"]
 
     # unit behind its switch, jwC g / (g + jwC), which is open while g is zero
@@ -220,9 +229,9 @@ def fit(points, bank, temp_c, network=None):
     rectifier = 1 / rp + 1j * omega * cp - bank_admittance(p, vout, omega)
     ratio = current / np.maximum(vp, 1e-3)
     basis = np.column_stack([np.ones_like(vout), vout, ratio])
-    rows = basis / np.abs(rectifier.real)[:, None]
+    rows = basis / rectifier.real[:, None]
     (p["g0"], p["gv"], p["kg"]), *_ = np.linalg.lstsq(rows, np.ones_like(vout), rcond=None)
-    rows = basis / np.abs(rectifier.imag / omega)[:, None]
+    rows = basis / (rectifier.imag / omega)[:, None]
     (p["c0"], p["cv"], p["kc"]), *_ = np.linalg.lstsq(rows, np.ones_like(vout), rcond=None)
 
     # The network turns a small error in the block's admittance into a larger one in the rf
@@ -246,7 +255,14 @@ def fit(points, bank, temp_c, network=None):
                                  10 * (point["cp"] - cp) / cp])
         return np.where(np.isfinite(errors), errors, 1e3)
 
-    refined = least_squares(whole, start, x_scale=1.0, max_nfev=MAX_EVALUATIONS)
+    # the law keeps the ranges of its first fit, so that no parameter can change sign
+    low = np.full(len(keys), -np.inf)
+    high = np.full(len(keys), np.inf)
+    for index, key in enumerate(keys):
+        if key in LAW_RANGE:
+            low[index], high[index] = np.array(LAW_RANGE[key]) / scale[index]
+    refined = least_squares(whole, np.clip(start, low, high), bounds=(low, high),
+                            x_scale=1.0, max_nfev=MAX_EVALUATIONS)
     p.update(zip(keys, refined.x * scale))
     return {key: float(value) for key, value in p.items()}
 

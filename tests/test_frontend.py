@@ -133,8 +133,6 @@ def test_bank_switch_conductance_follows_its_overdrive():
     assert frontend.bank_admittance(BANK, 0.6) == pytest.approx(fixed, rel=1e-9, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="bank_admittance clips the softplus argument at 80, so "
-                   "the switch conductance stops growing 1.6 V above vgate")
 def test_bank_switch_conductance_beyond_1v6_of_overdrive():
     low = dict(BANK, vgate=0.1)
     assert unit_conductance(low, 1.9) == pytest.approx(1.8 / low["rvolt"], rel=1e-3, abs=0)

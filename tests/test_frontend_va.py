@@ -60,9 +60,6 @@ def test_compiled_model_matches_its_equations(compiled, monkeypatch, temp):
         assert max(errors.values()) < AGREEMENT, (p_dbm, level, errors)
 
 
-@pytest.mark.xfail(strict=True, reason="OpenVAF's limexp turns linear above an argument of "
-                   "about 69, so the compiled switch conductance stops following its overdrive "
-                   "about 1.38 V above vgate")
 def test_compiled_model_at_large_switch_overdrive(compiled, monkeypatch):
     monkeypatch.setattr(modelfit, "OSDI", compiled / "frontend.osdi")
 

@@ -31,22 +31,22 @@ def test_parallel_rc_with_harmonic():
     t = uneven_time(12)
     v, i = drive(t)
     result = parallel_rc(t, v, i, F0, 10)
-    assert result["r_parallel"] == pytest.approx(R, rel=2e-3)
-    assert result["c_parallel"] == pytest.approx(C, rel=2e-3)
-    assert result["v_peak"] == pytest.approx(1.0, rel=2e-3)
+    assert result["r_parallel"] == pytest.approx(R, rel=2e-3, abs=0)
+    assert result["c_parallel"] == pytest.approx(C, rel=2e-3, abs=0)
+    assert result["v_peak"] == pytest.approx(1.0, rel=2e-3, abs=0)
     assert result["p_in"] == pytest.approx((0.5 + 0.3 ** 2 / 2) / R, rel=2e-3)
 
     plain = parallel_rc(t, *drive(t, harmonic=0.0), F0, 10)
-    assert result["r_parallel"] == pytest.approx(plain["r_parallel"], rel=1e-3)
-    assert result["c_parallel"] == pytest.approx(plain["c_parallel"], rel=1e-3)
+    assert result["r_parallel"] == pytest.approx(plain["r_parallel"], rel=1e-3, abs=0)
+    assert result["c_parallel"] == pytest.approx(plain["c_parallel"], rel=1e-3, abs=0)
 
 
 def test_swapped_current_shows():
     t = uneven_time(12)
     v, i = drive(t)
     result = parallel_rc(t, v, -i, F0, 10)
-    assert result["r_parallel"] == pytest.approx(-R, rel=2e-3)
-    assert result["c_parallel"] == pytest.approx(-C, rel=2e-3)
+    assert result["r_parallel"] == pytest.approx(-R, rel=2e-3, abs=0)
+    assert result["c_parallel"] == pytest.approx(-C, rel=2e-3, abs=0)
     assert result["p_in"] < 0
 
 
@@ -54,8 +54,8 @@ def test_double_current_halves_r():
     t = uneven_time(12)
     v, i = drive(t)
     result = parallel_rc(t, v, 2 * i, F0, 10)
-    assert result["r_parallel"] == pytest.approx(R / 2, rel=2e-3)
-    assert result["c_parallel"] == pytest.approx(2 * C, rel=2e-3)
+    assert result["r_parallel"] == pytest.approx(R / 2, rel=2e-3, abs=0)
+    assert result["c_parallel"] == pytest.approx(2 * C, rel=2e-3, abs=0)
 
 
 def test_part_period_record():
@@ -63,8 +63,8 @@ def test_part_period_record():
     t = uneven_time(12.37)
     v, i = drive(t)
     result = parallel_rc(t, v, i + 2e-4, F0, 10)
-    assert result["r_parallel"] == pytest.approx(R, rel=2e-3)
-    assert result["c_parallel"] == pytest.approx(C, rel=2e-3)
+    assert result["r_parallel"] == pytest.approx(R, rel=2e-3, abs=0)
+    assert result["c_parallel"] == pytest.approx(C, rel=2e-3, abs=0)
     assert result["p_in"] == pytest.approx((0.5 + 0.3 ** 2 / 2) / R, rel=2e-3)
 
 
@@ -74,7 +74,7 @@ def test_earlier_periods_are_ignored():
     start = t < 5 / F0
     i[start] *= 3
     result = parallel_rc(t, v, i, F0, 10)
-    assert result["r_parallel"] == pytest.approx(R, rel=2e-3)
+    assert result["r_parallel"] == pytest.approx(R, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -120,13 +120,13 @@ def test_cli(cli, run_file):
     result = cli("sacharvest.largesignal", run_file, "--f0", "915e6", "--periods", "10")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["r_parallel"] == pytest.approx(R, rel=2e-3)
-    assert values["c_parallel"] == pytest.approx(C, rel=2e-3)
+    assert values["r_parallel"] == pytest.approx(R, rel=2e-3, abs=0)
+    assert values["c_parallel"] == pytest.approx(C, rel=2e-3, abs=0)
     assert set(values) == {"r_parallel", "c_parallel", "v_peak", "p_in"}
 
     negated = cli("sacharvest.largesignal", run_file, "--f0", "915e6", "--periods", "10",
                   "--negate-current")
-    assert figures(negated.stdout)["r_parallel"] == pytest.approx(-R, rel=2e-3)
+    assert figures(negated.stdout)["r_parallel"] == pytest.approx(-R, rel=2e-3, abs=0)
 
 
 def test_cli_table(cli, run_file, tmp_path):
@@ -136,7 +136,7 @@ def test_cli_table(cli, run_file, tmp_path):
     assert result.returncode == 0, result.stderr
     rows = output.read_text().splitlines()[1:]
     assert [float(row.split()[0]) for row in rows] == [-10.0, 5.0]
-    assert float(rows[0].split()[1]) == pytest.approx(R, rel=2e-3)
+    assert float(rows[0].split()[1]) == pytest.approx(R, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("name", ["wrdata_garbled.txt", "no_such_file.txt", "wrdata_empty.txt"])

@@ -29,7 +29,7 @@ def test_lowpass_known_case():
     assert round(result["q"], 3) == 1.732
     assert round(result["l_series"] * 1e9, 2) == 15.06
     assert round(result["c_shunt_added"] * 1e12, 3) == 0.506
-    assert result["c_shunt_total"] - result["c_shunt_added"] == pytest.approx(1e-12)
+    assert result["c_shunt_total"] - result["c_shunt_added"] == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert result["loss_db"] == 0
 
 

@@ -8,14 +8,14 @@ from sacharvest.errors import InputError
 
 def test_interleaved(cases):
     t, columns = wrdata.read(cases / "wrdata_interleaved.txt", ["v", "i"])
-    assert t == pytest.approx([0, 10e-12, 25e-12, 40e-12])
+    assert t == pytest.approx([0, 10e-12, 25e-12, 40e-12], rel=1e-9, abs=1e-18)
     assert columns["v"] == pytest.approx([0.1, 0.2, 0.3, 0.4])
     assert columns["i"] == pytest.approx([-2e-3, -4e-3, -6e-3, -8e-3])
 
 
 def test_singlescale(cases):
     t, columns = wrdata.read(cases / "wrdata_singlescale.txt", ["v", "i", "w"])
-    assert t == pytest.approx([0, 10e-12, 25e-12, 40e-12])
+    assert t == pytest.approx([0, 10e-12, 25e-12, 40e-12], rel=1e-9, abs=1e-18)
     assert columns["i"] == pytest.approx([-2e-3, -4e-3, -6e-3, -8e-3])
     assert columns["w"] == pytest.approx([5, 6, 7, 8])
 

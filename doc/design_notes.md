@@ -474,6 +474,8 @@ rests on the records of an earlier clean-clone run or on scratch runs:
 | clamp, +5 dBm from empty | step at 4.4 us, end 6.0 us | step at 3.4 us, end 5.0 us | the settling check reads at most 0.16 mV at 3.25 us (ss_cold) against its 0.5 mV bar |
 | clamp, -3 dBm | step at 3.0 us, end 5.0 us | step at 2.5 us, end 4.5 us | at most 0.09 mV at 2.25 us (ff_hot) |
 | ripple window | 1 us | 0.6 us | two periods of the 0.28 us saw-tooth that the row was made for |
+| trim search, with the model benches | 0.6 us a code | 0.45 us, mean of the last 0.2 us | from the same records at tt and ss_cold, every code within 0.03 uA of its 0.6 us mean, and the same code chosen |
+| start-up levels, with the model benches | 0.8 us | 0.6 us | from the same records at tt and ss_cold, every level within 0.018 uA of its 0.8 us figure, the worst level (0.725 V at ss_cold) within 0.003 uA |
 
 The climb measures code 4 and both neighbours, then steps towards more current while the
 next code gives more, or as much when stepping down, since the lower code wins a tie. On the
