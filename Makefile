@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT_CELLS := rectifier trim_bank
 
-.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots crossings FORCE
+.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots crossings records FORCE
 
 all: whole
 
@@ -72,5 +72,21 @@ build/crossings/%.txt: FORCE | deps layout
 	@mkdir -p build/crossings
 	@$(SIGNOFF) sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 		--out build/crossings/$* > $@ 2>&1 || echo "run failed" >> $@
+
+# long records on the front-end model, one run a bench and corner (`make -j2 records`),
+# then their tables in doc/records. Each log starts with the date and commit of the run.
+RECORD_BENCHES := power_sweep clamp_step
+RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_RUNS := $(foreach corner,$(RECORD_CORNERS),$(foreach bench,$(RECORD_BENCHES),build/records/$(bench).$(corner).txt))
+
+records: $(RECORD_RUNS)
+	$(PYTHON) doc/records.py --runs build/records --out doc/records
+
+build/records/%.txt: FORCE | deps layout model
+	@mkdir -p build/records
+	@echo "# run started $$(date -u +%Y-%m-%dT%H:%M:%SZ) at commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > $@
+	@/usr/bin/time -a -o $@ -f "# run cpu %U s user %S s system %e s elapsed" \
+		$(SIGNOFF) sim benches/records.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+		--out build/records/$* >> $@ 2>&1 || echo "run failed" >> $@
 
 FORCE:
