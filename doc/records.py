@@ -245,12 +245,15 @@ def sweep_table(records, path):
 
 
 def clamp_about(records):
-    clamped = [corner for corner, record in records.items() if record and not record["failed"]
-               and min(record["figures"][f"vout_settled_{run}_v"] for run in clamp_step.RUNS)
-               > max(modelfit.LEVELS)]
-    extrapolated = (f" The settled VOUT lies above {max(modelfit.LEVELS)} V at "
-                    f"{', '.join(clamped)}, so the model extrapolates in VOUT there."
-                    if clamped else "")
+    above = []
+    for corner, record in records.items():
+        if record and not record["failed"]:
+            runs = [f"{clamp_step.RUNS[run]['p_dbm']:+d}" for run in clamp_step.RUNS
+                    if record["figures"][f"vout_settled_{run}_v"] > max(modelfit.LEVELS)]
+            if runs:
+                above.append(f"{corner} ({' and '.join(runs)} dBm)")
+    extrapolated = (f" VOUT settles above {max(modelfit.LEVELS)} V at {', '.join(above)}."
+                    if above else "")
     return [
         f"+5 dBm arrives on an empty {clamp_step.STORE * 1e9:g} nF store with "
         f"{clamp_step.LOAD_OHM / 1e3:g} kohm (RF up in {clamp_step.RAMP * 1e6:g} us), and "

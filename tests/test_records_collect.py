@@ -132,7 +132,8 @@ def test_collect_writes_every_corner_with_its_outcome(runs, tmp_path):
     assert by_corner["ss_cold"]["status"] == "failed"
     assert by_corner["ss_cold"]["vout_max_v"] == ""
     assert by_corner["ff_hot"]["status"] == "not run"
-    assert "extrapolates in VOUT there" in "\n".join(comments(out / "clamp_step_summary.csv"))
+    assert "VOUT settles above 1.7 V at tt (+5 and -3 dBm)." in "\n".join(
+        comments(out / "clamp_step_summary.csv"))
 
     response = table(out / "clamp_step_response.csv")
     assert response[0] == ["corner", "time_us", "vout_p5dbm_v", "vout_m3dbm_v"]
