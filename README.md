@@ -179,10 +179,41 @@ figures. `sacharvest.waves` takes large-signal S11 from incident and reflected w
 the 50 ohm port and efficiency from averaged currents, and `sacharvest.phase` estimates
 the clamp's phase margin from a period-averaged step.
 
+## Front-end model
+
+Cold start into 100 nF takes milliseconds, hundreds of thousands of RF periods, so it runs on
+an envelope model of the front end (model/frontend.va, compiled by OpenVAF with `make
+model`). Its pav pin carries the available power in dBm, and it pushes the front end's
+current into vout. On every call it solves the L-network for the rf peak: the series arm
+(50 ohm, L1 and its loss) and the shunt (pad, trim bank at its code, rectifier) leave a part
+of the EMF on rf, and each diode of the ladder then sees alpha times that peak less its
+eighth of VOUT. The read-outs rp, cp and s11 give the block's input as a parallel R and C and
+the S11 at the feed. The same equations are in sacharvest/frontend.py, which fits them.
+
+The model and coldstart benches each fit the model at their corner, since benches share no
+results. A fit runs the front-end trim search at 27 C, a small-signal sweep of the bank
+against VOUT, and 16 runs of the extracted bank and rectifier with VOUT forced (-13, -11, -7
+and +5 dBm at 0.3, 0.8, 1.2 and 1.7 V). The model bench then compares the compiled model
+with a longer transistor run at 1.0 V and -10 dBm, a point outside the fit. Below -13 dBm
+and above 1.7 V the model extrapolates, and within about 10 mV of the bank switches' snap
+(0.60 to 0.72 V) it can be 20% low. doc/design_notes.md gives the fit's history.
+
+The model is refitted from whatever rectifier is built, so its agreement row cannot catch a
+slip in the rectifier. The row model_margin holds the model's own current at 1.0 V and
+-10 dBm to the 100 kohm load plus the IP's draw there, measured in the same bench. A planted
+slip, every pump capacitor on its stage's hold node in both the schematic and the layout
+(tests/faults/rectifier_pump_on_hold.patch), must fail that row, and signoff checks that it
+does.
+
+Records too long for CI use the model (`make -j2 records`, about 6 minutes): VOUT and
+efficiency against available power from -20 to +5 dBm into 100 kohm, and the clamp's catch
+and step response on a 100 nF store. Their tables are in doc/records/, with the run and the
+commit that made them.
+
 ## Using it
 
-The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in
-requirements.txt, and `signoff`, the sign-off tool that judges every row. All Python
+The project needs ngspice, OpenVAF, the SKY130 PDK under $PDK_ROOT, Python 3 with the
+packages in requirements.txt, and `signoff`, the sign-off tool that judges every row. All Python
 packages named in the specification (numpy, scikit-rf) are served by the registry, so no
 substitute was needed.
 
@@ -193,6 +224,8 @@ substitute was needed.
 | `make largesignal` | the rectifier's large-signal input table and the L-network it asks for |
 | `make layout` | the GDS of the drawn cells under build/gds (never committed), from layout/*.py |
 | `make layout-plots` | the layout pictures in doc/ |
+| `make model` | the front-end model compiled for ngspice, build/model/frontend.osdi (never committed) |
+| `make -j2 records` | the model's long records, collected into doc/records/ |
 | `make plots` | the datasheet plots from the last `signoff run` |
 | `make -j8 crossings` | each block's shortest benches at the crossings of process, temperature and passives (benches/crossings.toml), outside CI |
 
