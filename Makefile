@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT_CELLS := rectifier trim_bank
 
-.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots crossings FORCE
+.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots datasheet crossings FORCE
 
 all: whole
 
@@ -58,6 +58,12 @@ largesignal: deps
 # datasheet plots from the last signoff run
 plots: deps
 	$(PYTHON) doc/plots.py --spec build/signoff/sacharvest/spec --out doc
+
+# datasheet tables, trim codes and plots from a signoff run's spec folder (or several sims',
+# with DATASHEET_FLAGS=--draft while some are missing)
+DATASHEET_RUN ?= build/signoff/sacharvest/spec
+datasheet: deps
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN) $(DATASHEET_FLAGS)
 
 # each block's shortest benches at the crossings of process, temperature and passives,
 # one run a bench and corner, so `make -j8 crossings` runs them side by side
