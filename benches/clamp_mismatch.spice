@@ -38,17 +38,17 @@ vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
 .option noopiter
 
 .save v(vout)
-.tran 34p 0.5u 0 34p
+.tran 34p 0.4u 0 34p
 
 .control
 run
 meas tran vout_peak max v(vout)
-meas tran vout_before avg v(vout) from=0.3u to=0.4u
-meas tran vout_late avg v(vout) from=0.4u to=0.5u
-* A VOUT still moving by more than 2 mV over the last 0.1 us may not have reached its
+meas tran vout_before avg v(vout) from=0.3u to=0.35u
+meas tran vout_late avg v(vout) from=0.35u to=0.4u
+* A VOUT still moving by more than 1 mV over the last 0.05 us may not have reached its
 * highest level yet, so no figure is printed and the row counts the run as unmeasured.
-if abs(vout_late - vout_before) > 2m
-  echo "clamp_mismatch: VOUT still moving over the last 0.1 us, no figure"
+if abs(vout_late - vout_before) > 1m
+  echo "clamp_mismatch: VOUT still moving over the last 0.05 us, no figure"
 else
   echo "vout_max_v = $&vout_peak"
   echo "vout_late_v = $&vout_late"

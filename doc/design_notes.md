@@ -475,6 +475,7 @@ rests on the records of an earlier clean-clone run or on scratch runs:
 | clamp, -3 dBm | step at 3.0 us, end 5.0 us | step at 2.5 us, end 4.5 us | at most 0.09 mV at 2.25 us (ff_hot) |
 | ripple window | 1 us | 0.6 us | two periods of the 0.28 us saw-tooth that the row was made for |
 | trim search, with the model benches | 0.6 us a code | 0.45 us, mean of the last 0.2 us | from the same records at tt and ss_cold, every code within 0.03 uA of its 0.6 us mean, and the same code chosen |
+| clamp_mismatch, with the model benches | 0.5 us, settled when two 0.1 us means differ by under 2 mV | 0.4 us, two 0.05 us means under 1 mV (the same 20 mV/us) | four samples of a clean-clone run (tt, ss_cold twice, ff_hot) rerun with their waveforms: the peak over 0.4 us is within 0.1 mV of the peak over 0.5 us, and the two new means differ by at most 0.1 mV |
 | start-up levels, with the model benches | 0.8 us | 0.6 us | from the same records at tt and ss_cold, every level within 0.018 uA of its 0.8 us figure, the worst level (0.725 V at ss_cold) within 0.003 uA |
 
 The climb measures code 4 and both neighbours, then steps towards more current while the
