@@ -44,13 +44,7 @@ def step_deck(head, parameters, temp, p_dbm, step, record):
 vpower pav 0 pwl(0 -60 {RAMP:g} {p_dbm})
 nfrontend pav vout 0 peak rp cp s11 frontend_fit
 
-xdiv vout tap_fall tap_rise tap_clamp 0 divider
-xbias vout ibias_pg ibias_clamp 0 bias
-xclamp vout tap_clamp vref ibias_clamp 0 clamp
-xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
-cpgood pgood 0 50f
-cstore vout 0 {STORE:g}
-rload vout 0 {LOAD_OHM:g}
+{modelfit.core_blocks(STORE, LOAD_OHM)}
 
 * vref is valid above VOUT 0.5 V and follows VOUT below it; it steps down once VOUT has settled
 vreference reference 0 pwl(0 {{vref}} {step:g} {{vref}} {step + 1e-9:g} {{vref-{STEP_MV}m}})

@@ -22,13 +22,7 @@ def coldstart_deck(head, parameters, temp, record):
 vpower pav 0 pwl(0 -60 0.2u {P_DBM})
 nfrontend pav vout 0 peak rp cp s11 frontend_fit
 
-xdiv vout tap_fall tap_rise tap_clamp 0 divider
-xbias vout ibias_pg ibias_clamp 0 bias
-xclamp vout tap_clamp vref ibias_clamp 0 clamp
-xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
-cpgood pgood 0 50f
-cstore vout 0 {STORE:g}
-rload vout 0 {LOAD_OHM:g}
+{modelfit.core_blocks(STORE, LOAD_OHM)}
 
 * vref is valid above VOUT 0.5 V and follows VOUT below it
 bref vref_bench 0 v = min(v(vout), {{vref}})

@@ -166,3 +166,14 @@ def model_head(parameters, title, temp):
 
 def osdi_control():
     return f"pre_osdi {OSDI}"
+
+
+def core_blocks(store, load):
+    """The divider, bias, clamp and pgood on vout, with the store and the load."""
+    return f"""xdiv vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xclamp vout tap_clamp vref ibias_clamp 0 clamp
+xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
+cpgood pgood 0 50f
+cstore vout 0 {store:g}
+rload vout 0 {load:g}"""

@@ -33,9 +33,11 @@ bias, clamp and power-good comparator are their hand-written schematics with jun
 areas. signoff marks a row "schematic" whenever any cell of its bench is simulated from its
 schematic, so every row of the main configuration carries that mark. The RF rows
 (vout_m10dbm, s11_m10dbm, efficiency) are the ones that the specification states on
-extracted transistors, and the RF path in them is extracted. The main configuration ended
-SIGNOFF OPEN, with only model_iout_error failing, and the two cell configurations ended
-SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+extracted transistors, and the RF path in them is extracted. model_iout_error, model_margin
+and cold_start come from the fitted front-end model (below). doc/datasheet.md gives the
+source of every row. All three configurations ended SIGNOFF PASS, the main one with every
+binding row met and the stretch efficiency row missed, which gates nothing. Only SIGNOFF
+PASS is signed off.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -57,18 +59,23 @@ SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | cold_start_margin | at least 0 | uA | 4.41 | 2.91 | 5.56 | met |
 | low_start | at most 25 | mV | 0.35 | 0.60 | 0.01 | met |
 | settled_ripple | at most 10 | mV | 0.029 | 0.068 | 0.034 | met |
-| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.833 | 1.862 | 1.793 | met |
+| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.832 | 1.862 | 1.793 | met |
 | efficiency (stretch) | at least 25 | % | 16.7 (100 kohm) | | | missed, gates nothing |
-| model_iout_error | at most 10 | % | | | | model not built |
-| cold_start (stretch) | reported | ms | | | | model not built |
+| model_iout_error | at most 10 | % | 1.06 | 1.01 | 0.78 | met, model against extracted |
+| model_margin | at least 0 | uA | 5.40 | 3.84 | 6.50 | met, model |
+| cold_start (stretch) | reported | ms | 8.96 | 10.96 | 7.60 | model |
 
 The part is trimmed at 27 C, as production would do it. A tester holds VOUT at 1.0 V
 through 100 ohm, and the code that delivers the most current is kept. The search climbs
-from the nominal code 4, 0.6 us a code, and takes the lower code on a tie. The whole and
+from the nominal code 4, 0.45 us a code, and takes the lower code on a tie. The whole and
 startup benches run this search with the corner's process and passives and then run at
 the corner's own temperature. The trimmed codes were 3 at tt, 2 at ss_cold and 5 at
 ff_hot. The harvest figures (vout_m10dbm, s11_m10dbm) are at the code with the lowest S11
-instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. At ss_cold, codes 6 and 7 left
+instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. The model and coldstart benches
+run the same search on the front end alone with trapezoidal integration and found 4, 3
+and 6. The long RF benches integrate with gear at a 50 ps step, which loses about 4% of the
+current at -10 dBm against a 10 ps step, so their currents read low and their search one
+code low. Moving them to the trapezoidal rule is open (signoff/pending). At ss_cold, codes 6 and 7 left
 VOUT cycling below 0.98 V and were left out of that choice (design notes, a code far from
 the tune).
 
@@ -85,8 +92,11 @@ open is listed, with its reason, in signoff/pending, and doc/design_notes.md say
 
 ![Start-up margin against VOUT](doc/startup_margin.png)
 
-The plots are drawn by doc/plots.py from the same run (`make plots` after `make test`). The
-harvest plot leaves out the codes that did not settle.
+![Cold start into 100 nF on the model](doc/datasheet_coldstart.png)
+
+The first two plots are drawn by doc/plots.py and the cold-start plot by doc/datasheet.py,
+all from the same run (`make plots` and `make datasheet` after `make test`). The harvest plot
+leaves out the codes that did not settle.
 
 ## Layout
 
@@ -239,36 +249,41 @@ and are not representative.
 
 | Bench | Kind | What it does | CPU a corner |
 |---|---|---|---|
-| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.25 V until the RF is up; S11 from incident and reflected waves; a code whose VOUT does not settle is reported and left out only while it stays below the chosen code in VOUT and S11 | 9.9 to 10.8 min |
-| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 10.3 to 10.9 min |
-| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.6 to 7.9 min |
-| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 12.7 to 13.4 min |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 9.2 min (tt only) |
-| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 3.8 to 4.2 min |
-| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 27 to 37 s a sample |
-| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 8 to 11 s a sample |
+| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.25 V until the RF is up; S11 from incident and reflected waves; a code whose VOUT does not settle is reported and left out only while it stays below the chosen code in VOUT and S11 | 10.4 to 11.5 min |
+| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 11.0 to 11.4 min |
+| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.8 to 8.2 min |
+| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 11.0 to 11.5 min |
+| model | command | front-end trim search at 27 C, bank sweep and 16 block runs of the extracted bank and rectifier, fit, then the compiled model against a transistor run at 1.0 V and -10 dBm, and the IP's draw there with no RF | 1.6 to 1.7 min |
+| coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 1.4 to 1.6 min |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 9.6 min (tt only) |
+| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 4.0 to 4.3 min |
+| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 21 to 26 s a sample |
+| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 8 to 13 s a sample |
 | pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | 7 to 8 s |
 | pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | 3 to 4 s |
-| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 13 to 16 s a sample |
+| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 13 to 20 s a sample |
 | idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 2 s (tt only) |
 | rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 4 s |
 | trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | 1 s |
 
-The CPU times are the spans of each run's folder in the signoff runs of the results above,
+The CPU times are the spans of each run's folder in the signoff run of the results above,
 one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
-run at every corner. The main configuration's rows took 28 min 32 s of wall time and about
-227 min of CPU on 8 cores, and the two cell configurations, with DRC, LVS, extraction and the
-layout fault, under a minute each. CI (.ci/run) installs what it uses, runs `make test`
-(pytest, the layouts, then `signoff run` on each configuration) and prints signoff/pending.
-On a clean clone with an empty HOME it took 29 min 21 s of wall time and exited 0, within the
-30 minutes aimed at by under a minute. A last clean-clone run, after only documents and
-signoff/pending had changed, gave the same figures, exited 0 and took 30 min 4 s, 4 s over
-the aim. Earlier clean-clone runs on the schematic took 25 min 42 s and 29 min 54 s, so the
-wall time varies by a few minutes with the machine's load and sits at the aim. The
-run lengths of the longer benches were cut to reach it, each against its own records (design
-notes, run times), and the extracted cells cost no more CPU than the schematics did.
+run at every corner. CI (.ci/run) installs what it uses, runs `make test` (pytest, the
+layouts and the model, then `signoff run` on each configuration) and prints signoff/pending.
+The main configuration's rows took about 227 min of CPU on 8 cores, and its two planted
+faults 75 s at the end. On a clean clone with an empty HOME the whole of CI took 30 min 20 s
+of wall time and exited 0, 20 s over the 30 minutes aimed at. A clean-clone run of the tree
+before the last cut took 32 min 53 s with the same figures (clamp_mismatch then read
+1.833 V at tt). The model and coldstart benches and the rectifier fault added about 15 CPU
+minutes, which were won back from the trim search, the start-up levels and clamp_mismatch,
+each cut against its own records (design notes, run times). The wall time varies by a few
+minutes with the machine's load, so CI sits at its aim with no room to spare.
 
 ## Documents
 
+doc/datasheet.md is the datasheet for the microcontroller team: ports, trim, every row at
+every corner with its source, and the main curves. Its table and plots are written by
+doc/datasheet.py from a signoff run (`make datasheet`), here the clean-clone run above.
+doc/records/ holds the model's long records with the runs that made them.
 doc/design_review.rst holds the review findings with the cases that cover them, and
 doc/design_notes.md the failures met while designing, with cause and fix.
