@@ -272,7 +272,9 @@ run at every corner. CI (.ci/run) installs what it uses, runs `make test` (pytes
 layouts and the model, then `signoff run` on each configuration) and prints signoff/pending.
 The main configuration's rows took about 227 min of CPU on 8 cores, and its two planted
 faults 75 s at the end. On a clean clone with an empty HOME the whole of CI took 30 min 20 s
-of wall time and exited 0, 20 s over the 30 minutes aimed at. A clean-clone run of the tree
+of wall time and exited 0, 20 s over the 30 minutes aimed at. A last clean-clone run, after
+only documents and a deck-for-deck identical refactor of the model benches, gave the same
+figures to the last digit, exited 0 and took 29 min 31 s. A clean-clone run of the tree
 before the last cut took 32 min 53 s with the same figures (clamp_mismatch then read
 1.833 V at tt). The model and coldstart benches and the rectifier fault added about 15 CPU
 minutes, which were won back from the trim search, the start-up levels and clamp_mismatch,
