@@ -88,10 +88,16 @@ def search(folder, head):
 
 
 def bank_sweep(folder, head, code):
-    """Small-signal admittance of the bank on rf at f0 against VOUT, from 0 to 1.95 V."""
+    """Small-signal admittance of the bank on rf at f0 against VOUT, from 0 to 1.95 V.
+
+    rf is fed through the 50 ohm source, L1 and the pad, as in every run, and the bank's
+    admittance is the current through the sense source over the voltage on rf.
+    """
     name = f"bank_{code}"
     deck = head + f"""
-vrf rf 0 dc 0 ac 1
+vemf emf 0 dc 0 ac 1
+xpkg emf port pad 0 package
+vsense pad rf 0
 xbank rf trim0 trim1 trim2 0 trim_bank
 vsupply vout 0 dc 0
 {trim.straps(code)}
@@ -100,7 +106,7 @@ let level = 0
 while level < 1.955
   alter vsupply dc = $&level
   ac lin 1 {rfbench.F0:g} {rfbench.F0:g}
-  let admittance = -i(vrf)
+  let admittance = i(vsense) / v(rf)
   let conductance = real(admittance)
   let susceptance = imag(admittance)
   echo bank_point $&level $&conductance $&susceptance

@@ -626,6 +626,11 @@ rf swing than the sweep shows. With the switch law taken from the sweep alone th
 the snap and the two capacitances. Within about 10 mV of the snap the model's switch is half
 on while the transistors' is still off, and the model's current there can be 20% low.
 
+The bank sweep first drove rf from a source placed on it directly. It now feeds rf through
+the 50 ohm source, L1 and the pad like every other run, and takes the bank's admittance as the
+sensed current over the voltage on rf. At ss_cold the fitted bank moved by under 0.3% and
+model_iout_error from 1.011% to 1.017%.
+
 The compiled model first disagreed with its own equations by 0.9%. ngspice settles the rf
 peak node to its default 0.1% relative tolerance, which is 0.9% of current. The bench's
 model deck runs at a relative tolerance of 1e-7 and fails if the two differ by more than
