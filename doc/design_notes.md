@@ -590,7 +590,7 @@ rectifier (package, bank and rectifier only, VOUT forced, -13, -11, -7 and +5 dB
 0.8, 1.2 and 1.7 V) and a small-signal sweep of the bank against VOUT in 5 mV steps, and
 then compares the compiled model with a longer transistor run at 1.0 V and -10 dBm, which
 is not in the grid. In the clean-clone run of the README's results they agreed within 1.06%
-at tt, 1.01% at ss_cold and 0.78% at ff_hot, and the model left 5.40, 3.84 and 6.50 uA beyond
+at tt, 1.02% at ss_cold and 0.87% at ff_hot, and the model left 5.40, 3.84 and 6.48 uA beyond
 the load and the IP's draw there.
 
 ### What did not work
