@@ -19,6 +19,16 @@ F0 = 915e6
 PERIOD = 1 / F0
 Z0 = 50.0
 
+# Every RF run integrates with the trapezoidal rule at 30 ps or less a step (a 36th of the
+# RF period). Gear at 50 ps lost 8% of the delivered current at -10 dBm against a 5 ps
+# reference; the design notes give the comparison for each bench.
+METHOD = "trap"
+MAX_STEP = 30e-12
+
+# a settled reading may still be this far from its level: final slope times the slowest
+# time constant of the run
+SETTLED_V = 2e-3
+
 
 def emf_peak(p_dbm):
     """EMF peak of a 50 ohm source that makes p_dbm available."""
@@ -50,6 +60,48 @@ def drift(t, v, end, window=0.1e-6):
     if t[0] > end - 2 * window or t[-1] < end or not last.any() or not before.any():
         raise ValueError(f"the record does not cover {2 * window:g} s before {end:g} s")
     return float(np.mean(v[last])), abs(float(np.mean(v[last])) - float(np.mean(v[before])))
+
+
+def transient(stop, start=0.0):
+    """Deck lines that run the transient of an RF bench to stop."""
+    return (f".options method={METHOD}\n"
+            f".tran 10p {stop:.4e} {start:.4e} {MAX_STEP:.4g}")
+
+
+def slope(t, v, end, window):
+    """(mean of v over the window before end, slope of the RF-period means in that window).
+
+    The slope is a least-squares line through the means of the whole RF periods in the
+    window, so the RF ripple itself does not count as movement.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise ValueError("the record is ragged or holds values that are not finite")
+    if (np.diff(t) <= 0).any():
+        raise ValueError("time does not increase")
+    means = period_means(t, v, end - window, end)
+    if len(means) < 4:
+        raise ValueError(f"the window of {window:g} s holds too few RF periods")
+    centres = end - (np.arange(len(means), 0, -1) - 0.5) / F0
+    gradient = float(np.polyfit(centres, means, 1)[0])
+    return float(np.mean(means)), gradient
+
+
+def settled(t, v, end, window, tau, run, limit=SETTLED_V):
+    """Level of v before end, refused while its final slope times tau exceeds limit.
+
+    tau is the slowest time constant of the run, so slope times tau is about how far the
+    level still has to go.
+    """
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError(f"the time constant must be positive, got {tau:g}")
+    level, gradient = slope(t, v, end, window)
+    if abs(gradient) * tau > limit:
+        raise ValueError(f"{run}: still moving {gradient * 1e-3:.3g} V/ms, "
+                         f"{abs(gradient) * tau * 1e3:.2f} mV over {tau * 1e6:.3g} us, "
+                         f"more than {limit * 1e3:g} mV")
+    return level
 
 
 def lowest(results, index):

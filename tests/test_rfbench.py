@@ -98,3 +98,53 @@ def test_period_means_need_the_record_and_a_period():
         rfbench.period_means(t, v, 0.5e-6, 1.2e-6)
     with pytest.raises(ValueError):
         rfbench.period_means(t, v, 0.9e-6, 0.9e-6 + 0.5 / rfbench.F0)
+
+
+def periods(count, points=64):
+    return np.linspace(0, count * rfbench.PERIOD, count * points + 1)
+
+
+def test_slope_of_a_ramp_under_ripple():
+    t = periods(400)
+    ripple = 0.05 * np.sin(2 * np.pi * rfbench.F0 * t)
+    for sign in (1, -1):
+        v = 1.0 + sign * 2e3 * t + ripple
+        level, gradient = rfbench.slope(t, v, t[-1], 100 * rfbench.PERIOD)
+        assert gradient == pytest.approx(sign * 2e3, rel=0.01)
+        assert level == pytest.approx(1.0 + sign * 2e3 * (t[-1] - 50 * rfbench.PERIOD), abs=1e-4)
+
+
+def test_settled_passes_a_flat_record_and_refuses_a_moving_one():
+    t = periods(400)
+    ripple = 0.05 * np.sin(2 * np.pi * rfbench.F0 * t)
+    window = 100 * rfbench.PERIOD
+    assert rfbench.settled(t, 1.05 + ripple, t[-1], window, 1e-6, "flat") == pytest.approx(
+        1.05, abs=1e-5)
+
+    # 1.5 mV/us with tau 1 us is 1.5 mV to go, and with tau 2 us 3 mV, in either direction
+    for sign in (1, -1):
+        v = 1.05 + sign * 1.5e3 * t + ripple
+        rfbench.settled(t, v, t[-1], window, 1e-6, "slow")
+        with pytest.raises(ValueError, match="still moving"):
+            rfbench.settled(t, v, t[-1], window, 2e-6, "slow")
+
+
+def test_settled_refuses_a_bad_record_or_time_constant():
+    t = periods(400)
+    v = np.full_like(t, 1.0)
+    with pytest.raises(ValueError):
+        rfbench.settled(t, v, t[-1], 2 * rfbench.PERIOD, 1e-6, "short window")
+    with pytest.raises(ValueError):
+        rfbench.settled(t, v, t[-1], 100 * rfbench.PERIOD, 0.0, "no tau")
+    with pytest.raises(ValueError):
+        rfbench.settled(t[:100], v[:100], t[-1], 100 * rfbench.PERIOD, 1e-6, "short record")
+    garbled = v.copy()
+    garbled[-10] = np.nan
+    with pytest.raises(ValueError):
+        rfbench.settled(t, garbled, t[-1], 100 * rfbench.PERIOD, 1e-6, "nan")
+
+
+def test_transient_lines():
+    lines = rfbench.transient(2e-6)
+    assert f"method={rfbench.METHOD}" in lines
+    assert lines.splitlines()[1].split()[-1] == f"{rfbench.MAX_STEP:.4g}"
