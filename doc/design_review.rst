@@ -598,3 +598,128 @@ at ss_cold, the vertical pnp of each pfet at a cold start (margin 16.07 against 
 source area), and the n-well to substrate junction (about 23 fF from a hold node to vss,
 beside 1 pF). It noted that swapping the pfets' anode and cathode strips would take a third
 off the anode-to-well capacitance, which was not simulated.
+
+Review of the drawn circuit
+---------------------------
+
+A clean-clone run of the drawn circuit (every configuration SIGNOFF PASS, 30 min 7 s on
+8 cores) was read against the specification and the plan, and the clamp bench's empty-store
+run was repeated at every strap code. Six findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - D1
+     - The four diodes with a hold-node cathode are pfet_01v8_lvt, although the specification
+       names diode-connected nfet_01v8_lvt throughout. Their source junctions conduct
+       forward-biased by up to 0.53 V, outside the kit's validated range, and no vertical
+       pnp from source to substrate is in the netlist.
+     - departs from the specification
+     - *Open*: all eight diodes go back to nfet_01v8_lvt with the rectifier's next
+       revision, and the pfet rectifier's figures are kept in the design notes as a
+       recorded attempt.
+     - not yet (rectifier-nfet in signoff/pending)
+   * - D2
+     - The harvest bench drove the straps from behavioural copies of VOUT, so the trim
+       drivers' current (47 nA a high strap at tt, 1.2 V) never came out of VOUT in the
+       bench that judges vout_m10dbm and s11_m10dbm.
+     - optimistic
+     - The straps are tied to vout or vss through 1 kohm, as in every other bench.
+     - harvest
+   * - D3
+     - The main configuration took about 225 CPU minutes by its run folders' spans. On a
+       two-core machine .ci/run would pass the two hours that a landing allows.
+     - blocks landing on two cores
+     - Budget of 90 CPU minutes for the main configuration, no bench over 8 minutes at a
+       corner, and .ci/run within 70 minutes under ``taskset -c 0,1``.
+     - README, run times; .ci/run timed on two cores
+   * - D4
+     - The long RF benches integrated with gear at 50 ps. Against a 5 ps trapezoidal run of
+       the whole IP with VOUT held at 1.0 V (tt, -10 dBm) they delivered 8% less current. The
+       harvest bench also settled from above (1.25 V), so a run cut short read high.
+     - wrong figures
+     - Every RF run integrates with the trapezoidal rule at 30 ps, chosen against the 5 ps
+       reference for each bench. Lower-limit rows approach from below or read the current
+       with VOUT held, and every settled reading checks its final slope.
+     - ``make integration``; tests/test_rfbench.py
+   * - D5
+     - The README's block diagram showed an rf limiter, which was never built.
+     - documentation
+     - The diagram shows the IP as built.
+     - README
+   * - D6
+     - The clamp bench judged vout_p5dbm and device_stress at code 4 only. From an empty
+       store at +5 dBm the largest unit's off switch (xbank.x50) sees up to 2.05 V drain to
+       source at codes 0 to 3 at tt and ff_hot, and codes 3 and 2 are what tt and ss_cold
+       parts are trimmed to.
+     - survival unchecked
+     - The clamp bench finds the worst of the eight codes at every corner and judges its
+       survival rows there. *Open*: the bank that keeps every off switch within 1.95 V comes
+       with the rectifier's next revision, so device_stress stands in signoff/pending.
+     - clamp; device_stress in signoff/pending
+
+Review of the plan for accurate benches and the nfet rectifier
+--------------------------------------------------------------
+
+One fresh reviewer, given the specification and the plan's work ahead, worked cases by hand
+and found five faults. Each changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - P1
+     - At ss_cold the rectifier must turn 75 uW into 10.6 to 11.1 uW at VOUT 1.0 V. A scratch
+       run with isolated p-wells kept only 0.78 of the output power (1.118 to 0.986 V), so
+       the budget came out 0.25 to 1.7 dB short, and it had no line for threshold drop or
+       capacitor tolerance.
+     - blocks vout_m10dbm at ss_cold
+     - *Open*: the sensitivity budget carries the specification's four contributors and the
+       measured ones, each measured on the nfet rectifier, and a shared deep n-well at VOUT
+       is one of the arrangements to measure.
+     - not yet (rectifier-nfet in signoff/pending)
+   * - P2
+     - Capacitance-only extraction hides series resistance, about 40 mV of VOUT at ss_cold,
+       so a layout reading 1.000 to 1.040 V passes vout_m10dbm and is below 1.0 V with its
+       resistance.
+     - optimistic by about 40 mV
+     - *Open*: the resistance is estimated from the drawn geometry, its drop measured in a
+       copy of the extracted netlist, and a project row holds VOUT at -10 dBm to 1.0 V plus
+       that drop.
+     - not yet (layout-resistance in signoff/pending)
+   * - P3
+     - 100 plus 30 CPU minutes take 65 minutes on two cores before any build, DRC, LVS or
+       test, so 70 minutes could not hold, and the cuts were to be tuned on a rectifier that
+       charges the store three to four times faster than the nfet one.
+     - blocks landing on two cores
+     - 90 CPU minutes for the main configuration and 20 for the Pi variant, no bench over
+       8 minutes at a corner; the cuts are timed again with the nfet rectifier.
+     - README, run times; .ci/run timed on two cores
+   * - P4
+     - With an inductor of Q 5 an exact match is not the least loss: into 4.9 kohm the
+       L-network loses 7.59 dB matched, 6.59 dB with S11 at most -15 dB and 6.09 dB at
+       -10 dB.
+     - wrong rated power for the Pi variant
+     - *Open*: the synthesis maximises transducer gain under an S11 bound; it comes with the
+       Pi variant.
+     - not yet (pi-variant in signoff/pending)
+   * - P5
+     - A fine reference with the same start and duration cannot see a run cut short. At
+       ss_cold a 100 pF run started 20 mV above its level and stopped at 2 us reads 13 to
+       14 mV high.
+     - optimistic
+     - Lower-limit rows approach their level from below or read the current with VOUT held,
+       and every settled reading fails when its final slope times the run's slowest time
+       constant exceeds 2 mV.
+     - rfbench.settled and its tests; harvest, startup, whole

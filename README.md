@@ -10,18 +10,18 @@ no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V
 100 kohm.
 
 ```
- 50 ohm feed --L1--+-- rf --+------------+------------ rectifier ---- vout --+----------+---------+
-  (source)  off-core, Q 50  |            |                                  |          |         |
-                   |     trim_bank    limiter <--+                       divider     bias    store, load
-                  pad       |  ^         |       |          tap_rise <----+            |     (off-core)
-                   |       vss TRIM2..0  vss     |          tap_fall <----+            |
-                  vss                            |          tap_clamp <---+            |
-                                                 |              |                      |
-                                    vref --+--> clamp <---------+ <--------------------+
-                                           |  (OTA, gate load, shunt on vout)          |
-                                           +--> pgood <-- tap_rise / tap_fall <--------+
-                                                  |
-                                                PGOOD
+ 50 ohm feed --L1--+-- rf --+------------------- rectifier ---- vout --+-----------+---------+
+  (source)  off-core, Q 50  |                                         |           |         |
+                   |     trim_bank                                  divider      bias   store, load
+                  pad       |  ^                    tap_rise <--------+           |    (off-core)
+                   |       vss TRIM2..0             tap_fall <--------+           |
+                  vss                               tap_clamp <-------+           |
+                                                        |                         |
+                                   vref --+--------> clamp <----------------------+
+                                          |  (OTA, gate load, shunt on vout)      |
+                                          +--------> pgood <----------------------+
+                                                       |   (tap_rise / tap_fall)
+                                                     PGOOD
 ```
 
 ## Results
