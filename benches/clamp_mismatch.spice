@@ -1,20 +1,23 @@
-* clamp set point under mismatch: +5 dBm onto a core running just below the clamp
-.include ../ip/trim_bank.spice
-.include ../ip/rectifier.spice
+* clamp set point under mismatch: a +5 dBm drive onto a core running just below the clamp
 .include ../ip/divider.spice
 .include ../ip/bias.spice
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
-.include ../ip/sacharvest.spice
-.include package.spice
 
-* +5 dBm behind the package, rising in 0.2 us
-venvelope envelope 0 pwl(0 0 0.2u 1.1247)
-bemf emf 0 v = v(envelope)*sin(5.749114e9*time)
-xpkg emf port rf 0 package
+* drive in place of the rectifier at +5 dBm
+* A held-VOUT run of the extracted rectifier and bank at code 4 delivered at most 174.7 uA
+* (ff_hot) from 1.7 to 2.0 V, reached from RF-on in about 0.25 us. This source gives at least
+* 200 uA up to 1.95 V and leads that rise at every instant, so the clamp sees a harsher burst.
+.param rdrive = 20k
+.param vdrive = {1.95 + 200u*rdrive}
+vdrive drive 0 pwl(0 1.7 0.2u {vdrive})
+rdrive drive vout {rdrive}
 
-* harvester at code 4 with a 100 pF store and 100 kohm
-xdut rf vout 0 vref 0 0 vout pgood sacharvest
+* core as in the IP with a 100 pF store and 100 kohm
+xdiv vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xclamp vout tap_clamp vref ibias_clamp 0 clamp
+xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
 cstore vout 0 100p
 rload vout 0 100k
 cpgood pgood 0 50f
@@ -22,36 +25,47 @@ cpgood pgood 0 50f
 vreference reference 0 {vref}
 rreference reference vref 10k
 
-* The store is held at 1.7 V until 0.05 us, where the operating point settles the bias, so
-* VOUT meets the clamp within 0.2 us of RF-on and the run only has to cover the approach and
-* the settling. A bare .ic on the store let one mismatch draw at ss_cold run away to 20 V in
-* the first 4 ns, which no current in the circuit can do, so the solver is kept off that path.
+* The store is held at 1.7 V until 0.05 us, where the operating point settles the bias. A bare
+* .ic on the store let one mismatch draw at ss_cold run away to 20 V in the first 4 ns.
 vprecharge precharge 0 1.7
 sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* The operating point goes straight to gmin stepping. One mismatch draw at ss_cold and one at
-* ss_cold_low_rc sent the first plain Newton step through the gate load's voltage coefficient
-* out of range, which voids the run, although gmin stepping then found the operating point.
-* All 30 draws at ss_cold give the same peaks either way.
+* The operating point goes straight to gmin stepping. One mismatch draw at ss_cold sent the
+* first plain Newton step through the gate load's voltage coefficient out of range.
 .option noopiter
 
 .save v(vout)
-.tran 34p 0.4u 0 34p
+.tran 1n 0.8u 0 1n
 
 .control
 run
-meas tran vout_peak max v(vout)
-meas tran vout_before avg v(vout) from=0.3u to=0.35u
-meas tran vout_late avg v(vout) from=0.35u to=0.4u
-* A VOUT still moving by more than 1 mV over the last 0.05 us may not have reached its
-* highest level yet, so no figure is printed and the row counts the run as unmeasured.
-if abs(vout_late - vout_before) > 1m
-  echo "clamp_mismatch: VOUT still moving over the last 0.05 us, no figure"
+
+* VOUT must have stopped moving: its slope over the last 0.1 us times the store's time
+* constant against the drive and the load, the slowest of the run, stays under 2 mV.
+let tau = 100p*(20k*100k/(20k + 100k))
+let stop = time[length(time) - 1]
+let vout_before = -1e30
+let vout_late = -1e30
+meas tran vout_before avg v(vout) from=0.6u to=0.7u
+meas tran vout_late avg v(vout) from=0.7u to=0.8u
+let vout_peak = vecmax(v(vout))
+let drift = abs(vout_late - vout_before)/100n*tau
+if stop < 0.799u
+  echo "clamp_mismatch: the run stopped at $&stop s, no figure"
 else
-  echo "vout_max_v = $&vout_peak"
-  echo "vout_late_v = $&vout_late"
+  if vout_before < -1e29 or vout_late < -1e29
+    echo "clamp_mismatch: the settling windows were not measured, no figure"
+  else
+    if drift > 2m
+      echo "clamp_mismatch: VOUT still moving, $&drift V over the store's time constant, no figure"
+    else
+      echo "vout_max_v = $&vout_peak"
+      echo "vout_late_v = $&vout_late"
+      echo "vout_drift_v = $&drift"
+    end
+  end
 end
 .endc
 .end

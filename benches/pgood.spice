@@ -1,12 +1,8 @@
 * pgood testbench: 10 us start-up, then a slow sweep through both trips
-.include ../ip/trim_bank.spice
-.include ../ip/rectifier.spice
 .include ../ip/divider.spice
 .include ../ip/bias.spice
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
-.include ../ip/sacharvest.spice
-.include package.spice
 
 * VOUT reaches 0.85 V in 10 us, then moves at 2 mV/us up to 1.05 V and, after 20 us, down to 0.7 V
 vsource source 0 pwl(0 0 10u 0.85 110u 1.05 130u 1.05 305u 0.7)
@@ -16,14 +12,13 @@ rsource source vout 1k
 vreference reference 0 pwl(0 0 {10u*vref/0.85} {vref})
 rreference reference vref 10k
 
-* the whole IP with no RF, so that the clamp's input and bias branch load the divider
-* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
-vemf emf 0 0
-xpkg emf port rf 0 package
-xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
-rstrap2 vout trim2 1k
-rstrap1 trim1 0 1k
-rstrap0 trim0 0 1k
+* The divider, bias, clamp and pgood are connected as in the IP, so that the clamp's input
+* and bias branch load the divider and the bias as in use. With no RF the rectifier and
+* trim bank only load rf and put a few pF on the driven VOUT, so they are left out.
+xdiv vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xclamp vout tap_clamp vref ibias_clamp 0 clamp
+xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
 
 * loads
 cpgood pgood 0 50f

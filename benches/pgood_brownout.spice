@@ -1,12 +1,8 @@
 * pgood testbench: brown-outs from 1.2 V to 0.4 V in 1 us and in 10 us
-.include ../ip/trim_bank.spice
-.include ../ip/rectifier.spice
 .include ../ip/divider.spice
 .include ../ip/bias.spice
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
-.include ../ip/sacharvest.spice
-.include package.spice
 
 * A load drains the store, so VOUT is driven through 100 ohm. It rises to 1.2 V, falls
 * in 1 us at 35 us, holds 0.4 V for 12 us, returns to 1.2 V and falls again in 10 us.
@@ -17,14 +13,13 @@ rsource source vout 100
 vreference reference 0 pwl(0 0 {10u*vref/1.2} {vref})
 rreference reference vref 10k
 
-* the whole IP with no RF, so that the clamp's input and bias branch load the divider
-* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
-vemf emf 0 0
-xpkg emf port rf 0 package
-xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
-rstrap2 vout trim2 1k
-rstrap1 trim1 0 1k
-rstrap0 trim0 0 1k
+* The divider, bias, clamp and pgood are connected as in the IP, so that the clamp's input
+* and bias branch load the divider and the bias as in use. With no RF the rectifier and
+* trim bank only load rf and put a few pF on the driven VOUT, so they are left out.
+xdiv vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xclamp vout tap_clamp vref ibias_clamp 0 clamp
+xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
 
 * loads
 cpgood pgood 0 50f

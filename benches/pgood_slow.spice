@@ -1,12 +1,8 @@
 * pgood testbench: cold start over 10 ms, as from a 100 nF store
-.include ../ip/trim_bank.spice
-.include ../ip/rectifier.spice
 .include ../ip/divider.spice
 .include ../ip/bias.spice
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
-.include ../ip/sacharvest.spice
-.include package.spice
 
 * VOUT ramp, 0 to 1.05 V in 10 ms
 vsource source 0 pwl(0 0 10m 1.05)
@@ -16,14 +12,13 @@ rsource source vout 1k
 vreference reference 0 pwl(0 0 {10m*vref/1.05} {vref})
 rreference reference vref 10k
 
-* the whole IP with no RF, so that the clamp's input and bias branch load the divider
-* and the bias as in use; the feed rests at 0 V through 50 ohm and the inductor
-vemf emf 0 0
-xpkg emf port rf 0 package
-xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
-rstrap2 vout trim2 1k
-rstrap1 trim1 0 1k
-rstrap0 trim0 0 1k
+* The divider, bias, clamp and pgood are connected as in the IP, so that the clamp's input
+* and bias branch load the divider and the bias as in use. With no RF the rectifier and
+* trim bank only load rf and put a few pF on the driven VOUT, so they are left out.
+xdiv vout tap_fall tap_rise tap_clamp 0 divider
+xbias vout ibias_pg ibias_clamp 0 bias
+xclamp vout tap_clamp vref ibias_clamp 0 clamp
+xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
 
 * loads
 cpgood pgood 0 50f
