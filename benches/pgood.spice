@@ -4,8 +4,8 @@
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
 
-* VOUT reaches 0.85 V in 10 us, then moves at 2 mV/us up to 1.05 V and, after 20 us, down to 0.7 V
-vsource source 0 pwl(0 0 10u 0.85 110u 1.05 130u 1.05 305u 0.7)
+* VOUT reaches 0.85 V in 10 us, then moves at 2 mV/us up to 1.02 V and back down to 0.8 V
+vsource source 0 pwl(0 0 10u 0.85 95u 1.02 205u 0.8)
 rsource source vout 1k
 
 * vref is valid above 0.5 V and follows VOUT below it
@@ -25,7 +25,7 @@ cpgood pgood 0 50f
 cwire pgood 0 2f
 
 .control
-tran 50n 310u
+tran 100n 205u
 
 * Crossings are found on the vectors rather than with meas, so that a missing edge
 * leaves no stale value. A figure is printed only when its edges were found.

@@ -5,8 +5,9 @@
 .include ../ip/pgood.spice
 
 * A load drains the store, so VOUT is driven through 100 ohm. It rises to 1.2 V, falls
-* in 1 us at 35 us, holds 0.4 V for 12 us, returns to 1.2 V and falls again in 10 us.
-vsource source 0 pwl(0 0 10u 1.2 35u 1.2 36u 0.4 48u 0.4 58u 1.2 82u 1.2 92u 0.4 104u 0.4)
+* in 1 us at 18 us, holds 0.4 V for 4 us, returns to 1.2 V and falls again in 10 us.
+* The core has settled within 0.1 mV 5 us after each rise (ss_cold), so 8 us at 1.2 V will do.
+vsource source 0 pwl(0 0 10u 1.2 18u 1.2 19u 0.4 23u 0.4 33u 1.2 41u 1.2 51u 0.4 55u 0.4)
 rsource source vout 100
 
 * vref is valid above 0.5 V and follows VOUT below it
@@ -31,18 +32,19 @@ save v(vout) v(pgood)
 * Every source is at 0 V at the start, so the run skips the operating point. In one
 * mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
 * Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by up to 0.17 V after a fall.
-tran 10n 104u 0 10n uic
+tran 10n 55u 0 10n uic
 
 * Levels are found on the vectors rather than with meas, so that a missing edge leaves
-* no stale value. The figure is printed only when both falls were measured.
+* no stale value. The figure is printed only when both falls were measured and PGOOD
+* was still at the end of both holds.
 let points = length(time)
 let index = vector(points)
 let fall_start = vector(2)
 let hold_end = vector(2)
-let fall_start[0] = 35u
-let hold_end[0] = 48u
-let fall_start[1] = 82u
-let hold_end[1] = 104u
+let fall_start[0] = 18u
+let hold_end[0] = 23u
+let fall_start[1] = 41u
+let hold_end[1] = 55u
 let worst = 0
 let valid = 1
 
@@ -67,13 +69,30 @@ repeat 2
   else
     let valid = 0
   end
+
+  * PGOOD over the last 1 us of the hold, carried on at its final slope for the 12 us that
+  * the hold used to last, must move by under 2 mV
+  let t_half = t1 - 0.5u
+  let t_start = t1 - 1u
+  let early = -1e30
+  let late = -1e30
+  meas tran early avg v(pgood) from=$&t_start to=$&t_half
+  meas tran late avg v(pgood) from=$&t_half to=$&t1
+  if early < -1e29 or late < -1e29
+    let valid = 0
+  else
+    let drift = abs(late - early)/0.5u*12u
+    if drift gt 2m
+      let valid = 0
+    end
+  end
   let j = j + 1
 end
 
 if valid
   echo "pg_brownout_max_v = $&worst"
 else
-  echo "pgood_brownout: PGOOD was not high before a fall, or VOUT never passed 0.6 V, no figure"
+  echo "pgood_brownout: PGOOD was not high before a fall, VOUT never passed 0.6 V or PGOOD was still moving, no figure"
 end
 .endc
 
