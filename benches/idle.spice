@@ -30,10 +30,26 @@ rstrap0 trim0 0 1k
 .control
 save v(vout) i(vsupply) v(pgood)
 run
-meas tran supply_avg avg i(vsupply) from=40u to=60u
+
+* The current still falls by a few nA with a time constant of about 30 us (tt, 200 us run),
+* so it reads slightly high. Its change over the last 20 us, carried on for 40 us, must stay
+* under 0.02 uA, or no figure is printed.
+let supply_early = 1
+let supply_late = 1
+meas tran supply_early avg i(vsupply) from=40u to=50u
+meas tran supply_late avg i(vsupply) from=50u to=60u
 meas tran pg_end avg v(pgood) from=55u to=60u
-let i_ua = -supply_avg*1e6
-echo "i_vout_ua = $&i_ua"
-echo "pgood_v = $&pg_end"
+let drift_ua = abs(supply_late - supply_early)/10u*40u*1e6
+if supply_early > 0.5 or supply_late > 0.5
+  echo "idle: the supply current was not measured, no figure"
+else
+  if drift_ua > 0.02
+    echo "idle: the supply current still moves by $&drift_ua uA, no figure"
+  else
+    let i_ua = -(supply_early + supply_late)/2*1e6
+    echo "i_vout_ua = $&i_ua"
+    echo "pgood_v = $&pg_end"
+  end
+end
 .endc
 .end
