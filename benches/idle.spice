@@ -40,7 +40,8 @@ meas tran supply_early avg i(vsupply) from=40u to=50u
 meas tran supply_late avg i(vsupply) from=50u to=60u
 meas tran pg_end avg v(pgood) from=55u to=60u
 let drift_ua = abs(supply_late - supply_early)/10u*40u*1e6
-if supply_early > 0.5 or supply_late > 0.5
+let stop = time[length(time) - 1]
+if stop < 59.9u or supply_early > 0.5 or supply_late > 0.5
   echo "idle: the supply current was not measured, no figure"
 else
   if drift_ua > 0.02

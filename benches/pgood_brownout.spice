@@ -47,6 +47,10 @@ let fall_start[1] = 41u
 let hold_end[1] = 55u
 let worst = 0
 let valid = 1
+let stop = time[points - 1]
+if stop < 54.9u
+  let valid = 0
+end
 
 * each fall counts only if PGOOD was high just before it
 let j = 0
@@ -92,7 +96,7 @@ end
 if valid
   echo "pg_brownout_max_v = $&worst"
 else
-  echo "pgood_brownout: PGOOD was not high before a fall, VOUT never passed 0.6 V or PGOOD was still moving, no figure"
+  echo "pgood_brownout: the run stopped early, PGOOD was not high before a fall, VOUT never passed 0.6 V or PGOOD was still moving, no figure"
 end
 .endc
 
