@@ -5,12 +5,13 @@
 .include ../ip/pgood.spice
 
 * drive in place of the rectifier at +5 dBm
-* A held-VOUT run of the extracted rectifier and bank at code 4 delivered at most 174.7 uA
-* (ff_hot) from 1.7 to 2.0 V, reached from RF-on in about 0.25 us. This source gives at least
-* 200 uA up to 1.95 V and leads that rise at every instant, so the clamp sees a harsher burst.
+* Runs of the extracted rectifier and bank at code 4 with VOUT held delivered at most 174.7 uA
+* (ff_hot) from 1.7 to 2.0 V, rising at up to 1.3 uA/ns and complete about 0.2 us after RF-on.
+* This source gives at least 200 uA up to VOUT 1.95 V, rises at 2.1 uA/ns and is complete
+* at 0.1 us, so the clamp meets a larger and faster burst than the rectifier's.
 .param rdrive = 20k
 .param vdrive = {1.95 + 200u*rdrive}
-vdrive drive 0 pwl(0 1.7 0.2u {vdrive})
+vdrive drive 0 pwl(0 1.7 0.1u {vdrive})
 rdrive drive vout {rdrive}
 
 * core as in the IP with a 100 pF store and 100 kohm
