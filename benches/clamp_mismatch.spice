@@ -1,8 +1,12 @@
 * clamp set point under mismatch: a +5 dBm drive onto a core running just below the clamp
+.include ../ip/trim_bank.spice
+.include ../ip/rectifier.spice
 .include ../ip/divider.spice
 .include ../ip/bias.spice
 .include ../ip/clamp.spice
 .include ../ip/pgood.spice
+.include ../ip/sacharvest.spice
+.include package.spice
 
 * drive in place of the rectifier at +5 dBm
 * Runs of the extracted rectifier and bank at code 4 with VOUT held delivered at most 174.7 uA
@@ -14,11 +18,12 @@
 vdrive drive 0 pwl(0 1.7 0.1u {vdrive})
 rdrive drive vout {rdrive}
 
-* core as in the IP with a 100 pF store and 100 kohm
-xdiv vout tap_fall tap_rise tap_clamp 0 divider
-xbias vout ibias_pg ibias_clamp 0 bias
-xclamp vout tap_clamp vref ibias_clamp 0 clamp
-xpg vout tap_rise tap_fall vref ibias_pg pgood 0 pgood
+* The whole IP at code 4 with a 100 pF store and 100 kohm, the feed resting at 0 V through
+* 50 ohm and the inductor. The rectifier stays in as a load on VOUT, and it keeps each
+* mismatch draw on the same devices as in a run with RF.
+vemf emf 0 0
+xpkg emf port rf 0 package
+xdut rf vout 0 vref 0 0 vout pgood sacharvest
 cstore vout 0 100p
 rload vout 0 100k
 cpgood pgood 0 50f

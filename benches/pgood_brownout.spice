@@ -31,8 +31,10 @@ save v(vout) v(pgood)
 
 * Every source is at 0 V at the start, so the run skips the operating point. In one
 * mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
-* Steps stay at 10 ns, since 50 ns steps left PGOOD ringing by up to 0.17 V after a fall.
-tran 10n 55u 0 10n uic
+* The trapezoidal rule left PGOOD ringing after a fall, by up to 0.17 V at 50 ns steps and
+* about 10 mV at 10 ns, so the run integrates with gear.
+option method=gear
+tran 50n 55u 0 50n uic
 
 * Levels are found on the vectors rather than with meas, so that a missing edge leaves
 * no stale value. The figure is printed only when both falls were measured and PGOOD
