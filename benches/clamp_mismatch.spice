@@ -10,12 +10,12 @@
 
 * drive in place of the rectifier at +5 dBm
 * Runs of the extracted rectifier and bank at code 4 with VOUT held delivered at most 174.7 uA
-* (ff_hot) from 1.7 to 2.0 V, rising at up to 1.3 uA/ns and complete about 0.2 us after RF-on.
-* This source gives at least 200 uA up to VOUT 1.95 V, rises at 2.1 uA/ns and is complete
-* at 0.1 us, so the clamp meets a larger and faster burst than the rectifier's.
+* (ff_hot) from 1.7 to 2.0 V, rising at up to 2.8 uA/ns and complete about 0.2 us after RF-on.
+* This source gives at least 200 uA up to VOUT 1.95 V, rises at 4.25 uA/ns and is complete
+* at 0.05 us, so the clamp meets a larger and faster burst than the rectifier's.
 .param rdrive = 20k
 .param vdrive = {1.95 + 200u*rdrive}
-vdrive drive 0 pwl(0 1.7 0.1u {vdrive})
+vdrive drive 0 pwl(0 1.7 0.05u {vdrive})
 rdrive drive vout {rdrive}
 
 * The whole IP at code 4 with a 100 pF store and 100 kohm, the feed resting at 0 V through
