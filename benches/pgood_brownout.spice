@@ -32,7 +32,8 @@ save v(vout) v(pgood)
 * Every source is at 0 V at the start, so the run skips the operating point. In one
 * mismatch draw the clamp's poly gate resistor overflowed while it was being solved.
 * The trapezoidal rule left PGOOD ringing after a fall, by up to 0.17 V at 50 ns steps and
-* about 10 mV at 10 ns, so the run integrates with gear.
+* about 10 mV at 10 ns, so the run integrates with gear. Over 30 samples at tt and ss_cold,
+* gear at 50 ns agreed with the trapezoidal rule at 5 ns within 0.11 mV.
 option method=gear
 tran 50n 55u 0 50n uic
 
@@ -76,8 +77,8 @@ repeat 2
     let valid = 0
   end
 
-  * PGOOD over the last 1 us of the hold, carried on at its final slope for the 12 us that
-  * the hold used to last, must move by under 2 mV
+  * PGOOD's slope over the last 1 us of the hold, carried on for 12 us, must move it by
+  * under 2 mV
   let t_half = t1 - 0.5u
   let t_start = t1 - 1u
   let early = -1e30
