@@ -155,8 +155,8 @@ pg_brownout):
 The old pg_brownout figures were the trapezoidal ringing described above.
 
 The planted fault tests/faults/pgood_swapped_taps.patch, applied to a scratch copy, still
-fails pg_hysteresis with the new pgood deck at tt (hysteresis -0.12 mV, rising trip
-0.901 V, against -0.08 mV and 0.903 V with the old deck).
+fails pg_hysteresis with the new pgood deck: -0.12 mV at tt (rising trip 0.901 V, against
+-0.08 mV and 0.903 V with the old deck), -0.06 mV at ss_cold and -0.05 mV at ff_hot.
 
 #### Run times
 
@@ -200,5 +200,5 @@ covering the worse of two falls in both orders, the 0.6 V window edge, the sign 
 hysteresis, a missing trip, a run cut short and each settling bar on both sides.
 
 Not run here: a `signoff run` of the configuration, the clean-clone timing, samples of
-pgood_slow, pgood_no_ref and idle (their rows take none), and the planted fault at ss_cold
-and ff_hot.
+pgood_slow, pgood_no_ref and idle (their rows take none), and the planted fault with the
+old deck at ss_cold and ff_hot.
