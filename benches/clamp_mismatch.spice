@@ -48,8 +48,9 @@ vrelease release 0 pwl(0 1 0.05u 1 0.051u 0)
 .control
 run
 
-* VOUT must have stopped moving: its slope over the last 0.1 us times the store's time
-* constant against the drive and the load, the slowest of the run, stays under 2 mV.
+* VOUT must have stopped moving. Its slope between the means of the last two 0.1 us
+* windows, times the store's time constant against rdrive and the load (the slowest of
+* the run), must stay under 2 mV.
 let tau = 100p*(20k*100k/(20k + 100k))
 let stop = time[length(time) - 1]
 let vout_before = -1e30
