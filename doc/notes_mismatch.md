@@ -178,7 +178,11 @@ decks took 58.3 CPU minutes on this machine in the same way, and about 80 in the
 clean-clone run, where eight jobs shared the cores. A last run of ss_cold alone with two
 jobs (`-j 2`, load average near 5 beside it) spanned 161 s over the 93 runs of
 clamp_mismatch, pgood, pgood_brownout, pgood_slow and pgood_no_ref, with 127 s of user
-time by /usr/bin/time, so the three corners stay under 8.1 CPU minutes even at that load.
+time by /usr/bin/time, so the three corners stay under 8.1 CPU minutes even at that load. Spans vary with
+the load: single tt runs of idle spanned 2.8 to 7.1 s within a few minutes. User seconds
+by /usr/bin/time vary less. For one run at each corner they were 1.2 to 1.3 s for pgood,
+0.7 to 0.9 s for pgood_brownout, 1.5 to 1.6 s for clamp_mismatch, 2.1 to 2.3 s for
+pgood_slow, 1.1 s for pgood_no_ref and 1.8 s for idle, about 5.5 minutes for all runs.
 
 #### Problems met
 
