@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT_CELLS := rectifier trim_bank
 
-.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots datasheet crossings records FORCE
+.PHONY: all whole test pytest signoff deps layout model layout-plots largesignal plots datasheet crossings records integration FORCE
 
 all: whole
 
@@ -94,5 +94,17 @@ build/records/%.txt: FORCE | deps layout model
 	@/usr/bin/time -a -o $@ -f "# run cpu %U s user %S s system %e s elapsed" \
 		$(SIGNOFF) sim benches/records.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 		--out build/records/$* >> $@ 2>&1 || echo "run failed" >> $@
+
+# RF integration setting of every RF bench against a 5 ps trapezoidal reference, at tt and
+# ss_cold side by side (two ngspice runs at a time, about 20 min), then the table of both
+integration: deps layout model
+	@mkdir -p build/integration
+	@for corner in tt ss_cold; do \
+		$(SIGNOFF) sim benches/integration.toml integration --corner $$corner -j 1 \
+			--out build/integration/$$corner > build/integration/$$corner.txt 2>&1 & \
+	done; wait
+	@grep -h "^| Bench" build/integration/tt.txt | head -1; grep -h "^|---" build/integration/tt.txt | head -1
+	@grep -h "^| [a-z]" build/integration/tt.txt build/integration/ss_cold.txt | sort -s -t'|' -k2,2
+	@! grep -h "integration_pass = 0\|exited with\|not measured" build/integration/tt.txt build/integration/ss_cold.txt
 
 FORCE:

@@ -1,96 +1,188 @@
 #!/usr/bin/env python3
-"""-10 dBm into 100 kohm through every trim code: VOUT and large-signal S11."""
+"""-10 dBm into 100 kohm at the trim codes near the tune: VOUT and large-signal S11."""
 
 import math
 import sys
+from dataclasses import dataclass
 
 import rfbench
+import trim
 from sacharvest import waves
+from sacharvest.errors import InputError
 
 P_DBM = -10
-DWELL = 2.0e-6           # over 6 time constants of VOUT, about 0.3 us on the hold capacitance
+LOAD_OHM = 100e3
 PERIODS = 20
-MOVING = 2e-3            # VOUT change over the last 0.1 us that counts as still moving
-START = 1.25             # VOUT and the hold nodes start near their settled level
-LATE = 1.0e-6            # end of the run in which a code that does not settle is watched
 
-# Every code gets its own run from the same start. With the straps on VOUT a detuned
-# code pulls VOUT down and weakens its own switches, so a reading in one long run
-# would depend on the code before it.
+# Each held run starts from hold nodes set for its level, so the RF rises in 20 ns and the
+# current is read over the last 0.1 us of 0.3 us.
+RAMP = "20n"
+DWELL = 0.3e-6
+WINDOW = 0.1e-6
+
+# Slowest time constant of a held run: the pump and hold nodes took about 70 ns at a code
+# one off the tune at tt, so twice that bounds how far a held current still has to go.
+TAU = 0.15e-6
+
+# level search
+GUESS = 1.3
+SLOPE = -20e-6
+BEYOND = 0.008
+STEP_LIMIT = 0.3
+CLOSE = 3e-4
+FLOOR = 0.8
+CEILING = 1.9
+TURNS = 5
 
 
-def run_code(folder, head, code):
-    peak = rfbench.emf_peak(P_DBM)
-    levels = [f"{(code >> bit) & 1}" for bit in range(3)]
-    deck = head + f"""
-bemf emf 0 v = {peak:.6f}*min(time/0.2u, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
-xpkg emf port rf 0 package
+@dataclass
+class Point:
+    level: float
+    surplus: float
+    s11: float
+    least: float
+
+
+# VOUT is held through the tester's 100 ohm with the 100 kohm load in place, so the tester
+# current is what the IP delivers beyond the load: zero at the level that VOUT settles to.
+
+def held_deck(head, code, level, record, load=LOAD_OHM):
+    return head + f"""
+{trim.rf_source(P_DBM, RAMP)}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
-rload vout 0 100k
+rload vout 0 {load:.6g}
 cpgood pgood 0 50f
 vref_source vref_bench 0 {{vref}}
 rref vref_bench vref 10k
+{trim.straps(code)}
 
-* straps tied to vout or vss through 1 kohm
-bstrap0 strap0 0 v = v(vout)*{levels[0]}
-bstrap1 strap1 0 v = v(vout)*{levels[1]}
-bstrap2 strap2 0 v = v(vout)*{levels[2]}
-rstrap0 strap0 trim0 1k
-rstrap1 strap1 trim1 1k
-rstrap2 strap2 trim2 1k
-
-* VOUT is held near its settled level until the RF envelope is up, since the hold
-* capacitance alone would lose half its charge into the load during the 0.2 us rise
-vprecharge precharge 0 {START}
-sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
-.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-.ic v(xdut.xrect.hold3)={0.75 * START} v(xdut.xrect.hold2)={0.5 * START} v(xdut.xrect.hold1)={0.25 * START}
-.options method=gear
-.tran 10p {DWELL:.4e} 0 50p
+* An .ic on vout as well stopped code 3 at tt on a timestep too small at the first step
+* of the trapezoidal rule, so only the hold nodes are set and the tester sets VOUT.
+vtester tester 0 {level:.4f}
+rtester tester vout {trim.SOURCE_OHM}
+.ic {trim.hold_nodes(level)}
+{rfbench.transient(DWELL)}
 .control
-save v(emf) v(port) v(vout)
+save i(vtester) v(emf) v(port) v(vout)
 run
 let iport = (v(emf) - v(port))/50
-wrdata harvest_code{code}.txt v(port) iport v(vout)
+wrdata {record} i(vtester) v(port) iport v(vout)
 .endc
 .end
 """
-    rfbench.simulate(folder, f"harvest_code{code}", deck)
-    t, columns = rfbench.read(folder / f"harvest_code{code}.txt", ["v", "i", "vout"])
-    vout, drift = rfbench.drift(t, columns["vout"], DWELL)
-    late = t > DWELL - LATE
-    peak = float(columns["vout"][late].max())
-    if drift <= MOVING:
-        s11 = waves.s11(t, columns["v"], columns["i"], rfbench.F0, PERIODS)["s11_db"]
-        return vout, s11, True, peak, s11
-    return vout, None, False, peak, least_s11(t, columns["v"], columns["i"])
 
 
-def least_s11(t, v, i):
-    """Lowest S11 over windows of PERIODS periods through the last LATE of a run that did
-    not settle, each window taken as it stands."""
-    window = PERIODS / rfbench.F0
-    readings = []
-    end = DWELL
-    while end - 2 * window >= DWELL - LATE:
-        kept = t <= end
-        readings.append(waves.s11(t[kept], v[kept], i[kept], rfbench.F0, PERIODS,
-                                  tolerance=math.inf)["s11_db"])
-        end -= window
-    if not readings:
-        raise ValueError("no S11 window fits in the end of the run")
-    return min(readings)
+def reading(t, surplus, port, current, vout, run, load=LOAD_OHM):
+    """Point of a held run: VOUT, settled surplus current, S11 and the least S11 of any window.
+
+    The surplus is checked as the VOUT error it makes across the load.
+    """
+    level = rfbench.period_mean(t, vout, DWELL - WINDOW, DWELL)
+    surplus = rfbench.settled(t, surplus * load, DWELL, WINDOW, TAU, run) / load
+    try:
+        s11 = waves.s11(t, port, current, rfbench.F0, PERIODS)["s11_db"]
+        least = waves.s11(t, port, current, rfbench.F0, PERIODS, tolerance=math.inf)["s11_db"]
+    except InputError as error:
+        raise ValueError(f"{run}: {error}") from None
+    return Point(level, surplus, s11, least)
+
+
+def hold(folder, head, code, level, load=LOAD_OHM, prefix="harvest"):
+    name = f"{prefix}_code{code}_{round(level * 1e4):05d}"
+    rfbench.simulate(folder, name, held_deck(head, code, level, f"{name}.txt", load))
+    t, columns = rfbench.read(folder / f"{name}.txt", ["i", "v", "iport", "vout"])
+    return reading(t, columns["i"], columns["v"], columns["iport"], columns["vout"], name, load)
+
+
+def crossing(low, high):
+    """Level at which the surplus, linear between two points, is zero."""
+    return low.level + low.surplus * (high.level - low.level) / (low.surplus - high.surplus)
+
+
+def bracket(points):
+    """(highest point with surplus >= 0, lowest point above it with surplus < 0), or None."""
+    rising = [point for point in points if point.surplus >= 0]
+    falling = [point for point in points if point.surplus < 0]
+    if not rising or not falling:
+        return None
+    low = max(rising, key=lambda point: point.level)
+    above = [point for point in falling if point.level > low.level]
+    if not above:
+        raise ValueError(f"the surplus rises with VOUT between {low.level:.4f} V and the "
+                         "levels below it")
+    return low, min(above, key=lambda point: point.level)
+
+
+def solved(points):
+    """Settled VOUT from the held points, or None while the nearest two are too far apart.
+
+    The surplus falls ever faster with VOUT, so a chord between two levels crosses zero
+    below the curve, and the level is read low by about (V - low)(high - V) times 2 per volt.
+    """
+    pair = bracket(points)
+    if pair is None:
+        return None
+    low, high = pair
+    level = crossing(low, high)
+    if (level - low.level) * (high.level - level) > CLOSE:
+        return None
+    return level, low, high
+
+
+def next_level(points, slope):
+    """Where to hold VOUT next: just beyond the level predicted by the nearest two points."""
+    pair = bracket(points)
+    guess = crossing(*pair) if pair is not None else points[-1].level
+    near = sorted(points, key=lambda point: abs(point.level - guess))[:2]
+    if len(near) == 2 and near[0].level != near[1].level:
+        local = (near[0].surplus - near[1].surplus) / (near[0].level - near[1].level)
+        if local < 0:
+            slope = local
+    nearest = near[0]
+    predicted = nearest.level - nearest.surplus / slope
+    if pair is None:
+        step = predicted - nearest.level
+        return nearest.level + math.copysign(min(abs(step) + BEYOND, STEP_LIMIT), step)
+
+    # inside the bracket, a little beyond the prediction towards its farther end
+    low, high = pair
+    predicted = min(max(predicted, low.level), high.level)
+    if predicted - low.level < high.level - predicted:
+        return min(predicted + BEYOND, (predicted + high.level) / 2)
+    return max(predicted - BEYOND, (predicted + low.level) / 2)
+
+
+def operating_point(measure, guess=GUESS, slope=SLOPE):
+    """(settled VOUT or None, held points, surplus slope) by held runs from guess.
+
+    None means that the surplus is negative at FLOOR: VOUT has no level above it, as with a
+    code whose VOUT cycles across the trim drivers' turn-on.
+    """
+    points = [measure(guess)]
+    for _ in range(TURNS):
+        result = solved(points)
+        if result is not None:
+            level, low, high = result
+            return level, points, (high.surplus - low.surplus) / (high.level - low.level)
+        level = next_level(points, slope)
+        if level < FLOOR:
+            if any(point.level <= FLOOR for point in points):
+                return None, points, slope
+            level = FLOOR
+        if level > CEILING:
+            raise ValueError(f"VOUT would settle above {CEILING} V")
+        points.append(measure(level))
+    raise ValueError(f"no settled level after {len(points)} held runs")
 
 
 def best_settled(results):
     """Code with the lowest S11 among those whose VOUT settled; results maps a code to
-    (vout, s11, settled, highest VOUT late in the run, lowest S11 of any late window).
+    (vout, s11, settled, highest VOUT, lowest S11 of any window).
 
     A code far from the tune can leave VOUT cycling across the drivers' turn-on, with no
-    steady S11, and such a code can't be the one strapped. It is left out only while no
-    late window of it reaches the chosen code's S11 and its VOUT stays below the chosen
-    code's level, since otherwise the run can't tell which code is best.
+    steady S11, and such a code can't be the one strapped. It is left out only while none
+    of its runs reaches the chosen code's S11 and its VOUT stays below the chosen code's
+    level, since otherwise the bench can't tell which code is best.
     """
     settled = {code: result for code, result in results.items() if result[2]}
     if not settled:
@@ -101,36 +193,69 @@ def best_settled(results):
         if done:
             continue
         if least <= s11_best:
-            raise ValueError(f"code {code} did not settle and reads {least:.2f} dB in a late "
-                             f"window, no worse than code {best}")
+            raise ValueError(f"code {code} did not settle and reads {least:.2f} dB in a "
+                             f"held run, no worse than code {best}")
         if peak >= vout_best:
             raise ValueError(f"code {code} did not settle and reaches {peak:.4f} V, "
                              f"no lower than code {best}")
     return best
 
 
-def main():
-    folder, head = rfbench.header("harvest at -10 dBm, one trim code")
-    results = {}
-    for code in range(8):
-        vout, s11, settled, peak, least = run_code(folder, head, code)
-        results[code] = (vout, s11, settled, peak, least)
-        if settled:
-            print(f"code{code}_vout_v = {vout:.4f}")
-            print(f"code{code}_s11_db = {s11:.2f}")
-        else:
-            print(f"harvest: code {code} did not settle, VOUT up to {peak:.4f} V and S11 down "
-                  f"to {least:.2f} dB over the last {LATE * 1e6:g} us")
+def s11_at(level, low, high):
+    """S11 interpolated between two held points at level."""
+    share = (level - low.level) / (high.level - low.level)
+    return low.s11 + share * (high.s11 - low.s11)
 
+
+def main():
+    folder, head = rfbench.header("harvest at -10 dBm, VOUT held")
+    results, held = {}, {}
+    start = {"guess": GUESS, "slope": SLOPE}
+
+    def measure(code):
+        try:
+            level, points, slope = operating_point(
+                lambda level: hold(folder, head, code, level), start["guess"], start["slope"])
+        except ValueError as error:
+            sys.exit(f"harvest, code {code}: {error}")
+        held[code] = points
+        least = min(point.least for point in points)
+        if level is None:
+            peak = max([point.level for point in points if point.surplus >= 0], default=FLOOR)
+            results[code] = (None, None, False, peak, least)
+            print(f"harvest: code {code} did not settle, the IP delivers less than the load "
+                  f"at VOUT {FLOOR} V, S11 down to {least:.2f} dB")
+            return -math.inf
+        _, low, high = solved(points)
+        s11 = s11_at(level, low, high)
+        results[code] = (level, s11, True, level, least)
+        start.update(guess=level, slope=slope)
+        print(f"code{code}_vout_v = {level:.4f}")
+        print(f"code{code}_s11_db = {s11:.2f}")
+        return -s11
+
+    trim.climb(measure, trim.NOMINAL, trim.CODES)
     try:
         best = best_settled(results)
     except ValueError as error:
         sys.exit(f"harvest: {error}")
+
+    # the chosen code once more at its settled level, for S11 there and a closer bracket
+    level = results[best][0]
+    try:
+        point = hold(folder, head, best, level)
+        result = solved(held[best] + [point])
+    except ValueError as error:
+        sys.exit(f"harvest, code {best} at {level:.4f} V: {error}")
+    if result is None:
+        sys.exit(f"harvest, code {best}: the run at {level:.4f} V left no close bracket")
+    level = result[0]
     print(f"best_code = {best}")
-    print(f"vout_v = {results[best][0]:.4f}")
-    print(f"s11_db = {results[best][1]:.2f}")
-    if results[4][2]:
-        print(f"vout_code4_v = {results[4][0]:.4f}")
+    print(f"vout_v = {level:.4f}")
+    print(f"s11_db = {point.s11:.2f}")
+    print(f"surplus_at_vout_ua = {point.surplus * 1e6:.4f}")
+    if results.get(trim.NOMINAL, (None, None, False))[2]:
+        print(f"vout_code4_v = {results[trim.NOMINAL][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -25,10 +25,6 @@ STOP = 0.16e-6
 CHECK_STOP = 0.3e-6
 PERIODS = 20
 
-# The L-network's Q makes gear at a 50 ps step lose about 4% of the current at -10 dBm
-# against a 10 ps step; trapezoidal integration at 50 ps stays within 1%.
-METHOD = "trap"
-
 BANK_STEP = 0.005
 
 
@@ -46,8 +42,7 @@ xrect rf vout 0 rectifier
 vforce force 0 {level:.4f}
 rforce force vout 10
 .ic v(vout)={level:.4f} v(xrect.hold3)={0.75 * level:.4f} v(xrect.hold2)={0.5 * level:.4f} v(xrect.hold1)={0.25 * level:.4f}
-.options method={METHOD}
-.tran 10p {stop:.4e} 0 50p
+{rfbench.transient(stop)}
 .control
 save i(vforce) v(rf) i(vsense)
 run
