@@ -96,15 +96,19 @@ build/records/%.txt: FORCE | deps layout model
 		--out build/records/$* >> $@ 2>&1 || echo "run failed" >> $@
 
 # RF integration setting of every RF bench against a 5 ps trapezoidal reference, at tt and
-# ss_cold side by side (two ngspice runs at a time, about 20 min), then the table of both
+# ss_cold side by side (two ngspice runs at a time, about 40 min), then the table of both.
+# REFERENCE_RUNS=FOLDER takes the references of an earlier pass at one corner.
+INTEGRATION_CORNERS := tt ss_cold
 integration: deps layout model
 	@mkdir -p build/integration
-	@for corner in tt ss_cold; do \
+	@for corner in $(INTEGRATION_CORNERS); do \
 		$(SIGNOFF) sim benches/integration.toml integration --corner $$corner -j 1 \
 			--out build/integration/$$corner > build/integration/$$corner.txt 2>&1 & \
 	done; wait
-	@grep -h "^| Bench" build/integration/tt.txt | head -1; grep -h "^|---" build/integration/tt.txt | head -1
-	@grep -h "^| [a-z]" build/integration/tt.txt build/integration/ss_cold.txt | sort -s -t'|' -k2,2
-	@! grep -h "integration_pass = 0\|exited with\|not measured" build/integration/tt.txt build/integration/ss_cold.txt
+	@cat $(foreach corner,$(INTEGRATION_CORNERS),build/integration/$(corner)/spec/integration/$(corner)/command.log) \
+		> build/integration/table.txt
+	@grep -m2 "^| Bench\|^|---" build/integration/table.txt
+	@grep "^| [a-z]" build/integration/table.txt | sort -s -t'|' -k2,2
+	@! grep "integration_pass = 0\|run failed" build/integration/table.txt
 
 FORCE:

@@ -27,13 +27,23 @@ def main():
     available = waves.available_power(rfbench.emf_peak(harvest.P_DBM), rfbench.Z0)
     results = {}
     slope = harvest.SLOPE
+
+    # Every held run gives what the IP delivers at its level whatever the load, so each
+    # load starts from the runs of the loads before it.
+    delivered = []
     for load in LOADS:
         tag = f"{load / 1e3:.0f}k"
+
+        def measure(level):
+            point = harvest.hold(folder, head, CODE, level, load, f"efficiency_{tag}")
+            delivered.append((point, point.surplus + point.level / load))
+            return point
+
+        known = [harvest.Point(point.level, current - point.level / load, point.s11, point.least)
+                 for point, current in delivered]
         guess = min(1.7, math.sqrt(P_OUT_GUESS * load))
         try:
-            level, _, slope = harvest.operating_point(
-                lambda level: harvest.hold(folder, head, CODE, level, load, f"efficiency_{tag}"),
-                guess, slope)
+            level, _, slope = harvest.operating_point(measure, guess, slope, known)
         except ValueError as error:
             sys.exit(f"efficiency into {load:g} ohm: {error}")
         print(f"settled_{tag} = {int(level is not None)}")

@@ -5,6 +5,8 @@ import math
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 import rfbench
 import trim
 from sacharvest import waves
@@ -129,36 +131,53 @@ def solved(points):
     return level, low, high
 
 
+def predicted(points, low, high):
+    """Level of zero surplus inside a bracket: the quadratic through the three points nearest
+    the chord's crossing where it has one root there, otherwise the chord's crossing."""
+    chord = crossing(low, high)
+    near = sorted(points, key=lambda point: abs(point.level - chord))[:3]
+    if len({point.level for point in near}) == 3:
+        coefficients = np.polyfit([point.level for point in near],
+                                  [point.surplus for point in near], 2)
+        roots = [root.real for root in np.roots(coefficients)
+                 if abs(root.imag) < 1e-12 and low.level < root.real < high.level]
+        if len(roots) == 1:
+            return float(roots[0])
+    return chord
+
+
 def next_level(points, slope):
-    """Where to hold VOUT next: just beyond the level predicted by the nearest two points."""
+    """Where to hold VOUT next: a little beyond the predicted level, so that the next run
+    lands on the far side of it from the nearer point."""
     pair = bracket(points)
-    guess = crossing(*pair) if pair is not None else points[-1].level
-    near = sorted(points, key=lambda point: abs(point.level - guess))[:2]
-    if len(near) == 2 and near[0].level != near[1].level:
-        local = (near[0].surplus - near[1].surplus) / (near[0].level - near[1].level)
-        if local < 0:
-            slope = local
-    nearest = near[0]
-    predicted = nearest.level - nearest.surplus / slope
     if pair is None:
-        step = predicted - nearest.level
-        return nearest.level + math.copysign(min(abs(step) + BEYOND, STEP_LIMIT), step)
+        last = points[-1]
+        if len(points) > 1:
+            before = min(points[:-1], key=lambda point: abs(point.level - last.level))
+            if before.level != last.level:
+                local = (last.surplus - before.surplus) / (last.level - before.level)
+                if local < 0:
+                    slope = local
+        step = -last.surplus / slope
+        return last.level + math.copysign(min(abs(step) + BEYOND, STEP_LIMIT), step)
 
-    # inside the bracket, a little beyond the prediction towards its farther end
     low, high = pair
-    predicted = min(max(predicted, low.level), high.level)
-    if predicted - low.level < high.level - predicted:
-        return min(predicted + BEYOND, (predicted + high.level) / 2)
-    return max(predicted - BEYOND, (predicted + low.level) / 2)
+    level = predicted(points, low, high)
+    if level - low.level < high.level - level:
+        return min(level + BEYOND, (level + high.level) / 2)
+    return max(level - BEYOND, (level + low.level) / 2)
 
 
-def operating_point(measure, guess=GUESS, slope=SLOPE):
-    """(settled VOUT or None, held points, surplus slope) by held runs from guess.
+def operating_point(measure, guess=GUESS, slope=SLOPE, known=()):
+    """(settled VOUT or None, held points, surplus slope) by held runs from guess, or from
+    the known points where they already hold a close bracket.
 
     None means that the surplus is negative at FLOOR: VOUT has no level above it, as with a
     code whose VOUT cycles across the trim drivers' turn-on.
     """
-    points = [measure(guess)]
+    points = list(known)
+    if len(points) < 2:
+        points.append(measure(guess))
     for _ in range(TURNS):
         result = solved(points)
         if result is not None:

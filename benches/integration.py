@@ -3,7 +3,9 @@
 
 import os
 import resource
+import shutil
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,11 +19,13 @@ POWERS = (-10, 5)
 
 # held forms: VOUT forced at the level, delivered current over the bench's window
 HELD_LEVELS = {-10: 1.0, 5: 1.7}
+FRONT_END_STOP = 0.3e-6
 
 # free forms: VOUT from the start, read at the end of the run
 HOLD_STARTS = {-10: 1.25, 5: 1.7}
-STORE_STARTS = {-10: 0.85, 5: 0.0}
+STORE_STARTS = {-10: 0.85, 5: 1.7}
 RELEASE = 0.25e-6
+STORE_RELEASE = 0.05e-6
 FREE_STOP = 0.8e-6
 END_PERIODS = 20
 
@@ -70,7 +74,7 @@ def held_deck(head, p_dbm, record):
 * tester holds VOUT through 100 ohm
 vtester tester 0 {level}
 rtester tester vout {trim.SOURCE_OHM}
-.ic v(vout)={level} {trim.hold_nodes(level)}
+.ic {trim.hold_nodes(level)}
 {rfbench.transient(trim.DWELL)}
 .control
 save i(vtester)
@@ -83,14 +87,18 @@ wrdata {record} i(vtester)
 
 def free_deck(head, p_dbm, store, record):
     """VOUT free into 100 kohm, on 100 pF (store) or the hold capacitance alone."""
-    if store:
+    if store and p_dbm < 0:
         start = STORE_STARTS[p_dbm]
         hold = f"cstore vout 0 100p\n.ic v(vout)={start} {trim.hold_nodes(start)}"
     else:
-        start = HOLD_STARTS[p_dbm]
-        hold = f"""vprecharge precharge 0 {start}
+        # onto a core already at the clamp, as clamp_mismatch and the clamp bench's bursts
+        # do, since 0.8 us from an empty store ends half way up, before the catch
+        start = (STORE_STARTS if store else HOLD_STARTS)[p_dbm]
+        release = STORE_RELEASE if store else RELEASE
+        hold = f"""{"cstore vout 0 100p" if store else ""}
+vprecharge precharge 0 {start}
 sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
+vrelease release 0 pwl(0 1 {release:g} 1 {release + 10e-9:g} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic {trim.hold_nodes(start)}"""
     return dut(head) + f"""
@@ -105,6 +113,26 @@ wrdata {record} v(vout)
 .endc
 .end
 """
+
+
+def reused(folder, name, deck):
+    """Record of an identical reference run in the folder that REFERENCE_RUNS names, or None.
+
+    A reference does not depend on the bench's step, so a second pass at another step can
+    take the first pass's references.
+    """
+    if "REFERENCE_RUNS" not in os.environ:
+        return None
+    earlier = Path(os.environ["REFERENCE_RUNS"]).resolve()
+    try:
+        old = (earlier / f"{name}.sp").read_text()
+    except FileNotFoundError:
+        return None
+    if old.replace(str(earlier), str(folder)) != deck or not (earlier / f"{name}.txt").exists():
+        return None
+    (folder / f"{name}.sp").write_text(deck)
+    shutil.copy(earlier / f"{name}.txt", folder / f"{name}.txt")
+    return folder / f"{name}.txt"
 
 
 def run(folder, name, deck):
@@ -125,7 +153,7 @@ def held_current(path):
 
 
 def front_end_current(path):
-    return {"iout_ua": modelfit.measure(path, modelfit.CHECK_STOP)[0] * 1e6}
+    return {"iout_ua": modelfit.measure(path, FRONT_END_STOP)[0] * 1e6}
 
 
 def free_vout(path, store, p_dbm):
@@ -146,8 +174,8 @@ def cases(folder, head):
                held_current)
         level = HELD_LEVELS[p_dbm]
         yield ("front_end", p_dbm, f"front_end_{tag}",
-               modelfit.block_deck(head, CODE, p_dbm, level, modelfit.CHECK_STOP, "RECORD"),
-               modelfit.CHECK_STOP, front_end_current)
+               modelfit.block_deck(head, CODE, p_dbm, level, FRONT_END_STOP, "RECORD"),
+               FRONT_END_STOP, front_end_current)
         for store in (False, True):
             form = "store" if store else "hold_cap"
             yield (form, p_dbm, f"{form}_{tag}", free_deck(head, p_dbm, store, "RECORD"),
@@ -170,17 +198,23 @@ def main():
     failed = False
     for form, p_dbm, name, deck, stop, reader in cases(folder, head):
         try:
-            fine_deck = refine(deck, stop)
-        except ValueError as error:
-            sys.exit(f"integration, {name}: {error}")
-        path, cpu = run(folder, name, deck.replace("RECORD", f"{name}.txt"))
-        fine_path, fine_cpu = run(folder, f"{name}_fine", fine_deck.replace("RECORD", f"{name}_fine.txt"))
-        try:
+            fine_deck = refine(deck, stop).replace("RECORD", f"{name}_fine.txt")
+            path, cpu = run(folder, name, deck.replace("RECORD", f"{name}.txt"))
+            fine_path = reused(folder, f"{name}_fine", fine_deck)
+            if fine_path is None:
+                fine_path, fine_cpu = run(folder, f"{name}_fine", fine_deck)
+                print(f"{name}_fine_cpu_s = {fine_cpu:.1f}")
+            else:
+                print(f"integration: {name}: the reference of the earlier pass is taken")
             values, fine_values = reader(path), reader(fine_path)
-        except ValueError as error:
-            sys.exit(f"integration, {name}: {error}")
+        except (ValueError, SystemExit) as error:
+            print(f"integration: {name}: {error}")
+            failed = True
+            for bench in FORMS[form][1]:
+                rows.append((bench, FORMS[form][0], f"{p_dbm:+d} dBm", corner, "run failed",
+                             "", "", "", "FAIL"))
+            continue
         print(f"{name}_cpu_s = {cpu:.1f}")
-        print(f"{name}_fine_cpu_s = {fine_cpu:.1f}")
         for key, value in values.items():
             fine = fine_values[key]
             difference, passed = judge(key, value, fine)

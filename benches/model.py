@@ -78,10 +78,10 @@ def main():
     for key, value in parameters.items():
         print(f"parameter_{key} = {value:.6g}")
 
-    # transistors at the check point, a longer run than the grid's
+    # transistors at the check point, a longer run than the grid's, settled
     p_dbm, level = modelfit.CHECK
     delivered, peak, rp, cp = modelfit.run_block(folder, head, code, p_dbm, level,
-                                                 stop=modelfit.CHECK_STOP)
+                                                 stop=modelfit.CHECK_STOP, settled=True)
     print(f"transistor_iout_ua = {delivered * 1e6:.4f}")
     print(f"transistor_peak_v = {peak:.4f}")
     print(f"transistor_rp_kohm = {rp / 1e3:.4f}")

@@ -1,6 +1,7 @@
 """Block runs of the extracted front end, and the envelope model fitted to them."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -22,8 +23,15 @@ CHECK = (-10, 1.0)
 # 20 ns RF rise from precharged hold nodes; settled within 0.3% at -10 dBm by 0.16 us
 RAMP = 20e-9
 STOP = 0.16e-6
-CHECK_STOP = 0.3e-6
+CHECK_STOP = 0.2e-6
 PERIODS = 20
+
+# The check run's current must have settled: its slope over the last 0.05 us times the
+# slowest time constant of a block run (about 50 ns at -13 dBm, 28 ns at -10 dBm), across
+# 100 kohm, under the 2 mV of every settled reading.
+TAU = 0.05e-6
+SLOPE_WINDOW = 0.05e-6
+LOAD_OHM = 100e3
 
 BANK_STEP = 0.005
 
@@ -52,20 +60,23 @@ wrdata {record} i(vforce) v(rf) i(vsense)
 """
 
 
-def measure(path, stop):
-    """(delivered current, rf peak, parallel R, parallel C) over the last PERIODS periods."""
+def measure(path, stop, settled=False):
+    """(delivered current, rf peak, parallel R, parallel C) over the last PERIODS periods,
+    and with settled the slope check of the current."""
     t, columns = rfbench.read(path, ["i", "v", "isense"])
     delivered = trim.delivered(t, columns["i"], stop, PERIODS / rfbench.F0)
+    if settled:
+        rfbench.settled(t, columns["i"] * LOAD_OHM, stop, SLOPE_WINDOW, TAU, Path(path).stem)
     input_rc = parallel_rc(t, columns["v"], columns["isense"], rfbench.F0, PERIODS)
     return delivered, input_rc["v_peak"], input_rc["r_parallel"], input_rc["c_parallel"]
 
 
-def run_block(folder, head, code, p_dbm, level, stop=STOP, temp=None):
+def run_block(folder, head, code, p_dbm, level, stop=STOP, temp=None, settled=False):
     name = f"block_{code}_{p_dbm:+.0f}dbm_{round(level * 1000):04d}mv" + (
         f"_{temp}c" if temp is not None else "")
     rfbench.simulate(folder, name, block_deck(head, code, p_dbm, level, stop, f"{name}.txt", temp))
     try:
-        return measure(folder / f"{name}.txt", stop)
+        return measure(folder / f"{name}.txt", stop, settled)
     except (ValueError, InputError) as error:
         sys.exit(f"{name}: {error}")
 

@@ -19,11 +19,12 @@ F0 = 915e6
 PERIOD = 1 / F0
 Z0 = 50.0
 
-# Every RF run integrates with the trapezoidal rule at 30 ps or less a step (a 36th of the
+# Every RF run integrates with the trapezoidal rule at 20 ps or less a step (a 55th of the
 # RF period). Gear at 50 ps lost 8% of the delivered current at -10 dBm against a 5 ps
-# reference; the design notes give the comparison for each bench.
+# reference, and the trapezoidal rule at 30 ps still read VOUT on the hold capacitance
+# 2.9 mV high at tt; the design notes give the comparison for each bench.
 METHOD = "trap"
-MAX_STEP = 30e-12
+MAX_STEP = 20e-12
 
 # a settled reading may still be this far from its level: final slope times the slowest
 # time constant of the run

@@ -9,11 +9,18 @@ import rfbench
 
 P_DBM = -10
 LOADS = [300e3, 1e6]
-START = 1.6
-RELEASE = 0.4e-6
-SETTLE = 2.5e-6
+
+# VOUT starts near where each load settles, held until the RF is up in 20 ns. The window
+# holds two periods of the 0.28 us saw-tooth that the row was made for.
+STARTS = {300e3: 1.54, 1e6: 1.58}
+RAMP = 20e-9
+RELEASE = 0.05e-6
+SETTLE = 0.3e-6
 WINDOW = 0.6e-6
 MOVING = 1e-3
+
+# slowest time constant of the free runs, VOUT's on the hold capacitance near the clamp
+TAU = 0.4e-6
 
 
 def ripple(t, v, start, stop, moving=MOVING):
@@ -39,12 +46,11 @@ def worst(results):
     return max(results, key=lambda key: results[key][0])
 
 
-def run_load(folder, head, load):
+def ripple_deck(head, load, record):
     peak = rfbench.emf_peak(P_DBM)
-    name = f"ripple_{load / 1e3:.0f}k"
-    end = SETTLE + WINDOW
-    deck = head + f"""
-bemf emf 0 v = {peak:.6f}*min(time/0.2u, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
+    start = STARTS[load]
+    return head + f"""
+bemf emf 0 v = {peak:.6f}*min(time/{RAMP:g}, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
 xpkg emf port rf 0 package
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 rload vout 0 {load:.6g}
@@ -56,32 +62,38 @@ rstrap1 trim1 0 1k
 rstrap0 trim0 0 1k
 
 * VOUT is held until the RF envelope is up, since the hold capacitance alone would
-* lose half its charge into the load during the 0.2 us rise
-vprecharge precharge 0 {START:.3f}
+* lose half its charge into the load during the rise
+vprecharge precharge 0 {start:.3f}
 sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-.ic v(xdut.xrect.hold3)={0.75 * START:.3f} v(xdut.xrect.hold2)={0.5 * START:.3f} v(xdut.xrect.hold1)={0.25 * START:.3f}
-.options method=gear
-.tran 10p {end:.4e} 0 50p
+.ic v(xdut.xrect.hold3)={0.75 * start:.3f} v(xdut.xrect.hold2)={0.5 * start:.3f} v(xdut.xrect.hold1)={0.25 * start:.3f}
+{rfbench.transient(SETTLE + WINDOW)}
 .control
 save v(vout)
 run
-wrdata {name}.txt v(vout)
+wrdata {record} v(vout)
 .endc
 .end
 """
-    rfbench.simulate(folder, name, deck)
-    t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
-    return ripple(t, columns["vout"], SETTLE, end)
+
+
+def measure(t, vout, run):
+    """(peak-to-peak, level) over the window, once VOUT has settled."""
+    end = SETTLE + WINDOW
+    rfbench.settled(t, vout, end, WINDOW, TAU, run)
+    return ripple(t, vout, SETTLE, end)
 
 
 def main():
     folder, head = rfbench.header("settled VOUT ripple at -10 dBm")
     results = {}
     for load in LOADS:
+        name = f"ripple_{load / 1e3:.0f}k"
+        rfbench.simulate(folder, name, ripple_deck(head, load, f"{name}.txt"))
+        t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
         try:
-            results[load] = run_load(folder, head, load)
+            results[load] = measure(t, columns["vout"], name)
         except ValueError as failure:
             sys.exit(f"ripple into {load:g} ohm: {failure}")
         swing, level = results[load]

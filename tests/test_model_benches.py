@@ -135,3 +135,23 @@ def test_fit_errors_of_known_runs():
     assert errors[0] == pytest.approx(100 * (1 / 1.1 - 1), rel=1e-6, abs=0)
     assert errors[1] == pytest.approx(25.0, rel=1e-6, abs=0)
     assert errors[2] == pytest.approx(100 * (predicted - 0.5e-6) / 1e-6, rel=1e-6, abs=0)
+
+
+def test_check_run_must_have_settled(tmp_path):
+    # a current still falling by 2 uA/us reads 10 mV across 100 kohm over 50 ns
+    t = np.arange(0.05e-6, modelfit.CHECK_STOP + 1e-15, 5e-12)
+    phase = OMEGA * t
+    voltage = 0.75 * np.cos(phase)
+    into = 0.75 * np.cos(phase) / 3300.0
+    for drift in (2e-6 / 1e-6, -2e-6 / 1e-6):
+        current = 16e-6 + drift * (t - t[0]) + 8e-6 * np.sin(2 * phase)
+        path = write_wrdata(tmp_path / "moving.txt", t, current, voltage, into)
+        assert modelfit.measure(path, modelfit.CHECK_STOP)[0] == pytest.approx(
+            16e-6 + drift * (modelfit.CHECK_STOP - t[0]), rel=0.01)
+        with pytest.raises(ValueError, match="moving"):
+            modelfit.measure(path, modelfit.CHECK_STOP, settled=True)
+
+    current = 16e-6 + 8e-6 * np.sin(2 * phase)
+    path = write_wrdata(tmp_path / "settled.txt", t, current, voltage, into)
+    assert modelfit.measure(path, modelfit.CHECK_STOP, settled=True)[0] == pytest.approx(
+        16e-6, rel=1e-3)

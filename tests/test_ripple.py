@@ -45,3 +45,16 @@ def test_worst_in_both_orders():
     assert ripple.worst({1e6: (0.006, 1.8), 300e3: (0.004, 1.5)}) == 1e6
     with pytest.raises(ValueError):
         ripple.worst({})
+
+
+def test_measure_needs_a_settled_window():
+    t, v = record(0)
+    swing, level = ripple.measure(t, v, "run")
+    assert swing < 1e-4
+    assert level == pytest.approx(1.6, abs=1e-4)
+
+    # 6 mV/us over the 0.4 us time constant is 2.4 mV still to go, in either direction
+    for sign in (1, -1):
+        t, v = record(0, slope=sign * 6e3)
+        with pytest.raises(ValueError, match="moving"):
+            ripple.measure(t, v, "run")
