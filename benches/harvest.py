@@ -77,10 +77,13 @@ wrdata {record} i(vtester) v(port) iport v(vout)
 def reading(t, surplus, port, current, vout, run, load=LOAD_OHM):
     """Point of a held run: VOUT, settled surplus current, S11 and the least S11 of any window.
 
-    The surplus is checked as the VOUT error it makes across the load.
+    The surplus is checked as the VOUT error it makes across the load. A surplus still
+    falling is taken as far as its slope goes in TAU, so that a run cut short reads low.
     """
     level = rfbench.period_mean(t, vout, DWELL - WINDOW, DWELL)
-    surplus = rfbench.settled(t, surplus * load, DWELL, WINDOW, TAU, run) / load
+    rfbench.settled(t, surplus * load, DWELL, WINDOW, TAU, run)
+    mean, gradient = rfbench.slope(t, surplus, DWELL, WINDOW)
+    surplus = mean + min(gradient, 0.0) * TAU
     try:
         s11 = waves.s11(t, port, current, rfbench.F0, PERIODS)["s11_db"]
         least = waves.s11(t, port, current, rfbench.F0, PERIODS, tolerance=math.inf)["s11_db"]

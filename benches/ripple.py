@@ -11,12 +11,13 @@ P_DBM = -10
 LOADS = [300e3, 1e6]
 
 # VOUT starts near where each load settles, held until the RF is up in 20 ns. The window
-# holds two periods of the 0.28 us saw-tooth that the row was made for.
-STARTS = {300e3: 1.54, 1e6: 1.58}
+# holds a whole period of the 0.28 us saw-tooth that the row was made for, and a slower
+# one shows as drift, which the slope and drift checks refuse.
+STARTS = {300e3: 1.55, 1e6: 1.59}
 RAMP = 20e-9
 RELEASE = 0.05e-6
 SETTLE = 0.3e-6
-WINDOW = 0.6e-6
+WINDOW = 0.35e-6
 MOVING = 1e-3
 
 # slowest time constant of the free runs, VOUT's on the hold capacitance near the clamp

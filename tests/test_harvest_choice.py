@@ -157,7 +157,12 @@ def test_reading_of_a_moving_current_fails():
     for sign in (1, -1):
         with pytest.raises(ValueError, match="moving"):
             harvest.reading(*held_record(1e-6, 0.1, sign * 0.2), "run")
-    harvest.reading(*held_record(1e-6, 0.1, 0.05), "run")
+
+    # within the bound, a falling surplus is taken on by its slope over TAU, a rising one not
+    falling = harvest.reading(*held_record(1e-6, 0.1, -0.1), "run")
+    assert falling.surplus == pytest.approx(1e-6 - 0.1 * 0.25e-6 - 0.1 * harvest.TAU, rel=2e-3)
+    rising = harvest.reading(*held_record(1e-6, 0.1, 0.1), "run")
+    assert rising.surplus == pytest.approx(1e-6 + 0.1 * 0.25e-6, rel=2e-3)
 
 
 def test_reading_of_a_short_or_garbled_run_fails():
