@@ -35,6 +35,7 @@ CLOSE = 3e-4
 FLOOR = 0.8
 CEILING = 1.9
 TURNS = 5
+NEAR = 3e-3
 
 
 @dataclass
@@ -223,59 +224,87 @@ def best_settled(results):
     return best
 
 
-def s11_at(level, low, high):
-    """S11 interpolated between two held points at level."""
-    share = (level - low.level) / (high.level - low.level)
-    return low.s11 + share * (high.s11 - low.s11)
+def estimate(point, slope):
+    """Settled VOUT that one held point predicts along the surplus slope."""
+    return point.level - point.surplus / slope
 
 
 def main():
     folder, head = rfbench.header("harvest at -10 dBm, VOUT held")
-    results, held = {}, {}
-    start = {"guess": GUESS, "slope": SLOPE}
+    held = {}
+    state = {"guess": GUESS, "slope": SLOPE}
 
-    def measure(code):
+    def run(code, level):
         try:
-            level, points, slope = operating_point(
-                lambda level: hold(folder, head, code, level), start["guess"], start["slope"])
+            point = hold(folder, head, code, level)
+        except ValueError as error:
+            sys.exit(f"harvest, code {code} at {level:.4f} V: {error}")
+        held.setdefault(code, []).append(point)
+        return point
+
+    def solve(code):
+        guess = min(max(estimate(held[code][0], state["slope"]), FLOOR), CEILING)
+        try:
+            level, _, slope = operating_point(lambda level: run(code, level), guess,
+                                              state["slope"], held[code])
         except ValueError as error:
             sys.exit(f"harvest, code {code}: {error}")
-        held[code] = points
+        if level is not None:
+            state["slope"] = slope
+        return level
+
+    # The climb takes one held run a code at the level that the code before predicts, since
+    # S11 moves by about 0.2 dB in 0.1 V of VOUT. Only the chosen code and code 4 are
+    # solved to their settled level.
+    def probe(code):
+        point = run(code, state["guess"])
+        state["guess"] = min(max(estimate(point, state["slope"]), FLOOR), CEILING)
+        return -point.s11
+
+    trim.climb(probe, trim.NOMINAL, trim.CODES)
+
+    results = {}
+    for code, points in sorted(held.items()):
         least = min(point.least for point in points)
+        level = estimate(points[0], state["slope"])
+        if level < FLOOR:
+            level = solve(code)
         if level is None:
-            peak = max([point.level for point in points if point.surplus >= 0], default=FLOOR)
+            peak = max([point.level for point in held[code] if point.surplus >= 0], default=FLOOR)
             results[code] = (None, None, False, peak, least)
             print(f"harvest: code {code} did not settle, the IP delivers less than the load "
                   f"at VOUT {FLOOR} V, S11 down to {least:.2f} dB")
-            return -math.inf
-        _, low, high = solved(points)
-        s11 = s11_at(level, low, high)
-        results[code] = (level, s11, True, level, least)
-        start.update(guess=level, slope=slope)
-        print(f"code{code}_vout_v = {level:.4f}")
-        print(f"code{code}_s11_db = {s11:.2f}")
-        return -s11
-
-    trim.climb(measure, trim.NOMINAL, trim.CODES)
+        else:
+            results[code] = (level, points[0].s11, True, level, least)
     try:
         best = best_settled(results)
     except ValueError as error:
         sys.exit(f"harvest: {error}")
 
-    # the chosen code once more at its settled level, for S11 there and a closer bracket
+    # chosen code and code 4 at their settled levels, S11 from a run within 3 mV of it
+    for code in sorted({best, trim.NOMINAL} & set(results)):
+        if results[code][2]:
+            level = solve(code)
+            if level is None:
+                sys.exit(f"harvest: code {code} has no level above {FLOOR} V once solved")
+            results[code] = (level,) + results[code][1:3] + (level,) + results[code][4:]
     level = results[best][0]
-    try:
-        point = hold(folder, head, best, level)
-        result = solved(held[best] + [point])
-    except ValueError as error:
-        sys.exit(f"harvest, code {best} at {level:.4f} V: {error}")
-    if result is None:
-        sys.exit(f"harvest, code {best}: the run at {level:.4f} V left no close bracket")
-    level = result[0]
+    nearest = min(held[best], key=lambda point: abs(point.level - level))
+    if abs(nearest.level - level) > NEAR:
+        nearest = run(best, level)
+        result = solved(held[best])
+        if result is None:
+            sys.exit(f"harvest, code {best}: the run at {level:.4f} V left no close bracket")
+        level = result[0]
+
+    for code, (vout, s11, done, _, _) in sorted(results.items()):
+        if done:
+            print(f"code{code}_vout_v = {vout:.4f}")
+            print(f"code{code}_s11_db = {s11:.2f}")
     print(f"best_code = {best}")
     print(f"vout_v = {level:.4f}")
-    print(f"s11_db = {point.s11:.2f}")
-    print(f"surplus_at_vout_ua = {point.surplus * 1e6:.4f}")
+    print(f"s11_db = {nearest.s11:.2f}")
+    print(f"s11_level_v = {nearest.level:.4f}")
     if results.get(trim.NOMINAL, (None, None, False))[2]:
         print(f"vout_code4_v = {results[trim.NOMINAL][0]:.4f}")
 

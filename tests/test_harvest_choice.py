@@ -175,9 +175,10 @@ def test_reading_of_a_short_or_garbled_run_fails():
         harvest.reading(t, current, port, into, vout, "run")
 
 
-def test_s11_at_interpolates():
-    low, high = harvest.Point(1.3, 1e-6, -14.0, -14), harvest.Point(1.34, -1e-6, -13.0, -13)
-    assert harvest.s11_at(1.31, low, high) == pytest.approx(-13.75)
+def test_estimate_along_the_slope():
+    # 2 uA to spare at 1.25 V on -20 uA/V settles 0.1 V higher, and a shortfall lower
+    assert harvest.estimate(harvest.Point(1.25, 2e-6, -14, -14), -20e-6) == pytest.approx(1.35)
+    assert harvest.estimate(harvest.Point(1.25, -1e-6, -14, -14), -20e-6) == pytest.approx(1.20)
 
 
 # Efficiency
