@@ -263,12 +263,13 @@ def main():
 
     trim.climb(probe, trim.NOMINAL, trim.CODES)
 
-    results = {}
+    results, settled = {}, set()
     for code, points in sorted(held.items()):
         least = min(point.least for point in points)
         level = estimate(points[0], state["slope"])
         if level < FLOOR:
             level = solve(code)
+            settled.add(code)
         if level is None:
             peak = max([point.level for point in held[code] if point.surplus >= 0], default=FLOOR)
             results[code] = (None, None, False, peak, least)
@@ -288,6 +289,7 @@ def main():
             if level is None:
                 sys.exit(f"harvest: code {code} has no level above {FLOOR} V once solved")
             results[code] = (level,) + results[code][1:3] + (level,) + results[code][4:]
+            settled.add(code)
     level = results[best][0]
     nearest = min(held[best], key=lambda point: abs(point.level - level))
     if abs(nearest.level - level) > NEAR:
@@ -297,10 +299,14 @@ def main():
             sys.exit(f"harvest, code {best}: the run at {level:.4f} V left no close bracket")
         level = result[0]
 
+    # a code that was not solved shows S11 at the level that it was held at
     for code, (vout, s11, done, _, _) in sorted(results.items()):
-        if done:
+        if not done:
+            continue
+        if code in settled:
             print(f"code{code}_vout_v = {vout:.4f}")
-            print(f"code{code}_s11_db = {s11:.2f}")
+        print(f"code{code}_held_v = {held[code][0].level:.4f}")
+        print(f"code{code}_s11_db = {s11:.2f}")
     print(f"best_code = {best}")
     print(f"vout_v = {level:.4f}")
     print(f"s11_db = {nearest.s11:.2f}")
