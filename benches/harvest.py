@@ -299,14 +299,14 @@ def main():
             sys.exit(f"harvest, code {best}: the run at {level:.4f} V left no close bracket")
         level = result[0]
 
-    # a code that was not solved shows S11 at the level that it was held at
-    for code, (vout, s11, done, _, _) in sorted(results.items()):
-        if not done:
-            continue
-        if code in settled:
-            print(f"code{code}_vout_v = {vout:.4f}")
-        print(f"code{code}_held_v = {held[code][0].level:.4f}")
-        print(f"code{code}_s11_db = {s11:.2f}")
+    # the climb's reading of each code at the level that it was held at
+    for code, points in sorted(held.items()):
+        print(f"code{code}_held_v = {points[0].level:.4f}")
+        print(f"code{code}_held_s11_db = {points[0].s11:.2f}")
+    for code in sorted(settled):
+        if results[code][2]:
+            print(f"code{code}_vout_v = {results[code][0]:.4f}")
+            print(f"code{code}_s11_db = {results[code][1]:.2f}")
     print(f"best_code = {best}")
     print(f"vout_v = {level:.4f}")
     print(f"s11_db = {nearest.s11:.2f}")
