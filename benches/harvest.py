@@ -288,7 +288,8 @@ def main():
             level = solve(code)
             if level is None:
                 sys.exit(f"harvest: code {code} has no level above {FLOOR} V once solved")
-            results[code] = (level,) + results[code][1:3] + (level,) + results[code][4:]
+            near = min(held[code], key=lambda point: abs(point.level - level))
+            results[code] = (level, near.s11, True, level, results[code][4])
             settled.add(code)
     level = results[best][0]
     nearest = min(held[best], key=lambda point: abs(point.level - level))
