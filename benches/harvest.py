@@ -36,6 +36,7 @@ FLOOR = 0.8
 CEILING = 1.9
 TURNS = 5
 NEAR = 3e-3
+CONTENDER = 0.5
 
 
 @dataclass
@@ -253,9 +254,10 @@ def main():
             state["slope"] = slope
         return level
 
-    # The climb takes one held run a code at the level that the code before predicts, since
-    # S11 moves by about 0.2 dB in 0.1 V of VOUT. Only the chosen code and code 4 are
-    # solved to their settled level.
+    # The climb takes one held run a code at the level that the code before predicts. S11
+    # moves by up to 0.3 dB over the 40 mV that such a level can be off, so every code within
+    # CONTENDER of the lowest, and code 4, is then solved to its settled level before the
+    # choice.
     def probe(code):
         point = run(code, state["guess"])
         state["guess"] = min(max(estimate(point, state["slope"]), FLOOR), CEILING)
@@ -282,8 +284,9 @@ def main():
     except ValueError as error:
         sys.exit(f"harvest: {error}")
 
-    # chosen code and code 4 at their settled levels, S11 from a run within 3 mV of it
-    for code in sorted({best, trim.NOMINAL} & set(results)):
+    contenders = {code for code, result in results.items()
+                  if result[2] and result[1] <= results[best][1] + CONTENDER}
+    for code in sorted(contenders | ({trim.NOMINAL} & set(results))):
         if results[code][2]:
             level = solve(code)
             if level is None:
@@ -291,6 +294,12 @@ def main():
             near = min(held[code], key=lambda point: abs(point.level - level))
             results[code] = (level, near.s11, True, level, results[code][4])
             settled.add(code)
+    try:
+        best = best_settled(results)
+    except ValueError as error:
+        sys.exit(f"harvest: {error}")
+
+    # S11 of the chosen code from a run within NEAR of its level
     level = results[best][0]
     nearest = min(held[best], key=lambda point: abs(point.level - level))
     if abs(nearest.level - level) > NEAR:
