@@ -60,8 +60,11 @@ vref_source vref_bench 0 {{vref}}
 rref vref_bench vref 10k
 {trim.straps(code)}
 
-* An .ic on vout as well stopped code 3 at tt on a timestep too small at the first step
-* of the trapezoidal rule, so only the hold nodes are set and the tester sets VOUT.
+* The plain Newton steps of the operating point found a false one (pgood's tap at 2.3 V
+* with VOUT at 1.34 V) for code 5 at tt, and an .ic on vout for code 3, each stopping the
+* transient at its first step. The operating point goes straight to gmin stepping, and
+* only the hold nodes are set.
+.option noopiter
 vtester tester 0 {level:.4f}
 rtester tester vout {trim.SOURCE_OHM}
 .ic {trim.hold_nodes(level)}
