@@ -9,10 +9,17 @@ import rfbench
 from sacharvest import waves
 
 CODE = 4
+
 LOADS = [50e3, 100e3, 150e3, 200e3, 300e3]
 
-# sets each load's first held level, sqrt(P R), below the clamp
-P_OUT_GUESS = 16e-6
+# A load's first held level is sqrt(P R), and loads from 150 kohm up settle near the knee
+# of the clamp current, at 1.46 to 1.54 V at tt.
+P_OUT_GUESS = 17.5e-6
+KNEE = 1.5
+
+# A bracket of up to 1e-3 V2 reads VOUT at most about 2 mV low, 0.3% of the efficiency.
+CLOSE = 1e-3
+NEARBY = 0.1
 
 
 def efficiency(level, load, available):
@@ -20,6 +27,11 @@ def efficiency(level, load, available):
     if not (level > 0 and load > 0 and available > 0):
         raise ValueError("level, load and available power must be positive")
     return 100 * level ** 2 / load / available
+
+
+def first_level(load):
+    """First held level for a load: sqrt(P R), but no higher than the clamp current's knee."""
+    return min(KNEE, math.sqrt(P_OUT_GUESS * load))
 
 
 def main():
@@ -36,14 +48,14 @@ def main():
 
         def measure(level):
             point = harvest.hold(folder, head, CODE, level, load, f"efficiency_{tag}")
-            delivered.append((point, point.surplus + point.level / load))
+            delivered.append((point.level, point.surplus + point.level / load))
             return point
 
-        known = [harvest.Point(point.level, current - point.level / load, point.s11, point.least)
-                 for point, current in delivered]
-        guess = min(1.7, math.sqrt(P_OUT_GUESS * load))
+        guess = first_level(load)
+        known = [harvest.Point(level, current - level / load, 0.0, 0.0)
+                 for level, current in delivered if abs(level - guess) <= NEARBY]
         try:
-            level, _, slope = harvest.operating_point(measure, guess, slope, known)
+            level, _, slope = harvest.operating_point(measure, guess, slope, known, CLOSE)
         except ValueError as error:
             sys.exit(f"efficiency into {load:g} ohm: {error}")
         print(f"settled_{tag} = {int(level is not None)}")

@@ -82,11 +82,11 @@ wrdata {record} i(vtester) v(port) iport v(vout)
 def reading(t, surplus, port, current, vout, run, load=LOAD_OHM):
     """Point of a held run: VOUT, settled surplus current, S11 and the least S11 of any window.
 
-    The surplus is checked as the VOUT error it makes across the load. A surplus still
+    The surplus is checked as the VOUT error it makes across 100 kohm. A surplus still
     falling is taken as far as its slope goes in TAU, so that a run cut short reads low.
     """
     level = rfbench.period_mean(t, vout, DWELL - WINDOW, DWELL)
-    rfbench.settled(t, surplus * load, DWELL, WINDOW, TAU, run)
+    rfbench.settled(t, surplus * LOAD_OHM, DWELL, WINDOW, TAU, run)
     mean, gradient = rfbench.slope(t, surplus, DWELL, WINDOW)
     surplus = mean + min(gradient, 0.0) * TAU
     try:
@@ -123,7 +123,7 @@ def bracket(points):
     return low, min(above, key=lambda point: point.level)
 
 
-def solved(points):
+def solved(points, close=CLOSE):
     """Settled VOUT from the held points, or None while the nearest two are too far apart.
 
     The surplus falls ever faster with VOUT, so a chord between two levels crosses zero
@@ -134,7 +134,7 @@ def solved(points):
         return None
     low, high = pair
     level = crossing(low, high)
-    if (level - low.level) * (high.level - level) > CLOSE:
+    if (level - low.level) * (high.level - level) > close:
         return None
     return level, low, high
 
@@ -176,7 +176,7 @@ def next_level(points, slope):
     return max(level - BEYOND, (level + low.level) / 2)
 
 
-def operating_point(measure, guess=GUESS, slope=SLOPE, known=()):
+def operating_point(measure, guess=GUESS, slope=SLOPE, known=(), close=CLOSE):
     """(settled VOUT or None, held points, surplus slope) by held runs from guess, or from
     the known points where they already hold a close bracket.
 
@@ -187,7 +187,7 @@ def operating_point(measure, guess=GUESS, slope=SLOPE, known=()):
     if len(points) < 2:
         points.append(measure(guess))
     for _ in range(TURNS):
-        result = solved(points)
+        result = solved(points, close)
         if result is not None:
             level, low, high = result
             return level, points, (high.surplus - low.surplus) / (high.level - low.level)

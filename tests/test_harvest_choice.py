@@ -191,3 +191,8 @@ def test_efficiency_of_a_known_point():
     with pytest.raises(ValueError):
         efficiency.efficiency(1.0, 0.0, available)
     assert rfbench.emf_peak(-10) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_efficiency_first_level():
+    assert efficiency.first_level(50e3) == pytest.approx(math.sqrt(efficiency.P_OUT_GUESS * 50e3))
+    assert efficiency.first_level(300e3) == efficiency.KNEE
