@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settled VOUT ripple at -10 dBm, code 4, into light loads near the clamp's turn-on."""
 
+import os
 import sys
 
 import numpy as np
@@ -10,10 +11,13 @@ import rfbench
 P_DBM = -10
 LOADS = [300e3, 1e6]
 
-# VOUT starts near where each load settles, held until the RF is up in 20 ns. The window
-# holds a whole period of the 0.28 us saw-tooth that the row was made for, and a slower
-# one shows as drift, which the slope and drift checks refuse.
-STARTS = {300e3: 1.55, 1e6: 1.59}
+# VOUT starts a little above where each load settles at the corner, held until the RF is
+# up in 20 ns, because a start 0.1 V off leaves a tail of about 0.4 us that the window can't
+# wait for. The window holds a whole period of the 0.28 us saw-tooth that the row was made
+# for, and a slower one shows as drift, which the slope and drift checks refuse, as they
+# refuse a start that no longer suits the corner.
+STARTS = {"tt": {300e3: 1.545, 1e6: 1.588}, "ss_cold": {300e3: 1.61, 1e6: 1.66},
+          "ff_hot": {300e3: 1.435, 1e6: 1.485}}
 RAMP = 20e-9
 RELEASE = 0.05e-6
 SETTLE = 0.3e-6
@@ -47,9 +51,9 @@ def worst(results):
     return max(results, key=lambda key: results[key][0])
 
 
-def ripple_deck(head, load, record):
+def ripple_deck(head, load, record, corner="tt"):
     peak = rfbench.emf_peak(P_DBM)
-    start = STARTS[load]
+    start = STARTS.get(corner, STARTS["tt"])[load]
     return head + f"""
 bemf emf 0 v = {peak:.6f}*min(time/{RAMP:g}, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
 xpkg emf port rf 0 package
@@ -89,10 +93,11 @@ def measure(t, vout, run):
 
 def main():
     folder, head = rfbench.header("settled VOUT ripple at -10 dBm")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     results = {}
     for load in LOADS:
         name = f"ripple_{load / 1e3:.0f}k"
-        rfbench.simulate(folder, name, ripple_deck(head, load, f"{name}.txt"))
+        rfbench.simulate(folder, name, ripple_deck(head, load, f"{name}.txt", corner))
         t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
         try:
             results[load] = measure(t, columns["vout"], name)
