@@ -16,7 +16,75 @@ same free run.
 | whole IP, VOUT free on the hold capacitance into 100 kohm, held at 1.25 V (-10 dBm) or 1.7 V (+5 dBm) until 0.25 us | harvest, efficiency, ripple | VOUT over the last 20 periods of 0.8 us | same |
 | whole IP, VOUT free on 100 pF into 100 kohm, from 0.85 V (-10 dBm) or held at 1.7 V until 0.05 us (+5 dBm) | whole, clamp, clamp_mismatch | VOUT at the end of 0.8 us | VOUT at the end and its peak |
 
-RESULTS_TABLE
+The table is from `make integration` at commit 0bb6f59 and later (the benches' decks
+did not change between), run once at each corner with the rectifier and trim bank from
+their extracted layouts. The tt pass took the 5 ps references of the 30 ps pass below
+wherever the deck was the same (REFERENCE_RUNS). Form names are those of the table above.
+
+| Bench | Form | Power | Corner | Figure | 20 ps | 5 ps | Difference | Pass |
+|---|---|---|---|---|---|---|---|---|
+| clamp | store | -10 dBm | tt | VOUT, end (V) | 0.88515 | 0.885 | +0.15 mV | pass |
+| clamp | store | +5 dBm | tt | VOUT, end (V) | 1.7895 | 1.7896 | -0.06 mV | pass |
+| clamp | store | +5 dBm | tt | VOUT, peak (V) | 1.7904 | 1.7905 | -0.06 mV | pass |
+| clamp | store | -10 dBm | ss_cold | VOUT, end (V) | 0.87057 | 0.8707 | -0.12 mV | pass |
+| clamp | store | +5 dBm | ss_cold | VOUT, end (V) | 1.8169 | 1.817 | -0.05 mV | pass |
+| clamp | store | +5 dBm | ss_cold | VOUT, peak (V) | 1.8181 | 1.8182 | -0.06 mV | pass |
+| clamp_mismatch | store | -10 dBm | tt | VOUT, end (V) | 0.88515 | 0.885 | +0.15 mV | pass |
+| clamp_mismatch | store | +5 dBm | tt | VOUT, end (V) | 1.7895 | 1.7896 | -0.06 mV | pass |
+| clamp_mismatch | store | +5 dBm | tt | VOUT, peak (V) | 1.7904 | 1.7905 | -0.06 mV | pass |
+| clamp_mismatch | store | -10 dBm | ss_cold | VOUT, end (V) | 0.87057 | 0.8707 | -0.12 mV | pass |
+| clamp_mismatch | store | +5 dBm | ss_cold | VOUT, end (V) | 1.8169 | 1.817 | -0.05 mV | pass |
+| clamp_mismatch | store | +5 dBm | ss_cold | VOUT, peak (V) | 1.8181 | 1.8182 | -0.06 mV | pass |
+| coldstart | front end | -10 dBm | tt | current (uA) | 16.305 | 16.287 | +0.109% | pass |
+| coldstart | front end | +5 dBm | tt | current (uA) | 167.36 | 167.7 | -0.205% | pass |
+| coldstart | front end | -10 dBm | ss_cold | current (uA) | 14.261 | 14.281 | -0.142% | pass |
+| coldstart | front end | +5 dBm | ss_cold | current (uA) | 158.86 | 159.2 | -0.216% | pass |
+| efficiency | hold capacitance | -10 dBm | tt | VOUT, end (V) | 1.3376 | 1.3361 | +1.46 mV | pass |
+| efficiency | hold capacitance | +5 dBm | tt | VOUT, end (V) | 1.7902 | 1.7914 | -1.19 mV | pass |
+| efficiency | hold capacitance | -10 dBm | ss_cold | VOUT, end (V) | 1.2797 | 1.2808 | -1.01 mV | pass |
+| efficiency | hold capacitance | +5 dBm | ss_cold | VOUT, end (V) | 1.8178 | 1.8191 | -1.34 mV | pass |
+| harvest | hold capacitance | -10 dBm | tt | VOUT, end (V) | 1.3376 | 1.3361 | +1.46 mV | pass |
+| harvest | hold capacitance | +5 dBm | tt | VOUT, end (V) | 1.7902 | 1.7914 | -1.19 mV | pass |
+| harvest | hold capacitance | -10 dBm | ss_cold | VOUT, end (V) | 1.2797 | 1.2808 | -1.01 mV | pass |
+| harvest | hold capacitance | +5 dBm | ss_cold | VOUT, end (V) | 1.8178 | 1.8191 | -1.34 mV | pass |
+| model | front end | -10 dBm | tt | current (uA) | 16.305 | 16.287 | +0.109% | pass |
+| model | front end | +5 dBm | tt | current (uA) | 167.36 | 167.7 | -0.205% | pass |
+| model | front end | -10 dBm | ss_cold | current (uA) | 14.261 | 14.281 | -0.142% | pass |
+| model | front end | +5 dBm | ss_cold | current (uA) | 158.86 | 159.2 | -0.216% | pass |
+| ripple | hold capacitance | -10 dBm | tt | VOUT, end (V) | 1.3376 | 1.3361 | +1.46 mV | pass |
+| ripple | hold capacitance | +5 dBm | tt | VOUT, end (V) | 1.7902 | 1.7914 | -1.19 mV | pass |
+| ripple | hold capacitance | -10 dBm | ss_cold | VOUT, end (V) | 1.2797 | 1.2808 | -1.01 mV | pass |
+| ripple | hold capacitance | +5 dBm | ss_cold | VOUT, end (V) | 1.8178 | 1.8191 | -1.34 mV | pass |
+| startup | held | -10 dBm | tt | current (uA) | 15.521 | 15.5 | +0.135% | pass |
+| startup | held | +5 dBm | tt | current (uA) | 141.11 | 141.52 | -0.284% | pass |
+| startup | held | -10 dBm | ss_cold | current (uA) | 13.639 | 13.659 | -0.146% | pass |
+| startup | held | +5 dBm | ss_cold | current (uA) | 142.3 | 142.7 | -0.282% | pass |
+| whole | held | -10 dBm | tt | current (uA) | 15.521 | 15.5 | +0.135% | pass |
+| whole | store | -10 dBm | tt | VOUT, end (V) | 0.88515 | 0.885 | +0.15 mV | pass |
+| whole | held | +5 dBm | tt | current (uA) | 141.11 | 141.52 | -0.284% | pass |
+| whole | store | +5 dBm | tt | VOUT, end (V) | 1.7895 | 1.7896 | -0.06 mV | pass |
+| whole | store | +5 dBm | tt | VOUT, peak (V) | 1.7904 | 1.7905 | -0.06 mV | pass |
+| whole | held | -10 dBm | ss_cold | current (uA) | 13.639 | 13.659 | -0.146% | pass |
+| whole | store | -10 dBm | ss_cold | VOUT, end (V) | 0.87057 | 0.8707 | -0.12 mV | pass |
+| whole | held | +5 dBm | ss_cold | current (uA) | 142.3 | 142.7 | -0.282% | pass |
+| whole | store | +5 dBm | ss_cold | VOUT, end (V) | 1.8169 | 1.817 | -0.05 mV | pass |
+| whole | store | +5 dBm | ss_cold | VOUT, peak (V) | 1.8181 | 1.8182 | -0.06 mV | pass |
+
+Every comparison passes at 20 ps. The 5 ps reference cost 3.4 to 4.3 times the 20 ps run
+(for example 215 s against 64 s for the hold-capacitance run at -10 dBm at tt).
+
+The first pass at 30 ps, at tt (its held deck still set vout by .ic, below):
+
+| Form | Power | Figure | 30 ps | 5 ps | Difference | Pass |
+|---|---|---|---|---|---|---|
+| held | -10 dBm | current (uA) | 15.535 | 15.500 | +0.227% | pass |
+| held | +5 dBm | current (uA) | 140.63 | 141.51 | -0.622% | pass |
+| front end | -10 dBm | current (uA) | 16.310 | 16.287 | +0.140% | pass |
+| front end | +5 dBm | current (uA) | 166.91 | 167.70 | -0.474% | pass |
+| hold capacitance | -10 dBm | VOUT, end (V) | 1.3390 | 1.3361 | +2.93 mV | fail |
+| hold capacitance | +5 dBm | VOUT, end (V) | 1.7901 | 1.7914 | -1.27 mV | pass |
+| store | -10 dBm | VOUT, end (V) | 0.88521 | 0.88500 | +0.21 mV | pass |
+| store, from empty | +5 dBm | VOUT, end (V) | 1.1376 | 1.1427 | -5.13 mV | fail |
 
 The first pass at 30 ps, at tt, put VOUT on the hold capacitance 2.93 mV above the
 reference at -10 dBm, settled (the difference stayed at 2.9 to 3.0 mV from 0.6 us on). The
@@ -74,7 +142,29 @@ nearest each level, and the chosen code is run once more at its level when no ru
 show) is reported as not settled and left out of the choice only while its S11 stays above the
 chosen code's and its levels below it, as before.
 
-HARVEST_NOTES
+With the held method the bench found, on the extracted rectifier and trim bank
+(`signoff sim signoff/sacharvest.toml harvest --samples 0`, one run a corner, the bench as
+committed in 25ebefd):
+
+| Corner | Codes held | Chosen code | vout_v (V) | s11_db (dB), at VOUT | vout_code4_v (V) |
+|---|---|---|---|---|---|
+| tt | 3, 4, 5, 6 | 5 | 1.3439 | -18.23, 1.3441 V | 1.3358 |
+| ss_cold | 3, 4, 5 | 4 | 1.2836 | -22.77, 1.2855 V | 1.2836 |
+| ff_hot | 3 to 7 | 7 | 1.2972 | -13.57, 1.2970 V | 1.2721 |
+
+The lowest S11 moved up by one code at every corner against the gear runs (4, 3 and 6).
+Gear damps the network's resonance, and with the trapezoidal rule both the current and the
+reflection at each code change. At ss_cold a first version of the held bench (two runs a
+code) read code 3 at 1.2872 V and -17.3 dB, against 1.196 V for the same code with gear at
+50 ps, so about 90 mV of the rise is the integration alone. At ff_hot the best code is now
+the top of the range, as it is for the front-end trim search below.
+
+The straps now draw the drivers' current from VOUT. That was not measured on its own. At
+the 47 nA of a high strap's driver at 1.2 V and a surplus slope near 20 uA/V it is worth about
+2 mV of VOUT for each strap that is high.
+
+A detuned code settles more slowly in a held run. At tt, code 3 at 1.3 V still fell by 0.09
+uA/us at 0.3 us, which is why the time constant of the check is 0.15 us.
 
 ## Efficiency
 
@@ -107,7 +197,18 @@ kohm over 0.05 us at -13 dBm and 1.7 V (about 2% of 4.8 uA), and a run long enou
 would take about 0.25 us. They are inputs to a fit whose rms error is 2.5%, and a longer grid
 would cost more than the bench's whole budget.
 
-MODEL_NOTES
+The figures after the change (`signoff sim signoff/sacharvest.toml model` and
+`coldstart`, one run a corner):
+
+| Corner | Trim code (current) | transistor_iout_ua | iout_ua | iout_error_pct | draw_ua | margin_ua | cold start (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 (16.30 uA) | 16.313 | 16.178 | 0.829 | 0.759 | 5.419 | 9.079 |
+| ss_cold | 3 (15.11 uA) | 14.629 | 14.520 | 0.744 | 0.609 | 3.910 | 11.16 |
+| ff_hot | 7 (17.48 uA) | 17.703 | 17.478 | 1.269 | 1.142 | 6.336 | 7.739 |
+
+At ff_hot the front-end search now keeps code 7, where codes 6 and 7 deliver 17.465 and
+17.476 uA, a tie within 0.07%. At 50 ps it kept code 6. The check point then moves with the
+code, which is why the error at ff_hot rose from 0.87% to 1.27%.
 
 ## Figures before and after
 
