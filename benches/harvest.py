@@ -48,7 +48,7 @@ class Point:
 
 
 # VOUT is held through the tester's 100 ohm with the 100 kohm load in place, so the tester
-# current is what the IP delivers beyond the load: zero at the level that VOUT settles to.
+# current is what the IP delivers beyond the load, and it is zero where VOUT settles.
 
 def held_deck(head, code, level, record, load=LOAD_OHM):
     return head + f"""

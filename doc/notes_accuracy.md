@@ -125,7 +125,7 @@ across 100 kohm with a time constant of 0.15 us, twice the slowest that the held
 showed (about 70 ns at a code one off the tune). A surplus still falling is taken as far as
 its slope goes in that time, so that a run cut short reads low.
 
-The level is solved from two or three held runs. A first run at a guess, a second just
+The level is solved from two or three held runs: a first run at a guess, a second just
 beyond the level that it predicts, and, when needed, a third from the quadratic through the
 nearest three points, until two runs bracket the level closely ((V - low)(high - V) at most
 3e-4 V2). The surplus falls ever faster with VOUT (about -20 uA/V at 1.25 V and -26 uA/V at
@@ -170,21 +170,42 @@ uA/us at 0.3 us, which is why the time constant of the check is 0.15 us.
 
 The efficiency bench solves the settled VOUT at code 4 for each load from 50 to 300 kohm in
 the same way, from held runs with the load in place, and takes the output power as
-V<sup>2</sup>/R. A held run gives what the IP delivers at its level whatever the load, so each
-load starts from the runs of the loads before it.
+V<sup>2</sup>/R. A held run gives what the IP delivers at its level whatever the load, so a
+load takes the earlier loads' runs that lie within 0.1 V of its first level. The first level
+is sqrt(P R) with P = 17.5 uW, but no higher than 1.5 V, because the loads from 150 kohm up
+all settle near the knee of the clamp current (1.46 to 1.54 V at tt). The bracket may be
+wider than harvest's (1e-3 V2), which reads VOUT at most about 2 mV low, 0.3% of the
+efficiency. At tt this took nine held runs:
+
+| Load (kohm) | 50 | 100 | 150 | 200 | 300 |
+|---|---|---|---|---|---|
+| VOUT (V) | 0.8027 | 1.3360 | 1.4589 | 1.5015 | 1.5359 |
+| Efficiency (%) | 12.89 | 17.85 | 14.19 | 11.27 | 7.86 |
 
 ## Ripple
 
 The ripple bench keeps free runs, since the saw-tooth that its row was made for only shows
-when VOUT is free. VOUT now starts near where each load settles (1.55 V for 300 kohm and
-1.59 V for 1 Mohm, about 13 and 10 mV above the tt levels), the RF rises in 20 ns, and the
-peak-to-peak of the RF-period means is read over 0.35 us after 0.3 us. That window holds a
-whole period of the 0.28 us saw-tooth, and a slower one shows as drift, which the slope check
-(time constant 0.4 us, seen in the tail from a start at 1.7 V) and the half-window drift check
-refuse. From a start at 1.7 V the 300 kohm run at tt fell to its level within 0.3 us and then
-crept up by under 1 mV with a time constant of about 0.4 us, and a start near the level
-leaves that tail at a tenth of a millivolt. The ripple now reads about 0.1 mV, against 0.03
-mV before, because part of that tail lies in the shorter window.
+when VOUT is free. VOUT now starts a little above where each load settles at the corner, the
+RF rises in 20 ns, and the peak-to-peak of the RF-period means is read over 0.35 us after
+0.3 us. That window holds a whole period of the 0.28 us saw-tooth, and a slower one shows as
+drift, which the slope check (time constant 0.4 us) and the half-window drift check refuse.
+
+The start levels come from these runs, because one start cannot suit every corner. Into 300
+kohm VOUT settles at 1.537 V at tt, 1.602 V at ss_cold and 1.428 V at ff_hot. From a start at
+1.7 V the 300 kohm run at tt fell to its level within 0.3 us and then crept up by under 1 mV
+with a time constant of about 0.4 us. From the tt start of 1.55 V, ff_hot fell 0.12 V and was
+still rising by 5.5 mV/us at 0.65 us, which the slope check refused. A start that no longer
+suits a changed design fails the same way, so it can't pass unnoticed.
+
+| Corner | Start, 300 kohm and 1 Mohm (V) | Settled (V) | Peak-to-peak (mV) |
+|---|---|---|---|
+| tt | 1.545, 1.588 | 1.5368, 1.5801 | 0.037, 0.053 |
+| ss_cold | 1.61, 1.66 | 1.6016, 1.6502 | 0.185, 0.217 |
+| ff_hot | 1.435, 1.485 | 1.4277, 1.4670 | 0.026, 0.206 |
+
+The ripple reads up to 0.22 mV, against 0.03 to 0.07 mV before, because the shorter window
+after a near start still holds a little of the approach. That errs high, far below the 10 mV
+of the row.
 
 ## Front-end model and cold start
 
@@ -212,8 +233,76 @@ code, which is why the error at ff_hot rose from 0.87% to 1.27%.
 
 ## Figures before and after
 
-BEFORE_AFTER
+Before is the README's clean-clone run of commit 845fb79 for the rows, and our own runs of the
+unchanged model, coldstart and ripple benches of commit c333ce0 for their other figures. The
+unchanged harvest and efficiency benches were not run again (33 and 10 CPU minutes), so their
+figures beside the rows are not known from before. After is one run a corner of each bench as
+described above. Every figure rests on the extracted rectifier and trim bank, and model_*
+and cold start on the fitted model.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| harvest best code | 4 | 5 | 3 | 4 | 6 | 7 |
+| harvest.vout_v (V) | 1.294 | 1.3439 | 1.196 | 1.2836 | 1.271 | 1.2972 |
+| harvest.s11_db (dB) | -16.3 | -18.23 | -18.7 | -22.77 | -12.4 | -13.57 |
+| harvest.vout_code4_v (V) | 1.294 | 1.3358 | | 1.2836 | | 1.2721 |
+| efficiency, best load | 100 kohm | 100 kohm | | | | |
+| efficiency.efficiency_pct (%) | 16.65 | 17.85 | | | | |
+| efficiency at 50, 150, 200, 300 kohm (%) | | 12.89, 14.19, 11.27, 7.86 | | | | |
+| ripple.ripple_mv (mV) | 0.029 | 0.053 | RIPPLE_SS_BEFORE | 0.217 | RIPPLE_FF_BEFORE | 0.206 |
+| ripple, VOUT at 300 kohm and 1 Mohm (V) | 1.526, 1.5713 | 1.5368, 1.5801 | LEVELS_SS_BEFORE | 1.6016, 1.6502 | LEVELS_FF_BEFORE | 1.4277, 1.467 |
+| model and coldstart trim code | 4 | 4 | 3 | 3 | 6 | 7 |
+| model.transistor_iout_ua | 16.331 | 16.313 | 14.598 | 14.629 | 17.743 | 17.703 |
+| model.iout_ua | 16.157 | 16.178 | 14.450 | 14.520 | 17.591 | 17.478 |
+| model.iout_error_pct (%) | 1.062 | 0.829 | 1.014 | 0.744 | 0.858 | 1.269 |
+| model.fit_rms_pct (%) | 2.401 | 2.476 | 2.160 | 2.266 | 2.131 | 2.091 |
+| model.draw_ua | 0.759 | 0.759 | 0.609 | 0.609 | 1.104 | 1.142 |
+| model.margin_ua | 5.398 | 5.419 | 3.840 | 3.910 | 6.487 | 6.336 |
+| coldstart.time_ms | 8.942 | 9.079 | 10.961 | 11.16 | 7.600 | 7.739 |
+| coldstart.vout_at_trip_v (V) | 0.9532 | 0.954 | 0.9561 | 0.9562 | 0.957 | 0.9569 |
+
+The harvest and efficiency figures rose with the current, as expected of the trapezoidal
+rule, and the harvest's best code moved up by one (above). At tt the code-4 VOUT rose by 42 mV
+and the efficiency into 100 kohm with it (VOUT<sup>2</sup>/R over 100 uW is 17.85% at 1.336 V).
+The ripple's VOUT rose by 9 to 11 mV at tt for the same reason, and its peak-to-peak rose
+because the shorter window after a near start holds a little of the approach.
+
+The model's figures moved by under 1% except where the trim code moved. The front-end
+search's currents at 0.16 us rose by 1.2 to 2.2% at 20 ps (code 4 at tt 16.11 to 16.30 uA,
+code 3 at ss_cold 14.83 to 15.11 uA), while the check run, which is settled, moved by under
+0.3%, so the 50 ps step mostly changed how far the short runs had come. The cold start
+took 1.5 to 1.8% longer at every corner with the model fitted on the 20 ps grid. The draw at
+ff_hot rose from 1.104 to 1.142 uA with code 7, whose three straps are all high.
+
+The planted rectifier fault (tests/faults/rectifier_pump_on_hold.patch applied to a plain
+copy of the tree, rectifier.gds rebuilt, `signoff sim signoff/sacharvest.toml model --corner
+tt`) still fails model_margin at -10.85 uA. model_iout_error reads 9.97% there, because the
+model and the broken rectifier both deliver about 0.1 uA and the error is taken against
+1 uA, and it is not the row that the fault names.
 
 ## Run times
 
-CPU_TABLE
+CPU time of one run of each bench, user and system seconds of single-thread runs on the
+shared machine (/usr/bin/time around `signoff sim ... --samples 0`). Before is the README's
+clean-clone run (run-folder spans) and, for model, coldstart and ripple, our own run of the
+unchanged benches of commit c333ce0.
+
+| Bench | Before | tt | ss_cold | ff_hot | Budget a corner |
+|---|---|---|---|---|---|
+| harvest | 10.4 to 11.5 min | 1.9 min | 1.7 min | 3.7 min | 4 min |
+| efficiency | 9.6 min (tt) | 2.9 min | | | 4 min |
+| ripple | 4.0 to 4.3 min, 3.2 min at tt in our run | 1.4 min | 1.4 min | 1.3 min | 2 min |
+| model | 1.6 to 1.7 min, 1.2 to 1.3 min in our runs | 2.4 min | 2.7 min | 2.6 min | 1.5 min, not met |
+| coldstart | 1.4 to 1.6 min, 1.1 to 1.2 min in our runs | 2.1 min | 2.3 min | 2.3 min | 1.5 min, not met |
+| integration (outside CI) | | 24 min | 24 min | | |
+
+The model and coldstart benches do not fit their budget. Their 16 grid runs of 0.16 us take
+about 60% of the time, the trim search three to five more such runs, and at 20 ps every block
+run costs about 1.8 times what it did at 30 ps and about twice what it did at 50 ps. A
+shorter grid run reads the weak-power currents further from settled (above), and fewer grid
+points would weaken the fit that cold start rests on, so we left both as they were.
+
+The harvest bench at ff_hot held codes 3 to 7 and solved codes 4 and 7, eleven held runs
+in all, and is the closest to its budget. The integration bench's CPU is that of its
+20 ps pass, with the references that it took from the 30 ps pass counted at their first
+cost.
