@@ -123,7 +123,10 @@ drivers draw from VOUT. A held run starts from hold nodes set for its level, the
 20 ns, and the surplus is read over the last 0.1 us of 0.3 us. It must pass the slope check
 across 100 kohm with a time constant of 0.15 us, twice the slowest that the held runs
 showed (about 70 ns at a code one off the tune). A surplus still falling is taken as far as
-its slope goes in that time, so that a run cut short reads low.
+its slope goes in that time, so that a run cut short reads low. These runs are the held
+form of the integration table with the load in place and a faster RF rise, whose current
+agreed within 0.15% at 20 ps, and the level that they solve is what the hold-capacitance form
+reads within 1.5 mV.
 
 The level is solved from two or three held runs: a first run at a guess, a second just
 beyond the level that it predicts, and, when needed, a third from the quadratic through the
@@ -249,8 +252,8 @@ and cold start on the fitted model.
 | efficiency, best load | 100 kohm | 100 kohm | | | | |
 | efficiency.efficiency_pct (%) | 16.65 | 17.85 | | | | |
 | efficiency at 50, 150, 200, 300 kohm (%) | | 12.89, 14.19, 11.27, 7.86 | | | | |
-| ripple.ripple_mv (mV) | 0.029 | 0.053 | RIPPLE_SS_BEFORE | 0.217 | RIPPLE_FF_BEFORE | 0.206 |
-| ripple, VOUT at 300 kohm and 1 Mohm (V) | 1.526, 1.5713 | 1.5368, 1.5801 | LEVELS_SS_BEFORE | 1.6016, 1.6502 | LEVELS_FF_BEFORE | 1.4277, 1.467 |
+| ripple.ripple_mv (mV) | 0.029 | 0.053 | 0.068 | 0.217 | 0.034 | 0.206 |
+| ripple, VOUT at 300 kohm and 1 Mohm (V) | 1.526, 1.5713 | 1.5368, 1.5801 | 1.5678, 1.6237 | 1.6016, 1.6502 | 1.427, 1.4672 | 1.4277, 1.467 |
 | model and coldstart trim code | 4 | 4 | 3 | 3 | 6 | 7 |
 | model.transistor_iout_ua | 16.331 | 16.313 | 14.598 | 14.629 | 17.743 | 17.703 |
 | model.iout_ua | 16.157 | 16.178 | 14.450 | 14.520 | 17.591 | 17.478 |
@@ -264,8 +267,9 @@ and cold start on the fitted model.
 The harvest and efficiency figures rose with the current, as expected of the trapezoidal
 rule, and the harvest's best code moved up by one (above). At tt the code-4 VOUT rose by 42 mV
 and the efficiency into 100 kohm with it (VOUT<sup>2</sup>/R over 100 uW is 17.85% at 1.336 V).
-The ripple's VOUT rose by 9 to 11 mV at tt for the same reason, and its peak-to-peak rose
-because the shorter window after a near start holds a little of the approach.
+The ripple's VOUT rose by 9 to 11 mV at tt and by 26 to 34 mV at ss_cold for the same
+reason, and stayed within 1 mV at ff_hot. Its peak-to-peak rose because the shorter window
+after a near start holds a little of the approach.
 
 The model's figures moved by under 1% except where the trim code moved. The front-end
 search's currents at 0.16 us rose by 1.2 to 2.2% at 20 ps (code 4 at tt 16.11 to 16.30 uA,
@@ -291,7 +295,7 @@ unchanged benches of commit c333ce0.
 |---|---|---|---|---|---|
 | harvest | 10.4 to 11.5 min | 1.9 min | 1.7 min | 3.7 min | 4 min |
 | efficiency | 9.6 min (tt) | 2.9 min | | | 4 min |
-| ripple | 4.0 to 4.3 min, 3.2 min at tt in our run | 1.4 min | 1.4 min | 1.3 min | 2 min |
+| ripple | 4.0 to 4.3 min, 2.8 to 3.2 min in our runs | 1.4 min | 1.4 min | 1.3 min | 2 min |
 | model | 1.6 to 1.7 min, 1.2 to 1.3 min in our runs | 2.4 min | 2.7 min | 2.6 min | 1.5 min, not met |
 | coldstart | 1.4 to 1.6 min, 1.1 to 1.2 min in our runs | 2.1 min | 2.3 min | 2.3 min | 1.5 min, not met |
 | integration (outside CI) | | 24 min | 24 min | | |
