@@ -195,7 +195,7 @@ def main():
     folder, head = rfbench.header("integration setting against a fine reference")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     rows = []
-    failed = False
+    failed = broken = False
     for form, p_dbm, name, deck, stop, reader in cases(folder, head):
         try:
             fine_deck = refine(deck, stop).replace("RECORD", f"{name}_fine.txt")
@@ -209,7 +209,7 @@ def main():
             values, fine_values = reader(path), reader(fine_path)
         except (ValueError, SystemExit) as error:
             print(f"integration: {name}: {error}")
-            failed = True
+            failed = broken = True
             for bench in FORMS[form][1]:
                 rows.append((bench, FORMS[form][0], f"{p_dbm:+d} dBm", corner, "run failed",
                              "", "", "", "FAIL"))
@@ -231,6 +231,8 @@ def main():
     for row in sorted(rows, key=lambda row: row[0]):
         print("| " + " | ".join(row) + " |")
     print(f"integration_pass = {int(not failed)}")
+    if broken:
+        sys.exit("integration: a comparison could not run")
 
 
 if __name__ == "__main__":
