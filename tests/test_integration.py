@@ -29,3 +29,21 @@ def test_refine_swaps_the_transient_once():
         integration.refine(deck, 0.4e-6)
     with pytest.raises(ValueError):
         integration.refine(deck + rfbench.transient(0.8e-6), 0.8e-6)
+
+
+def test_reference_taken_only_from_an_identical_deck(tmp_path, monkeypatch):
+    earlier, folder = tmp_path / "earlier", tmp_path / "now"
+    earlier.mkdir()
+    folder.mkdir()
+    (earlier / "run_fine.sp").write_text(f".include {earlier}/header.spice\nr1 a 0 1k\n")
+    (earlier / "run_fine.txt").write_text("1 2\n")
+    deck = f".include {folder}/header.spice\nr1 a 0 1k\n"
+
+    monkeypatch.delenv("REFERENCE_RUNS", raising=False)
+    assert integration.reused(folder, "run_fine", deck) is None
+
+    monkeypatch.setenv("REFERENCE_RUNS", str(earlier))
+    assert integration.reused(folder, "run_fine", deck.replace("1k", "2k")) is None
+    assert integration.reused(folder, "other_fine", deck) is None
+    path = integration.reused(folder, "run_fine", deck)
+    assert path == folder / "run_fine.txt" and path.read_text() == "1 2\n"
