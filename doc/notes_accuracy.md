@@ -271,18 +271,19 @@ The ripple's VOUT rose by 9 to 11 mV at tt and by 26 to 34 mV at ss_cold for the
 reason, and stayed within 1 mV at ff_hot. Its peak-to-peak rose because the shorter window
 after a near start holds a little of the approach.
 
-The model's figures moved by under 1% except where the trim code moved. The front-end
+The model's currents moved by under 0.5% except at ff_hot, where the trim code moved. The front-end
 search's currents at 0.16 us rose by 1.2 to 2.2% at 20 ps (code 4 at tt 16.11 to 16.30 uA,
 code 3 at ss_cold 14.83 to 15.11 uA), while the check run, which is settled, moved by under
 0.3%, so the 50 ps step mostly changed how far the short runs had come. The cold start
-took 1.5 to 1.8% longer at every corner with the model fitted on the 20 ps grid. The draw at
+took 1.5 to 1.8% longer at every corner with the model fitted on the 20 ps grid, which we
+did not trace further. The draw at
 ff_hot rose from 1.104 to 1.142 uA with code 7, whose three straps are all high.
 
 The planted rectifier fault (tests/faults/rectifier_pump_on_hold.patch applied to a plain
 copy of the tree, rectifier.gds rebuilt, `signoff sim signoff/sacharvest.toml model --corner
 tt`) still fails model_margin at -10.85 uA. model_iout_error reads 9.97% there, because the
-model and the broken rectifier both deliver about 0.1 uA and the error is taken against
-1 uA, and it is not the row that the fault names.
+broken rectifier delivers 0.004 uA and the model -0.096 uA, and the error is taken against
+1 uA. It is not the row that the fault names.
 
 ## Run times
 
