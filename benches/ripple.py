@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settled VOUT ripple at -10 dBm, code 4, into light loads near the clamp's turn-on."""
 
+import os
 import sys
 
 import numpy as np
@@ -9,11 +10,22 @@ import rfbench
 
 P_DBM = -10
 LOADS = [300e3, 1e6]
-START = 1.6
-RELEASE = 0.4e-6
-SETTLE = 2.5e-6
-WINDOW = 0.6e-6
+
+# VOUT starts a little above where each load settles at the corner, held until the RF is
+# up in 20 ns, because a start 0.1 V off leaves a tail of about 0.4 us that the window can't
+# wait for. The window holds a whole period of the 0.28 us saw-tooth that the row was made
+# for, and a slower one shows as drift, which the slope and drift checks refuse, as they
+# refuse a start that no longer suits the corner.
+STARTS = {"tt": {300e3: 1.545, 1e6: 1.588}, "ss_cold": {300e3: 1.61, 1e6: 1.66},
+          "ff_hot": {300e3: 1.435, 1e6: 1.485}}
+RAMP = 20e-9
+RELEASE = 0.05e-6
+SETTLE = 0.3e-6
+WINDOW = 0.35e-6
 MOVING = 1e-3
+
+# slowest time constant of the free runs, VOUT's on the hold capacitance near the clamp
+TAU = 0.4e-6
 
 
 def ripple(t, v, start, stop, moving=MOVING):
@@ -39,12 +51,11 @@ def worst(results):
     return max(results, key=lambda key: results[key][0])
 
 
-def run_load(folder, head, load):
+def ripple_deck(head, load, record, corner="tt"):
     peak = rfbench.emf_peak(P_DBM)
-    name = f"ripple_{load / 1e3:.0f}k"
-    end = SETTLE + WINDOW
-    deck = head + f"""
-bemf emf 0 v = {peak:.6f}*min(time/0.2u, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
+    start = STARTS.get(corner, STARTS["tt"])[load]
+    return head + f"""
+bemf emf 0 v = {peak:.6f}*min(time/{RAMP:g}, 1)*sin(2*3.14159265358979*{rfbench.F0}*time)
 xpkg emf port rf 0 package
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 rload vout 0 {load:.6g}
@@ -56,32 +67,40 @@ rstrap1 trim1 0 1k
 rstrap0 trim0 0 1k
 
 * VOUT is held until the RF envelope is up, since the hold capacitance alone would
-* lose half its charge into the load during the 0.2 us rise
-vprecharge precharge 0 {START:.3f}
+* lose half its charge into the load during the rise
+vprecharge precharge 0 {start:.3f}
 sprecharge vout precharge release 0 precharge_switch
 vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-.ic v(xdut.xrect.hold3)={0.75 * START:.3f} v(xdut.xrect.hold2)={0.5 * START:.3f} v(xdut.xrect.hold1)={0.25 * START:.3f}
-.options method=gear
-.tran 10p {end:.4e} 0 50p
+.option noopiter
+.ic v(xdut.xrect.hold3)={0.75 * start:.3f} v(xdut.xrect.hold2)={0.5 * start:.3f} v(xdut.xrect.hold1)={0.25 * start:.3f}
+{rfbench.transient(SETTLE + WINDOW)}
 .control
 save v(vout)
 run
-wrdata {name}.txt v(vout)
+wrdata {record} v(vout)
 .endc
 .end
 """
-    rfbench.simulate(folder, name, deck)
-    t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
-    return ripple(t, columns["vout"], SETTLE, end)
+
+
+def measure(t, vout, run):
+    """(peak-to-peak, level) over the window, once VOUT has settled."""
+    end = SETTLE + WINDOW
+    rfbench.settled(t, vout, end, WINDOW, TAU, run)
+    return ripple(t, vout, SETTLE, end)
 
 
 def main():
     folder, head = rfbench.header("settled VOUT ripple at -10 dBm")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     results = {}
     for load in LOADS:
+        name = f"ripple_{load / 1e3:.0f}k"
+        rfbench.simulate(folder, name, ripple_deck(head, load, f"{name}.txt", corner))
+        t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
         try:
-            results[load] = run_load(folder, head, load)
+            results[load] = measure(t, columns["vout"], name)
         except ValueError as failure:
             sys.exit(f"ripple into {load:g} ohm: {failure}")
         swing, level = results[load]
