@@ -37,10 +37,14 @@ FORMS = {
     "front_end": ("package, bank and rectifier, VOUT forced through 10 ohm",
                   ["model", "coldstart"]),
     "hold_cap": ("whole IP, VOUT free on the hold capacitance into 100 kohm",
-                 ["harvest", "efficiency", "ripple"]),
+                 ["harvest", "efficiency", "ripple", "low start"]),
     "store": ("whole IP, VOUT free on 100 pF into 100 kohm",
-              ["whole", "clamp", "clamp_mismatch"]),
+              ["whole", "clamp"]),
 }
+
+# the step that the benches of each form run at
+STEPS = {"held": rfbench.HELD_STEP, "front_end": rfbench.HELD_STEP,
+         "hold_cap": rfbench.MAX_STEP, "store": rfbench.HELD_STEP}
 
 
 def reference(stop):
@@ -48,9 +52,9 @@ def reference(stop):
             f".tran {REFERENCE_STEP:.4g} {stop:.4e} 0 {REFERENCE_STEP:.4g}")
 
 
-def refine(deck, stop):
+def refine(deck, stop, step):
     """The same deck with the reference transient in place of the bench's."""
-    lines = rfbench.transient(stop)
+    lines = rfbench.transient(stop, step)
     if deck.count(lines) != 1:
         raise ValueError("the deck does not hold the bench's transient exactly once")
     return deck.replace(lines, reference(stop))
@@ -75,7 +79,7 @@ def held_deck(head, p_dbm, record):
 vtester tester 0 {level}
 rtester tester vout {trim.SOURCE_OHM}
 .ic {trim.hold_nodes(level)}
-{rfbench.transient(trim.DWELL)}
+{rfbench.transient(trim.DWELL, STEPS["held"])}
 .control
 save i(vtester)
 run
@@ -105,7 +109,7 @@ vrelease release 0 pwl(0 1 {release:g} 1 {release + 10e-9:g} 0)
 {trim.rf_source(p_dbm)}
 rload vout 0 100k
 {hold}
-{rfbench.transient(FREE_STOP)}
+{rfbench.transient(FREE_STOP, STEPS["store" if store else "hold_cap"])}
 .control
 save v(vout)
 run
@@ -198,7 +202,7 @@ def main():
     failed = broken = False
     for form, p_dbm, name, deck, stop, reader in cases(folder, head):
         try:
-            fine_deck = refine(deck, stop).replace("RECORD", f"{name}_fine.txt")
+            fine_deck = refine(deck, stop, STEPS[form]).replace("RECORD", f"{name}_fine.txt")
             path, cpu = run(folder, name, deck.replace("RECORD", f"{name}.txt"))
             fine_path = reused(folder, f"{name}_fine", fine_deck)
             if fine_path is None:

@@ -50,7 +50,7 @@ xrect rf vout 0 rectifier
 vforce force 0 {level:.4f}
 rforce force vout 10
 .ic v(vout)={level:.4f} v(xrect.hold3)={0.75 * level:.4f} v(xrect.hold2)={0.5 * level:.4f} v(xrect.hold1)={0.25 * level:.4f}
-{rfbench.transient(stop)}
+{rfbench.transient(stop, rfbench.HELD_STEP)}
 .control
 save i(vforce) v(rf) i(vsense)
 run

@@ -19,12 +19,15 @@ F0 = 915e6
 PERIOD = 1 / F0
 Z0 = 50.0
 
-# Every RF run integrates with the trapezoidal rule at 20 ps or less a step (a 55th of the
-# RF period). Gear at 50 ps lost 8% of the delivered current at -10 dBm against a 5 ps
-# reference, and the trapezoidal rule at 30 ps still read VOUT on the hold capacitance
-# 2.9 mV high at tt; the design notes give the comparison for each bench.
+# Every RF run integrates with the trapezoidal rule. A VOUT left free on the hold capacitance
+# and read as a level needs 20 ps or less a step (a 55th of the RF period): at 30 ps it read
+# 2.9 mV high at tt, because near its level the surplus current changes by only about
+# 21 uA/V. A current read with VOUT held, or a VOUT on the 100 pF store, is within 1% and
+# 2 mV at 30 ps. Gear at 50 ps lost 8% of the delivered current at -10 dBm against a 5 ps
+# reference; the design notes give the comparison for each bench.
 METHOD = "trap"
 MAX_STEP = 20e-12
+HELD_STEP = 30e-12
 
 # a settled reading may still be this far from its level: final slope times the slowest
 # time constant of the run
@@ -63,10 +66,10 @@ def drift(t, v, end, window=0.1e-6):
     return float(np.mean(v[last])), abs(float(np.mean(v[last])) - float(np.mean(v[before])))
 
 
-def transient(stop, start=0.0):
-    """Deck lines that run the transient of an RF bench to stop."""
+def transient(stop, step=MAX_STEP, start=0.0):
+    """Deck lines that run the transient of an RF bench to stop, at most step a step."""
     return (f".options method={METHOD}\n"
-            f".tran 10p {stop:.4e} {start:.4e} {MAX_STEP:.4g}")
+            f".tran 10p {stop:.4e} {start:.4e} {step:.4g}")
 
 
 def slope(t, v, end, window):

@@ -20,15 +20,17 @@ def test_judge_of_current_and_vout():
 
 def test_refine_swaps_the_transient_once():
     deck = "* title\nr1 a 0 1k\n" + rfbench.transient(0.8e-6) + "\n.end\n"
-    fine = integration.refine(deck, 0.8e-6)
+    fine = integration.refine(deck, 0.8e-6, rfbench.MAX_STEP)
     assert ".tran 5e-12 8.0000e-07 0 5e-12" in fine
     assert "method=trap" in fine
     assert rfbench.transient(0.8e-6) not in fine
 
     with pytest.raises(ValueError):
-        integration.refine(deck, 0.4e-6)
+        integration.refine(deck, 0.4e-6, rfbench.MAX_STEP)
     with pytest.raises(ValueError):
-        integration.refine(deck + rfbench.transient(0.8e-6), 0.8e-6)
+        integration.refine(deck, 0.8e-6, rfbench.HELD_STEP)
+    with pytest.raises(ValueError):
+        integration.refine(deck + rfbench.transient(0.8e-6), 0.8e-6, rfbench.MAX_STEP)
 
 
 def test_reference_taken_only_from_an_identical_deck(tmp_path, monkeypatch):
