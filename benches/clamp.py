@@ -13,29 +13,33 @@ import rfbench
 PERIOD = rfbench.PERIOD
 EMF_P5DBM = rfbench.emf_peak(5)
 EMF_M3DBM = rfbench.emf_peak(-3)
-STORE = "100p"
-LOAD = "100k"
+STORE_F = 100e-12
+LOAD_OHM = 100e3
 STEP_MV = 10
-SETTLE_MV = 0.5
-
-# run plans in seconds: RF-on, reference step, RF removal, end
-# The empty store settles to within 0.25 mV by 3.0 us at every corner, the last few millivolts
-# as the trim drivers' sense nodes catch up with VOUT. A burst arrives 0.1 us after the
-# start, onto a core whose bias the operating point has settled at the starting VOUT, and
-# VOUT peaks within about 0.9 us of it. The -3 dBm run starts with the store at 1.80 V,
-# because its 50 uA would need 5 us to fill the store from 0 V. The clamp carries only a few
-# uA there, so VOUT follows the slow self-biasing of the off trim switches for about 2 us.
 RAMP = 0.2e-6
-EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": 3.4e-6, "off": 4.0e-6,
-         "end": 5.0e-6}
-BURSTS = {f"{start:.1f} V": {"emf": EMF_P5DBM, "start": start, "rf_on": 0.1e-6, "step": None,
-                             "off": None, "end": 1.3e-6}
-          for start in (1.0, 1.2)}
-WEAK = {"emf": EMF_M3DBM, "start": 1.80, "rf_on": 0.0, "step": 2.5e-6, "off": None, "end": 4.5e-6}
-MAX_STEP = PERIOD / 32
-SETTLE_WINDOW = 0.3e-6
-DROOP_TIME = 1e-6
-PEAK_WINDOW = 0.1e-6
+CODES = range(8)
+
+# Run plans in seconds: RF-on, reference step, RF removal, end. Every run but the empty
+# store starts from the operating point at its starting VOUT, so the bias is running.
+# The screen bursts +5 dBm onto a core at 1.70 V at every strap code; the code with the
+# highest VOUT and the code with the highest device voltage are then run in full. The
+# strong run is the burst from 1.2 V, held until settled, stepped, and then RF is
+# removed. The -3 dBm run starts below the level that it settles at.
+SCREEN = {"emf": EMF_P5DBM, "start": 1.70, "rf_on": 0.0, "step": None, "off": None,
+          "end": 0.4e-6}
+EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": None, "off": None,
+         "end": 1.8e-6}
+BURST = {"emf": EMF_P5DBM, "start": 1.0, "rf_on": 0.1e-6, "step": None, "off": None,
+         "end": 1.3e-6}
+STRONG = {"emf": EMF_P5DBM, "start": 1.2, "rf_on": 0.1e-6, "step": 1.1e-6, "off": 1.5e-6,
+          "end": 1.8e-6}
+WEAK = {"emf": EMF_M3DBM, "start": 1.70, "rf_on": 0.0, "step": 0.8e-6, "off": None,
+        "end": 1.3e-6}
+
+# Slowest time constant of a clamp run: after a fast rise the trim drivers' sense nodes
+# pull VOUT down by a few millivolts, a creep whose slope halves in about 0.3 us.
+TAU = 0.5e-6
+SETTLE_WINDOW = 0.1e-6
 BIAS_RUNNING_A = 20e-9
 BIAS_DRIFT = 0.05
 
@@ -70,9 +74,16 @@ def subcircuits(*paths):
     return cells
 
 
-def stressed_devices(cells):
+def straps(code):
+    """Top-level node of each strap at code: vout for a set bit, vss otherwise."""
+    if code not in CODES:
+        raise ValueError(f"no strap code {code}")
+    return {f"trim{bit}": "vout" if (code >> bit) & 1 else "0" for bit in range(3)}
+
+
+def stressed_devices(cells, code):
     """Kit MOS devices of the rectifier and the trim bank, and any other with a pin on rf,
-    as (name, {pin: top-level node})."""
+    as (name, {pin: top-level node}) with the straps tied for code."""
     ports, instances = cells["sacharvest"]
     devices = []
 
@@ -87,8 +98,8 @@ def stressed_devices(cells):
                 devices.append((f"{prefix}.{instance}", dict(zip(MOS_PINS, flat))))
 
     top = {port: port for port in ports}
-    top.update({"rf": "rf", "vout": "vout", "vss": "0", "vref": "vref",
-                "trim0": "0", "trim1": "0", "trim2": "vout", "pgood": "pgood"})
+    top.update({"rf": "rf", "vout": "vout", "vss": "0", "vref": "vref", "pgood": "pgood"})
+    top.update(straps(code))
     walk("sacharvest", "xsac", top, False)
     if not devices:
         raise ValueError("found no MOS device in the rectifier or the trim bank")
@@ -125,7 +136,7 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def deck(title, head, plan, record, stress=()):
+def deck(title, head, plan, code, record, stress=()):
     rf_on, step, off, end = plan["rf_on"], plan["step"], plan["off"], plan["end"]
     envelope = f"0 0 {rf_on:g} 0 {rf_on + RAMP:g} {plan['emf']:g}"
     if off is not None:
@@ -134,6 +145,7 @@ def deck(title, head, plan, record, stress=()):
     if step is not None:
         reference = (f"pwl(0 {{vref}} {step:g} {{vref}} {step + 1e-9:g} "
                      f"{{vref-{STEP_MV}m}})")
+    tied = straps(code)
     saves = {"v(vout)", "v(rf)", SHUNT, BIAS_PG}
     lines = [
         head,
@@ -142,10 +154,10 @@ def deck(title, head, plan, record, stress=()):
         f"bemf emf 0 v = v(envelope)*sin({2 * math.pi * rfbench.F0:.6e}*time)",
         "xpackage emf port rf 0 package",
         "",
-        "* harvester at code 4",
-        "xsac rf vout 0 vref 0 0 vout pgood sacharvest",
-        f"cstore vout 0 {STORE}",
-        f"rload vout 0 {LOAD}",
+        f"* harvester strapped to code {code}",
+        f"xsac rf vout 0 vref {tied['trim0']} {tied['trim1']} {tied['trim2']} pgood sacharvest",
+        f"cstore vout 0 {STORE_F:g}",
+        f"rload vout 0 {LOAD_OHM:g}",
         "cpgood pgood 0 50f",
         "",
         "* vref holds 0.6 V from the start, and steps down once VOUT has settled",
@@ -155,41 +167,36 @@ def deck(title, head, plan, record, stress=()):
         "",
     ]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run",
-               f"wrdata {record} v(vout)"]
+               f"let shunt_current = {SHUNT}",
+               f"wrdata {record} v(vout) shunt_current"]
     for index, (a, b) in enumerate(stress):
         saves.update(voltage(node) for node in (a, b) if node != "0")
         control.append(f"let stress{index} = vecmax(abs({voltage(a)}-{voltage(b)}))")
         control.append(f'echo "stress{index} = $&stress{index}"')
-    control += [f"let shunt = vecmax({SHUNT})", 'echo "shunt_a = $&shunt"',
+    control += ["let shunt = vecmax(shunt_current)", 'echo "shunt_a = $&shunt"',
                 f"let bias_pg = abs({BIAS_PG})",
                 "meas tran bias_start find bias_pg at=1n",
                 f"meas tran bias_rf_on find bias_pg at={max(rf_on, 2e-9):g}"]
     if step is not None:
-        control += [f"let shunt_current = {SHUNT}",
-                    f"meas tran shunt_late avg shunt_current from={step - SETTLE_WINDOW:g} to={step:g}"]
+        control.append(f"meas tran shunt_late avg shunt_current from={step - SETTLE_WINDOW:g} "
+                       f"to={step:g}")
     control.append(".endc")
-    lines += [".save " + " ".join(sorted(saves)),
-              f".tran {MAX_STEP:.4g} {end:g} 0 {MAX_STEP:.4g}", ""] + control + [".end"]
+    lines += [".save " + " ".join(sorted(saves)), rfbench.transient(end), ""] + control + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, head, name, title, plan, stress=()):
+def run(folder, head, name, title, plan, code, stress=()):
     record = folder / f"{name}.txt"
-    log = rfbench.simulate(folder, name, deck(title, head, plan, record.name, stress))
-    t, columns = rfbench.read(record, ["vout"])
-    return rfbench.measures(log), t, columns["vout"]
+    log = rfbench.simulate(folder, name, deck(title, head, plan, code, record.name, stress))
+    t, columns = rfbench.read(record, ["vout", "shunt_current"])
+    return rfbench.measures(log), t, columns["vout"], columns["shunt_current"]
 
 
 # waveform figures
 
-def check_settled(t, v, step, run):
-    early = rfbench.period_mean(t, v, step - SETTLE_WINDOW, step - SETTLE_WINDOW / 2)
-    late = rfbench.period_mean(t, v, step - SETTLE_WINDOW / 2, step)
-    drift = abs(late - early) * 1e3
-    if drift > SETTLE_MV:
-        raise ValueError(f"VOUT at {run} still moves {drift:.2f} mV in the "
-                         f"{SETTLE_WINDOW / 2 * 1e6:g} us before the step; move the step later")
-    return late
+def settled_before(t, v, step, run):
+    """Settled VOUT before a reference step."""
+    return rfbench.settled(t, v, step, SETTLE_WINDOW, TAU, run)
 
 
 def check_bias(values, run):
@@ -201,14 +208,35 @@ def check_bias(values, run):
                          f"{start * 1e9:.3g} nA at the start, {arrival * 1e9:.3g} nA at RF-on")
 
 
+def peak_of(t, v, end, run):
+    """Highest VOUT of a run, refused while VOUT still rises at its end.
+
+    A level that falls at the end is allowed, since the creep after a fast rise can
+    only lower it; a rising one could still pass the peak found so far.
+    """
+    _, gradient = rfbench.slope(t, v, end, SETTLE_WINDOW)
+    if gradient * TAU > rfbench.SETTLED_V:
+        raise ValueError(f"{run}: VOUT still rises {gradient * 1e-3:.3g} V/ms at the end of the "
+                         f"run, so its peak may come later")
+    return float(np.max(v[t <= end]))
+
+
 def burst_peak(t, v, end, run):
-    """Highest VOUT of a burst run, once VOUT has settled by the end of the run."""
-    before = rfbench.period_mean(t, v, end - 2 * PEAK_WINDOW, end - PEAK_WINDOW)
-    late = rfbench.period_mean(t, v, end - PEAK_WINDOW, end)
-    if abs(late - before) * 1e3 > SETTLE_MV * 2:
-        raise ValueError(f"VOUT still moves {abs(late - before) * 1e3:.2f} mV at the end of the "
-                         f"{run} burst run, so its peak may come later; make the run longer")
-    return float(np.max(v))
+    """Highest VOUT of a burst run, whose level must have settled by its end."""
+    rfbench.settled(t, v, end, SETTLE_WINDOW, TAU, run)
+    return float(np.max(v[t <= end]))
+
+
+def droop(t, v, shunt, off, end, run):
+    """Charge that the shunt takes after RF removal, as mV on the store.
+
+    The shunt current must have fallen and settled by the end of the run.
+    """
+    rfbench.settled(t, shunt * LOAD_OHM, end, SETTLE_WINDOW, TAU, f"{run} shunt after RF removal")
+    span = (t >= off) & (t <= end)
+    if span.sum() < 10:
+        raise ValueError(f"{run}: the record does not cover the RF removal")
+    return float(np.trapezoid(shunt[span], t[span])) / STORE_F * 1e3
 
 
 def worst_stress(values, pairs, run):
@@ -234,6 +262,13 @@ def worst_of(results):
     return merged
 
 
+def worst_code(values):
+    """Code with the highest value; the lower code on a tie."""
+    if not values:
+        raise ValueError("no code was screened")
+    return max(sorted(values), key=lambda code: values[code])
+
+
 def phase_margin(record, plan, run):
     window = (plan["off"] if plan["off"] is not None else plan["end"]) - plan["step"]
     done = subprocess.run([sys.executable, "-m", "sacharvest.phase", str(record),
@@ -248,56 +283,106 @@ def phase_margin(record, plan, run):
     return float(found[1]), bool(bound and bound[1] not in ("0", "False"))
 
 
+class Bench:
+    """Runs of one corner, with the stress pairs of each strap code."""
+
+    def __init__(self):
+        self.folder, self.head = rfbench.header("clamp at +5 and -3 dBm")
+        _, _, netlist = rfbench.environment()
+        self.cells = subcircuits(Path(netlist), rfbench.ROOT / "ip/sacharvest.spice")
+        self.peaks = {}
+        self.stresses = {}
+        self.shunt_max = 0.0
+
+    def pairs(self, code):
+        return stress_pairs(stressed_devices(self.cells, code))
+
+    def run(self, name, title, plan, code, label):
+        """One run with every stress pair; its peak and stresses are kept under label."""
+        pairs = self.pairs(code)
+        values, t, v, shunt = run(self.folder, self.head, name, title, plan, code, list(pairs))
+        self.stresses[label] = worst_stress(values, pairs, label)
+        self.shunt_max = max(self.shunt_max, rfbench.need(values, "shunt_a", label))
+        return values, t, v, shunt
+
+
 def main():
-    folder, head = rfbench.header("clamp at +5 and -3 dBm")
-    _, _, netlist = rfbench.environment()
-    cells = subcircuits(Path(netlist), rfbench.ROOT / "ip/sacharvest.spice")
-    pairs = stress_pairs(stressed_devices(cells))
-    stress = list(pairs)
+    bench = Bench()
 
-    # +5 dBm into an empty store, with the step and RF removal
-    empty, t, v = run(folder, head, "clamp_p5dbm", "clamp at +5 dBm from an empty store",
-                      EMPTY, stress)
-    peaks = {"empty store": float(np.max(v[t <= EMPTY["off"]]))}
-    stresses = {"empty store": worst_stress(empty, pairs, "empty store")}
-    shunt_max = rfbench.need(empty, "shunt_a", "empty store")
-    settled_strong = check_settled(t, v, EMPTY["step"], "+5 dBm")
-    before_off = rfbench.period_mean(t, v, EMPTY["off"] - 50 * PERIOD, EMPTY["off"])
-    after_off = rfbench.period_mean(t, v, EMPTY["off"] + DROOP_TIME - 50 * PERIOD,
-                                    EMPTY["off"] + DROOP_TIME)
-    droop = (before_off - after_off) * 1e3
-    margin_strong, bound_strong = phase_margin(folder / "clamp_p5dbm.txt", EMPTY, "+5 dBm")
-
-    # +5 dBm onto a running core
-    for label, plan in BURSTS.items():
-        name = f"clamp_burst_{label.split()[0].replace('.', 'v')}"
-        values, t, v = run(folder, head, name, f"clamp at +5 dBm onto a core running at {label}",
-                           plan, stress)
+    # screen: +5 dBm onto a core at 1.70 V at every code
+    screen_peaks, screen_stress = {}, {}
+    for code in CODES:
+        label = f"screen code {code}"
+        values, t, v, _ = bench.run(f"clamp_screen_code{code}",
+                                    f"clamp screen, +5 dBm onto 1.70 V, code {code}",
+                                    SCREEN, code, label)
         check_bias(values, label)
-        peaks[label] = burst_peak(t, v, plan["end"], label)
-        stresses[label] = worst_stress(values, pairs, label)
-        shunt_max = max(shunt_max, rfbench.need(values, "shunt_a", label))
+        screen_peaks[code] = bench.peaks[label] = peak_of(t, v, SCREEN["end"], label)
+        screen_stress[code] = bench.stresses[label]["device"][0]
+    vout_code = worst_code(screen_peaks)
+    stress_code = worst_code(screen_stress)
+
+    # catch, peak and stress at each worst code: empty store and a burst from 1.0 V
+    for code in sorted({vout_code, stress_code}):
+        label = f"empty store, code {code}"
+        _, t, v, _ = bench.run(f"clamp_empty_code{code}",
+                               f"clamp at +5 dBm from an empty store, code {code}",
+                               EMPTY, code, label)
+        bench.peaks[label] = peak_of(t, v, EMPTY["end"], label)
+
+        label = f"1.0 V, code {code}"
+        values, t, v, _ = bench.run(f"clamp_burst_1v0_code{code}",
+                                    f"clamp at +5 dBm onto a core running at 1.0 V, code {code}",
+                                    BURST, code, label)
+        check_bias(values, label)
+        bench.peaks[label] = burst_peak(t, v, BURST["end"], label)
+
+    if stress_code != vout_code:
+        label = f"1.2 V, code {stress_code}"
+        plan = dict(BURST, start=1.2)
+        values, t, v, _ = bench.run(f"clamp_burst_1v2_code{stress_code}",
+                                    f"clamp at +5 dBm onto a core running at 1.2 V, "
+                                    f"code {stress_code}", plan, stress_code, label)
+        check_bias(values, label)
+        bench.peaks[label] = burst_peak(t, v, plan["end"], label)
+
+    # burst from 1.2 V, step at +5 dBm and RF removal at the VOUT code
+    label = f"1.2 V, code {vout_code}"
+    values, t, v, shunt = bench.run("clamp_p5dbm", f"clamp at +5 dBm from 1.2 V, step and RF "
+                                    f"removal, code {vout_code}", STRONG, vout_code, label)
+    check_bias(values, label)
+    settled_strong = settled_before(t, v, STRONG["step"], "+5 dBm")
+    bench.peaks[label] = float(np.max(v[t <= STRONG["step"]]))
+    droop_mv = droop(t, v, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
+    margin_strong, bound_strong = phase_margin(bench.folder / "clamp_p5dbm.txt", STRONG, "+5 dBm")
 
     # -3 dBm: the clamp must be carrying current when the step comes
-    weak, tw, vw = run(folder, head, "clamp_m3dbm", "clamp step at -3 dBm", WEAK)
-    settled_weak = check_settled(tw, vw, WEAK["step"], "-3 dBm")
+    weak, tw, vw, _ = run(bench.folder, bench.head, "clamp_m3dbm",
+                          f"clamp step at -3 dBm, code {vout_code}", WEAK, vout_code)
+    settled_weak = settled_before(tw, vw, WEAK["step"], "-3 dBm")
     shunt_weak = rfbench.need(weak, "shunt_late", "-3 dBm")
     if shunt_weak <= 0:
         raise ValueError("the clamp carries no current at -3 dBm, so the step does not test its loop")
-    margin_weak, bound_weak = phase_margin(folder / "clamp_m3dbm.txt", WEAK, "-3 dBm")
+    margin_weak, bound_weak = phase_margin(bench.folder / "clamp_m3dbm.txt", WEAK, "-3 dBm")
 
-    worst = worst_of(stresses)
-    peak_run = max(peaks, key=peaks.get)
-    for label, peak in peaks.items():
-        print(f"VOUT peak {peak:.4g} V from {label}")
+    worst = worst_of(bench.stresses)
+    peak_run = max(bench.peaks, key=bench.peaks.get)
+    for code in CODES:
+        print(f"screen code {code}: VOUT peak {screen_peaks[code]:.4f} V, "
+              f"device {screen_stress[code]:.4f} V")
+    for label, peak in bench.peaks.items():
+        print(f"VOUT peak {peak:.4f} V from {label}")
     for group, (value, where) in sorted(worst.items()):
         print(f"largest {group.replace('_', ' ')} voltage {value:.4g} V at {where}")
     print(f"phase margin bounds: +5 dBm {'yes' if bound_strong else 'no'}, "
           f"-3 dBm {'yes' if bound_weak else 'no'}")
-    print(f"vout_max_v = {peaks[peak_run]:.5g}")
-    print(f"vout_max_empty_v = {peaks['empty store']:.5g}")
-    for label in BURSTS:
-        print(f"vout_max_burst_{label.split()[0].replace('.', 'v')}_v = {peaks[label]:.5g}")
+    print(f"vout_max_v = {bench.peaks[peak_run]:.5g}")
+    print(f"vout_max_code = {vout_code}")
+    print(f"device_stress_code = {stress_code}")
+    print(f"vout_max_empty_v = {bench.peaks[f'empty store, code {vout_code}']:.5g}")
+    print(f"vout_max_burst_1v0_v = {bench.peaks[f'1.0 V, code {vout_code}']:.5g}")
+    print(f"vout_max_burst_1v2_v = {bench.peaks[f'1.2 V, code {vout_code}']:.5g}")
+    print(f"vout_max_screen_v = {max(screen_peaks.values()):.5g}")
     print(f"device_stress_v = {worst['device'][0]:.5g}")
     print(f"body_stress_v = {worst['body'][0]:.5g}")
     print(f"rf_to_vout_v = {worst['rf_vout'][0]:.5g}")
@@ -306,9 +391,9 @@ def main():
     print(f"phase_margin_p5dbm_deg = {margin_strong:.4g}")
     print(f"phase_margin_m3dbm_deg = {margin_weak:.4g}")
     print(f"phase_margin_deg = {min(margin_strong, margin_weak):.4g}")
-    print(f"i_shunt_max_ma = {shunt_max * 1e3:.5g}")
+    print(f"i_shunt_max_ma = {bench.shunt_max * 1e3:.5g}")
     print(f"i_shunt_m3dbm_ua = {shunt_weak * 1e6:.5g}")
-    print(f"droop_mv = {droop:.4g}")
+    print(f"droop_mv = {droop_mv:.4g}")
     return 0
 
 

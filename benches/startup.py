@@ -9,15 +9,20 @@ import trim
 LOAD_OHM = 100e3
 
 # A cold start into a 100 nF store is slow against the trim drivers, so each level runs
-# from its own operating point. Fine steps around the drivers' turn-on (0.60 to 0.72 V
-# over the corners) and the VOUT that the all-off bank reaches on its own (0.71 to 0.82 V).
-LEVELS = [0.1, 0.5, 0.6, 0.65] + [round(0.675 + 0.025 * k, 3) for k in range(8)] + [0.9, 1.0]
-DWELL = 0.6e-6
-WINDOW = 0.2e-6
+# from its own operating point with VOUT held. The curve is smooth below 0.6 V and above
+# 0.8 V, and bends where the drivers turn on (0.60 to 0.72 V over the corners) and where
+# the all-off bank gives out (0.71 to 0.82 V).
+LEVELS = [0.1, 0.5, 0.6, 0.65, 0.7, 0.725, 0.75, 0.8, 1.0]
 
-# start level and run length; from 0.3 V the bias and PGOOD switch on near 2.5 us
-LOW_STARTS = {0.3: 4e-6, 1.0: 2.5e-6}
-MOVING = 2e-3
+# start level and run length; from 0.3 V the bias and PGOOD switch on near 1.5 us and
+# VOUT then falls back onto its level
+LOW_STARTS = {0.3: 3.0e-6, 1.0: 2.0e-6}
+RELEASE = 0.1e-6
+SETTLE_WINDOW = 0.1e-6
+
+# slowest time constant of a low-start run: the hold capacitance against the load and
+# the rectifier, about 0.36 us at tt
+LOW_TAU = 0.4e-6
 
 
 def level_name(level):
@@ -26,7 +31,7 @@ def level_name(level):
 
 def margin_deck(head, code, level, record):
     return head + f"""
-{trim.rf_source()}
+{trim.rf_source(ramp=f"{trim.RAMP:g}")}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 cpgood pgood 0 50f
 {trim.straps(code)}
@@ -40,12 +45,18 @@ bref vref_bench 0 v = min(v(vout), {{vref}})
 rref vref_bench vref 10k
 
 .ic v(vout)={level:.4f} {trim.hold_nodes(level)}
-""" + trim.transient(DWELL, "i(vforce)", record)
+""" + trim.transient(trim.DWELL, "i(vforce)", record)
 
 
-def margin(t, current, level, end=DWELL, window=WINDOW, load=LOAD_OHM):
-    """Current beyond the load at a forced level, from the last window of its run."""
-    return trim.delivered(t, current, end, window) - level / load
+def margin(t, current, level, run="margin", end=trim.DWELL, window=trim.WINDOW, load=LOAD_OHM):
+    """Current beyond the load at a forced level, less what its fall can still take.
+
+    The current must have settled against the fast time constants of the run, and the
+    slow drift of the trim gates is taken off as its slope over trim.DRIFT_TAU, so that
+    a short run errs low.
+    """
+    value, gradient = trim.held_current(t, current, run, end, window)
+    return trim.low_bound(value, gradient) - level / load
 
 
 def worst(values):
@@ -58,7 +69,7 @@ def worst(values):
 
 def low_deck(head, code, start, settle, record):
     return head + f"""
-{trim.rf_source()}
+{trim.rf_source(ramp=f"{trim.RAMP:g}")}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 rload vout 0 {LOAD_OHM:g}
 cpgood pgood 0 50f
@@ -70,7 +81,7 @@ rref vref_bench vref 10k
 * alone would lose half its charge into the load during the rise
 vprecharge precharge 0 {start}
 sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 0.4u 1 0.41u 0)
+vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic v(vout)={start} {trim.hold_nodes(start)}
 """ + trim.transient(settle, "v(vout)", record)
@@ -87,7 +98,7 @@ def main():
         rfbench.simulate(folder, name, margin_deck(head, code, level, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
         try:
-            found[level] = margin(t, columns["i"], level)
+            found[level] = margin(t, columns["i"], level, name)
         except ValueError as error:
             sys.exit(f"startup, {name}: {error}")
         print(f"{name}_ua = {found[level] * 1e6:.4f}")
@@ -102,13 +113,11 @@ def main():
         rfbench.simulate(folder, name, low_deck(head, code, start, settle, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["vout"])
         try:
-            level, drift = rfbench.drift(t, columns["vout"], settle)
+            settled[start] = rfbench.settled(t, columns["vout"], settle, SETTLE_WINDOW, LOW_TAU,
+                                             f"VOUT from {start} V")
         except ValueError as error:
             sys.exit(f"startup, {name}: {error}")
-        if drift > MOVING:
-            sys.exit(f"startup: VOUT from {start} V still moving by {drift * 1e3:.2f} mV")
-        settled[start] = level
-        print(f"vout_from_{round(start * 100):03d}_v = {level:.4f}")
+        print(f"vout_from_{round(start * 100):03d}_v = {settled[start]:.4f}")
     print(f"low_start_mv = {abs(settled[0.3] - settled[1.0]) * 1e3:.2f}")
 
 

@@ -10,10 +10,21 @@ P_DBM = -10
 SEARCH_TEMP = 27
 HOLD_V = 1.0
 SOURCE_OHM = 100
-DWELL = 0.45e-6
-WINDOW = 0.2e-6
+LOAD_OHM = 100e3
 CODES = range(8)
 NOMINAL = 4
+
+# With VOUT held, the RF envelope can rise in 0.05 us and the delivered current is
+# read over the last 0.1 us (91 RF periods) of a 0.35 us run.
+RAMP = 0.05e-6
+DWELL = 0.35e-6
+WINDOW = 0.1e-6
+
+# Time constants of a run with VOUT held. The hold nodes and the RF envelope settle
+# within HELD_TAU. The trim gates and drivers then drift for microseconds, at up to
+# 0.06 uA/us (ss_cold, 1.0 V), which DRIFT_TAU bounds.
+HELD_TAU = 0.2e-6
+DRIFT_TAU = 3e-6
 
 
 def straps(code):
@@ -40,9 +51,8 @@ def hold_nodes(level):
 
 
 def transient(stop, vectors, record):
-    """Deck tail: a gear transient to stop that writes vectors to record."""
-    return f""".options method=gear
-.tran 10p {stop:.4e} 0 50p
+    """Deck tail: the RF transient to stop that writes vectors to record."""
+    return rfbench.transient(stop) + f"""
 .control
 save {vectors}
 run
@@ -57,7 +67,7 @@ def search_deck(head, code, record):
 * production trim: room temperature, the corner's process and passives
 .temp {SEARCH_TEMP}
 
-{rf_source()}
+{rf_source(ramp=f"{RAMP:g}")}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
 cpgood pgood 0 50f
 vref_source vref_bench 0 {{vref}}
@@ -80,6 +90,23 @@ def delivered(t, current, end=DWELL, window=WINDOW):
     if not np.all(np.isfinite(current[span])):
         raise ValueError("the tester current is not finite")
     return float(np.trapezoid(current[span], t[span]) / (t[span][-1] - t[span][0]))
+
+
+def held_current(t, current, run, end=DWELL, window=WINDOW, tau=HELD_TAU, load=LOAD_OHM):
+    """(delivered current, its slope) of a run with VOUT held, refused while it still moves.
+
+    The current's slope times tau, across the load, must be under the same 2 mV as a
+    settled voltage.
+    """
+    value = delivered(t, current, end, window)
+    _, gradient = rfbench.slope(t, np.asarray(current, dtype=float), end, window)
+    rfbench.settled(t, np.asarray(current, dtype=float) * load, end, window, tau, run)
+    return value, gradient
+
+
+def low_bound(value, gradient, tau=DRIFT_TAU):
+    """value lowered by what a falling current can still lose over tau."""
+    return value + min(gradient, 0.0) * tau
 
 
 def best(currents):
@@ -126,7 +153,7 @@ def search(folder, head, codes=CODES):
         rfbench.simulate(folder, name, search_deck(head, code, f"{name}.txt"))
         t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
         try:
-            return delivered(t, columns["i"])
+            return held_current(t, columns["i"], f"trim code {code}")[0]
         except ValueError as error:
             sys.exit(f"trim search, code {code}: {error}")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole harvester at -10 dBm and the corner's trimmed code: 100 pF from 0.85 V into 100 kohm."""
+"""Whole harvester at -10 dBm and the corner's trimmed code: 100 pF from 0.85 V into 100 kohm, until PGOOD rises."""
 
 import sys
 
@@ -27,7 +27,18 @@ vref_source vref_bench 0 {{vref}}
 rref vref_bench vref 10k
 
 .ic v(vout)={START} {trim.hold_nodes(START)}
-""" + trim.transient(END, "v(vout) v(pgood)", record)
+{rfbench.transient(END)}
+
+* The run stops once PGOOD has passed the fall tap (0.69 of VOUT), which is beyond the
+* VOUT/2 that the trip is read at; without a trip it runs the full 10 us.
+.control
+save v(vout) v(pgood) v(xdut.tap_fall)
+stop when v(pgood) > v(xdut.tap_fall)
+run
+wrdata {record} v(vout) v(pgood)
+.endc
+.end
+"""
 
 
 def trip_time(t, vout, pgood):
@@ -60,7 +71,9 @@ def main():
         trip = trip_time(t, columns["vout"], columns["pgood"])
     except ValueError as error:
         sys.exit(f"whole: {error}")
-    end = t >= END - 0.1e-6
+    if trip is None and t[-1] < END * (1 - 1e-6):
+        sys.exit(f"whole: the run stopped at {t[-1] * 1e6:.3f} us with no trip in its record")
+    end = t >= t[-1] - 0.1e-6
     print(f"vout_end_v = {float(np.mean(columns['vout'][end])):.4f}")
     # a run with no trip prints a time that fails both rows
     print(f"pg_trip_us = {trip * 1e6 if trip is not None else 99:.3f}")

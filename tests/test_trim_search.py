@@ -110,18 +110,48 @@ def test_trip_time_refuses_a_ragged_record():
 
 
 def test_margin_of_one_level():
-    t = np.linspace(0, startup.DWELL, 20001)
-    # 14 uA with a 915 MHz ripple, then 4 uA over the last 0.3 us
-    current = np.where(t <= startup.DWELL - 0.3e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
+    t = np.linspace(0, trim.DWELL, 20001)
+    # 14 uA with a 915 MHz ripple, then 4 uA over the last 0.12 us
+    current = np.where(t <= trim.DWELL - 0.12e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
     assert startup.margin(t, current, 0.6) == pytest.approx(4e-6 - 6e-6, rel=1e-2)
     assert startup.margin(t, current, 0.2) == pytest.approx(4e-6 - 2e-6, rel=2e-2)
     assert startup.margin(t, -current, 0.2) == pytest.approx(-4e-6 - 2e-6, rel=1e-2)
 
 
-def test_margin_refuses_a_short_record():
-    t = np.linspace(0, 0.5e-6, 1000)
+def test_margin_takes_off_a_slow_fall_only():
+    t = np.linspace(0, trim.DWELL, 20001)
+    # 0.05 uA/us either way: settled against HELD_TAU, a fall lowered over DRIFT_TAU
+    for sign in (-1, 1):
+        current = 10e-6 + sign * 0.05 * t + 3e-6 * np.sin(2 * np.pi * 915e6 * t)
+        value = 10e-6 + sign * 0.05 * (trim.DWELL - trim.WINDOW / 2)
+        lowered = min(sign, 0) * 0.05 * trim.DRIFT_TAU
+        assert startup.margin(t, current, 0.5) == pytest.approx(value + lowered - 5e-6, abs=2e-9)
+
+
+def test_margin_refuses_a_moving_or_short_record():
+    t = np.linspace(0, trim.DWELL, 20001)
+    # 1 uA/us is 20 mV across 100 kohm over 0.2 us
+    with pytest.raises(ValueError):
+        startup.margin(t, 10e-6 - 1.0 * t, 0.5)
+    t = np.linspace(0, 0.1e-6, 1000)
     with pytest.raises(ValueError):
         startup.margin(t, np.ones_like(t), 0.6)
+
+
+def test_held_current_of_a_known_level():
+    t = np.linspace(0, trim.DWELL, 20001)
+    current = 12e-6 + 8e-6 * np.sin(2 * np.pi * 915e6 * t)
+    value, gradient = trim.held_current(t, current, "test")
+    assert value == pytest.approx(12e-6, rel=2e-3)
+    assert abs(gradient) < 1e-3
+    current[-3] = np.nan
+    with pytest.raises(ValueError):
+        trim.held_current(t, current, "test")
+
+
+def test_low_bound_lowers_a_fall_only():
+    assert trim.low_bound(5e-6, -0.02, 3e-6) == pytest.approx(5e-6 - 0.06e-6)
+    assert trim.low_bound(5e-6, 0.02, 3e-6) == 5e-6
 
 
 def test_levels_step_finely_around_the_turn_on():
