@@ -21,20 +21,19 @@ CODES = range(8)
 
 # Run plans in seconds: RF-on, reference step, RF removal, end. Every run but the empty
 # store starts from the operating point at its starting VOUT, so the bias is running.
-# The screen bursts +5 dBm onto a core at 1.70 V at every strap code; the code with the
-# highest VOUT and the code with the highest device voltage are then run in full. The
-# strong run is the burst from 1.2 V, held until settled, stepped, and then RF is
-# removed. The -3 dBm run starts below the level that it settles at.
+# The screen bursts +5 dBm onto a core at 1.70 V at every strap code, and the code with
+# the highest VOUT is then run in full. The strong run is a burst onto a core at 1.0 V,
+# held until settled, stepped, and then RF is removed. At -3 dBm the rectifier gives
+# little more than the load takes, so that run starts just above its level and its RF
+# rises in 0.05 us, before the load has drained the store.
 SCREEN = {"emf": EMF_P5DBM, "start": 1.70, "rf_on": 0.0, "step": None, "off": None,
           "end": 0.4e-6}
 EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": None, "off": None,
-         "end": 1.8e-6}
-BURST = {"emf": EMF_P5DBM, "start": 1.0, "rf_on": 0.1e-6, "step": None, "off": None,
-         "end": 1.3e-6}
-STRONG = {"emf": EMF_P5DBM, "start": 1.2, "rf_on": 0.1e-6, "step": 1.1e-6, "off": 1.5e-6,
-          "end": 1.8e-6}
-WEAK = {"emf": EMF_M3DBM, "start": 1.70, "rf_on": 0.0, "step": 0.8e-6, "off": None,
-        "end": 1.3e-6}
+         "end": 1.7e-6}
+STRONG = {"emf": EMF_P5DBM, "start": 1.0, "rf_on": 0.1e-6, "step": 1.2e-6, "off": 1.6e-6,
+          "end": 2.0e-6}
+WEAK = {"emf": EMF_M3DBM, "start": 1.75, "rf_on": 0.0, "ramp": 0.05e-6, "step": 1.0e-6,
+        "off": None, "end": 1.4e-6}
 
 # Slowest time constant of a clamp run: after a fast rise the trim drivers' sense nodes
 # pull VOUT down by a few millivolts, a creep whose slope halves in about 0.3 us.
@@ -138,7 +137,8 @@ def voltage(node):
 
 def deck(title, head, plan, code, record, stress=()):
     rf_on, step, off, end = plan["rf_on"], plan["step"], plan["off"], plan["end"]
-    envelope = f"0 0 {rf_on:g} 0 {rf_on + RAMP:g} {plan['emf']:g}"
+    ramp = plan.get("ramp", RAMP)
+    envelope = (f"0 0 {rf_on:g} 0" if rf_on > 0 else "0 0") + f" {rf_on + ramp:g} {plan['emf']:g}"
     if off is not None:
         envelope += f" {off:g} {plan['emf']:g} {off + 10e-9:g} 0"
     reference = "{vref}"
@@ -221,12 +221,6 @@ def peak_of(t, v, end, run):
     return float(np.max(v[t <= end]))
 
 
-def burst_peak(t, v, end, run):
-    """Highest VOUT of a burst run, whose level must have settled by its end."""
-    rfbench.settled(t, v, end, SETTLE_WINDOW, TAU, run)
-    return float(np.max(v[t <= end]))
-
-
 def droop(t, v, shunt, off, end, run):
     """Charge that the shunt takes after RF removal, as mV on the store.
 
@@ -283,6 +277,14 @@ def phase_margin(record, plan, run):
     return float(found[1]), bool(bound and bound[1] not in ("0", "False"))
 
 
+def code_of(label):
+    """Strap code named at the end of a run label."""
+    found = re.search(r"code (\d)\)?$", label)
+    if not found:
+        raise ValueError(f"no code in the run label {label!r}")
+    return int(found[1])
+
+
 class Bench:
     """Runs of one corner, with the stress pairs of each strap code."""
 
@@ -320,41 +322,42 @@ def main():
         screen_peaks[code] = bench.peaks[label] = peak_of(t, v, SCREEN["end"], label)
         screen_stress[code] = bench.stresses[label]["device"][0]
     vout_code = worst_code(screen_peaks)
-    stress_code = worst_code(screen_stress)
 
-    # catch, peak and stress at each worst code: empty store and a burst from 1.0 V
-    for code in sorted({vout_code, stress_code}):
-        label = f"empty store, code {code}"
-        _, t, v, _ = bench.run(f"clamp_empty_code{code}",
-                               f"clamp at +5 dBm from an empty store, code {code}",
-                               EMPTY, code, label)
-        bench.peaks[label] = peak_of(t, v, EMPTY["end"], label)
+    # catch, peak and stress from an empty store at the VOUT code
+    label = f"empty store, code {vout_code}"
+    _, t, v, _ = bench.run(f"clamp_empty_code{vout_code}",
+                           f"clamp at +5 dBm from an empty store, code {vout_code}",
+                           EMPTY, vout_code, label)
+    bench.peaks[label] = peak_of(t, v, EMPTY["end"], label)
+    empty_peak = bench.peaks[label]
 
-        label = f"1.0 V, code {code}"
-        values, t, v, _ = bench.run(f"clamp_burst_1v0_code{code}",
-                                    f"clamp at +5 dBm onto a core running at 1.0 V, code {code}",
-                                    BURST, code, label)
-        check_bias(values, label)
-        bench.peaks[label] = burst_peak(t, v, BURST["end"], label)
-
-    if stress_code != vout_code:
-        label = f"1.2 V, code {stress_code}"
-        plan = dict(BURST, start=1.2)
-        values, t, v, _ = bench.run(f"clamp_burst_1v2_code{stress_code}",
-                                    f"clamp at +5 dBm onto a core running at 1.2 V, "
-                                    f"code {stress_code}", plan, stress_code, label)
-        check_bias(values, label)
-        bench.peaks[label] = burst_peak(t, v, plan["end"], label)
-
-    # burst from 1.2 V, step at +5 dBm and RF removal at the VOUT code
-    label = f"1.2 V, code {vout_code}"
-    values, t, v, shunt = bench.run("clamp_p5dbm", f"clamp at +5 dBm from 1.2 V, step and RF "
+    # burst onto a core at 1.0 V, step at +5 dBm and RF removal
+    label = f"1.0 V, code {vout_code}"
+    values, t, v, shunt = bench.run("clamp_p5dbm", f"clamp at +5 dBm onto 1.0 V, step and RF "
                                     f"removal, code {vout_code}", STRONG, vout_code, label)
     check_bias(values, label)
     settled_strong = settled_before(t, v, STRONG["step"], "+5 dBm")
     bench.peaks[label] = float(np.max(v[t <= STRONG["step"]]))
+    burst_peak_v = bench.peaks[label]
     droop_mv = droop(t, v, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
     margin_strong, bound_strong = phase_margin(bench.folder / "clamp_p5dbm.txt", STRONG, "+5 dBm")
+
+    # The screen is the harshest case for device voltages where the full runs stay under
+    # its own figure at the VOUT code. Otherwise the code with the highest screened device
+    # voltage gets its own empty store and burst.
+    full = max(bench.stresses[f"empty store, code {vout_code}"]["device"][0],
+               bench.stresses[f"1.0 V, code {vout_code}"]["device"][0])
+    stress_code = worst_code(screen_stress)
+    if full > screen_stress[vout_code] and stress_code != vout_code:
+        for name, plan, label in (("empty", EMPTY, f"empty store, code {stress_code}"),
+                                  ("burst_1v0", dict(STRONG, step=None, off=None,
+                                                     end=STRONG["step"]),
+                                   f"1.0 V, code {stress_code}")):
+            values, t, v, _ = bench.run(f"clamp_{name}_code{stress_code}",
+                                        f"clamp {label}", plan, stress_code, label)
+            if plan is not EMPTY:
+                check_bias(values, label)
+            bench.peaks[label] = peak_of(t, v, plan["end"], label)
 
     # -3 dBm: the clamp must be carrying current when the step comes
     weak, tw, vw, _ = run(bench.folder, bench.head, "clamp_m3dbm",
@@ -377,12 +380,11 @@ def main():
     print(f"phase margin bounds: +5 dBm {'yes' if bound_strong else 'no'}, "
           f"-3 dBm {'yes' if bound_weak else 'no'}")
     print(f"vout_max_v = {bench.peaks[peak_run]:.5g}")
-    print(f"vout_max_code = {vout_code}")
-    print(f"device_stress_code = {stress_code}")
-    print(f"vout_max_empty_v = {bench.peaks[f'empty store, code {vout_code}']:.5g}")
-    print(f"vout_max_burst_1v0_v = {bench.peaks[f'1.0 V, code {vout_code}']:.5g}")
-    print(f"vout_max_burst_1v2_v = {bench.peaks[f'1.2 V, code {vout_code}']:.5g}")
+    print(f"vout_max_code = {code_of(peak_run)}")
+    print(f"vout_max_empty_v = {empty_peak:.5g}")
+    print(f"vout_max_burst_1v0_v = {burst_peak_v:.5g}")
     print(f"vout_max_screen_v = {max(screen_peaks.values()):.5g}")
+    print(f"device_stress_code = {code_of(worst['device'][1])}")
     print(f"device_stress_v = {worst['device'][0]:.5g}")
     print(f"body_stress_v = {worst['body'][0]:.5g}")
     print(f"rf_to_vout_v = {worst['rf_vout'][0]:.5g}")

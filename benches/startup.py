@@ -29,7 +29,7 @@ def level_name(level):
     return f"margin_{round(level * 1000):04d}"
 
 
-def margin_deck(head, code, level, record):
+def margin_deck(head, code, level, record, dwell=trim.DWELL):
     return head + f"""
 {trim.rf_source(ramp=f"{trim.RAMP:g}")}
 xdut rf vout 0 vref trim0 trim1 trim2 pgood sacharvest
@@ -45,17 +45,13 @@ bref vref_bench 0 v = min(v(vout), {{vref}})
 rref vref_bench vref 10k
 
 .ic v(vout)={level:.4f} {trim.hold_nodes(level)}
-""" + trim.transient(trim.DWELL, "i(vforce)", record)
+""" + trim.transient(dwell, "i(vforce)", record)
 
 
-def margin(t, current, level, run="margin", end=trim.DWELL, window=trim.WINDOW, load=LOAD_OHM):
-    """Current beyond the load at a forced level, less what its fall can still take.
-
-    The current must have settled against the fast time constants of the run, and the
-    slow drift of the trim gates is taken off as its slope over trim.DRIFT_TAU, so that
-    a short run errs low.
-    """
-    value, gradient = trim.held_current(t, current, run, end, window)
+def margin(held, level, load=LOAD_OHM):
+    """Current beyond the load at a forced level from (current, slope), less what its
+    fall can still take over trim.DRIFT_TAU, so that a short run errs low."""
+    value, gradient = held
     return trim.low_bound(value, gradient) - level / load
 
 
@@ -95,10 +91,14 @@ def main():
     found = {}
     for level in LEVELS:
         name = level_name(level)
-        rfbench.simulate(folder, name, margin_deck(head, code, level, f"{name}.txt"))
-        t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+
+        def run(dwell):
+            rfbench.simulate(folder, name, margin_deck(head, code, level, f"{name}.txt", dwell))
+            t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+            return t, columns["i"]
+
         try:
-            found[level] = margin(t, columns["i"], level, name)
+            found[level] = margin(trim.settled_run(run, name), level)
         except ValueError as error:
             sys.exit(f"startup, {name}: {error}")
         print(f"{name}_ua = {found[level] * 1e6:.4f}")

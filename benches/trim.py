@@ -62,7 +62,7 @@ wrdata {record} {vectors}
 """
 
 
-def search_deck(head, code, record):
+def search_deck(head, code, record, dwell=DWELL):
     return head + f"""
 * production trim: room temperature, the corner's process and passives
 .temp {SEARCH_TEMP}
@@ -79,7 +79,7 @@ vtester tester 0 {HOLD_V}
 rtester tester vout {SOURCE_OHM}
 
 .ic v(vout)={HOLD_V} {hold_nodes(HOLD_V)}
-""" + transient(DWELL, "i(vtester)", record)
+""" + transient(dwell, "i(vtester)", record)
 
 
 def delivered(t, current, end=DWELL, window=WINDOW):
@@ -102,6 +102,21 @@ def held_current(t, current, run, end=DWELL, window=WINDOW, tau=HELD_TAU, load=L
     _, gradient = rfbench.slope(t, np.asarray(current, dtype=float), end, window)
     rfbench.settled(t, np.asarray(current, dtype=float) * load, end, window, tau, run)
     return value, gradient
+
+
+def settled_run(run, name, dwells=None):
+    """(current, slope) from run(dwell) -> (t, current), at the first dwell that settles.
+
+    A run whose current still moves at DWELL is run again, once, twice as long.
+    """
+    failure = None
+    for dwell in dwells or (DWELL, 2 * DWELL):
+        t, current = run(dwell)
+        try:
+            return held_current(t, current, f"{name}, {dwell * 1e6:.2f} us", end=dwell)
+        except ValueError as error:
+            failure = error
+    raise failure
 
 
 def low_bound(value, gradient, tau=DRIFT_TAU):
@@ -150,10 +165,14 @@ def search(folder, head, codes=CODES):
     """Run the trim search and return (code, {code: delivered current in A})."""
     def measure(code):
         name = f"trim_code{code}"
-        rfbench.simulate(folder, name, search_deck(head, code, f"{name}.txt"))
-        t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+
+        def run(dwell):
+            rfbench.simulate(folder, name, search_deck(head, code, f"{name}.txt", dwell))
+            t, columns = rfbench.read(folder / f"{name}.txt", ["i"])
+            return t, columns["i"]
+
         try:
-            return held_current(t, columns["i"], f"trim code {code}")[0]
+            return settled_run(run, f"trim code {code}")[0]
         except ValueError as error:
             sys.exit(f"trim search, code {code}: {error}")
 

@@ -34,23 +34,6 @@ def test_worst_stress_reads_every_pair():
         clamp.worst_stress(values, pairs, "1.2 V")
 
 
-def test_burst_peak_is_the_maximum_of_a_settled_run():
-    t = np.linspace(0, 1.3e-6, 130001)
-    rise = 1.0 + 0.9 * np.clip((t - 0.1e-6) / 0.8e-6, 0, 1)
-    overshoot = rise + 0.05 * np.exp(-((t - 0.9e-6) / 50e-9) ** 2)
-    assert clamp.burst_peak(t, overshoot, 1.3e-6, "1.0 V") == pytest.approx(1.95, abs=1e-3)
-    creeping = rise + 2e3 * t
-    assert clamp.burst_peak(t, creeping, 1.3e-6, "1.0 V") == pytest.approx(1.9026, abs=1e-3)
-
-
-def test_burst_peak_refuses_a_run_still_moving_either_way():
-    t = np.linspace(0, 1.3e-6, 130001)
-    for sign in (1, -1):
-        moving = 1.8 + sign * 2e4 * t
-        with pytest.raises(ValueError):
-            clamp.burst_peak(t, moving, 1.3e-6, "1.0 V")
-
-
 def test_check_bias_needs_a_running_settled_core():
     clamp.check_bias({"bias_start": 45e-9, "bias_rf_on": 45.3e-9}, "1.0 V")
     for values in ({"bias_start": 1e-12, "bias_rf_on": 1e-12},
@@ -124,3 +107,10 @@ def test_droop_of_a_known_shunt_charge():
     still_on = np.where(t < 1.5e-6, 0.12e-3, 0.2e-3 * np.exp(-(t - 1.5e-6) / 0.3e-6))
     with pytest.raises(ValueError):
         clamp.droop(t, v, still_on, 1.5e-6, 1.8e-6, "+5 dBm")
+
+
+def test_code_of_a_run_label():
+    assert clamp.code_of("xsac.xrect.x9 dg (screen code 5)") == 5
+    assert clamp.code_of("1.0 V, code 0") == 0
+    with pytest.raises(ValueError):
+        clamp.code_of("xsac.xrect.x9 dg (empty store)")

@@ -110,32 +110,44 @@ def test_trip_time_refuses_a_ragged_record():
 
 
 def test_margin_of_one_level():
-    t = np.linspace(0, trim.DWELL, 20001)
-    # 14 uA with a 915 MHz ripple, then 4 uA over the last 0.12 us
-    current = np.where(t <= trim.DWELL - 0.12e-6, 14e-6, 4e-6) + 6e-6 * np.sin(2 * np.pi * 915e6 * t)
-    assert startup.margin(t, current, 0.6) == pytest.approx(4e-6 - 6e-6, rel=1e-2)
-    assert startup.margin(t, current, 0.2) == pytest.approx(4e-6 - 2e-6, rel=2e-2)
-    assert startup.margin(t, -current, 0.2) == pytest.approx(-4e-6 - 2e-6, rel=1e-2)
+    assert startup.margin((4e-6, 0.0), 0.6) == pytest.approx(4e-6 - 6e-6)
+    assert startup.margin((4e-6, 0.0), 0.2) == pytest.approx(4e-6 - 2e-6)
+    assert startup.margin((-4e-6, 0.0), 0.2) == pytest.approx(-4e-6 - 2e-6)
 
 
 def test_margin_takes_off_a_slow_fall_only():
-    t = np.linspace(0, trim.DWELL, 20001)
-    # 0.05 uA/us either way: settled against HELD_TAU, a fall lowered over DRIFT_TAU
-    for sign in (-1, 1):
-        current = 10e-6 + sign * 0.05 * t + 3e-6 * np.sin(2 * np.pi * 915e6 * t)
-        value = 10e-6 + sign * 0.05 * (trim.DWELL - trim.WINDOW / 2)
-        lowered = min(sign, 0) * 0.05 * trim.DRIFT_TAU
-        assert startup.margin(t, current, 0.5) == pytest.approx(value + lowered - 5e-6, abs=2e-9)
+    # 0.05 uA/us: a fall loses 0.15 uA over DRIFT_TAU, a rise gains nothing
+    assert startup.margin((10e-6, -0.05), 0.5) == pytest.approx(10e-6 - 0.05 * trim.DRIFT_TAU - 5e-6)
+    assert startup.margin((10e-6, 0.05), 0.5) == pytest.approx(10e-6 - 5e-6)
 
 
-def test_margin_refuses_a_moving_or_short_record():
-    t = np.linspace(0, trim.DWELL, 20001)
-    # 1 uA/us is 20 mV across 100 kohm over 0.2 us
+def held_record(dwell, slope):
+    t = np.linspace(0, dwell, 30001)
+    return t, 10e-6 + slope * t + 3e-6 * np.sin(2 * np.pi * 915e6 * t)
+
+
+def test_settled_run_reruns_a_moving_level_once():
+    dwells = []
+
+    def settling(dwell):
+        dwells.append(dwell)
+        # 1 uA/us is 20 mV across 100 kohm over 0.2 us; 0.01 uA/us passes
+        return held_record(dwell, -1.0 if dwell == trim.DWELL else -0.01)
+
+    value, gradient = trim.settled_run(settling, "level")
+    assert dwells == [trim.DWELL, 2 * trim.DWELL]
+    assert gradient == pytest.approx(-0.01, rel=0.05)
+    assert value == pytest.approx(10e-6, rel=1e-3)
+
+    dwells.clear()
     with pytest.raises(ValueError):
-        startup.margin(t, 10e-6 - 1.0 * t, 0.5)
-    t = np.linspace(0, 0.1e-6, 1000)
+        trim.settled_run(lambda dwell: dwells.append(dwell) or held_record(dwell, 1.0), "level")
+    assert dwells == [trim.DWELL, 2 * trim.DWELL]
+
+
+def test_settled_run_refuses_a_short_record():
     with pytest.raises(ValueError):
-        startup.margin(t, np.ones_like(t), 0.6)
+        trim.settled_run(lambda dwell: held_record(dwell / 4, 0.0), "level")
 
 
 def test_held_current_of_a_known_level():
