@@ -12,7 +12,11 @@ LOAD_OHM = 100e3
 # from its own operating point with VOUT held. The curve is smooth below 0.6 V and above
 # 0.8 V, and bends where the drivers turn on (0.60 to 0.72 V over the corners) and where
 # the all-off bank gives out (0.71 to 0.82 V).
-LEVELS = [0.1, 0.5, 0.6, 0.65, 0.7, 0.725, 0.75, 0.8, 1.0]
+LEVELS = [0.1, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0]
+
+# Away from 1.0 V and 27 C the delivered current still falls by 0.1 uA/us or more at
+# 0.35 us, so a level runs 0.7 us, and 1.4 us if it has not settled by then.
+LEVEL_DWELLS = (0.7e-6, 1.4e-6)
 
 # start level and run length; from 0.3 V the bias and PGOOD switch on near 1.5 us and
 # VOUT then falls back onto its level
@@ -98,7 +102,7 @@ def main():
             return t, columns["i"]
 
         try:
-            found[level] = margin(trim.settled_run(run, name), level)
+            found[level] = margin(trim.settled_run(run, name, LEVEL_DWELLS), level)
         except ValueError as error:
             sys.exit(f"startup, {name}: {error}")
         print(f"{name}_ua = {found[level] * 1e6:.4f}")
