@@ -1,14 +1,15 @@
-"""Clamp testbench: +5 dBm into an empty store and onto a running core, and vref steps at +5 and -3 dBm."""
+"""Clamp testbench: +5 dBm onto a running core at every strap code, then at the worst code into an empty store and onto 1.0 V, and vref steps at +5 and -3 dBm."""
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import rfbench
+from sacharvest import phase
+from sacharvest.errors import InputError
 
 PERIOD = rfbench.PERIOD
 EMF_P5DBM = rfbench.emf_peak(5)
@@ -263,18 +264,14 @@ def worst_code(values):
     return max(sorted(values), key=lambda code: values[code])
 
 
-def phase_margin(record, plan, run):
+def phase_margin(t, v, plan, run):
+    """(phase margin in degrees, whether it is only the bound) from the step in plan."""
     window = (plan["off"] if plan["off"] is not None else plan["end"]) - plan["step"]
-    done = subprocess.run([sys.executable, "-m", "sacharvest.phase", str(record),
-                           "--t-step", f"{plan['step']:g}", "--f0", f"{rfbench.F0:g}",
-                           "--window", f"{window:g}"], capture_output=True, text=True,
-                          cwd=rfbench.ROOT)
-    found = re.search(r"(?m)^phase_margin_deg\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or not found:
-        raise ValueError(f"the phase estimator found no margin at {run}: "
-                         f"{(done.stdout + done.stderr).strip()[:300]}")
-    bound = re.search(r"(?m)^phase_margin_bound\s*=\s*(\S+)", done.stdout)
-    return float(found[1]), bool(bound and bound[1] not in ("0", "False"))
+    try:
+        found = phase.measure(t, v, plan["step"], rfbench.F0, window=window)
+    except InputError as error:
+        raise ValueError(f"the phase estimator found no margin at {run}: {error}") from None
+    return found["phase_margin_deg"], bool(found["phase_margin_bound"])
 
 
 def code_of(label):
@@ -340,7 +337,7 @@ def main():
     bench.peaks[label] = float(np.max(v[t <= STRONG["step"]]))
     burst_peak_v = bench.peaks[label]
     droop_mv = droop(t, v, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
-    margin_strong, bound_strong = phase_margin(bench.folder / "clamp_p5dbm.txt", STRONG, "+5 dBm")
+    margin_strong, bound_strong = phase_margin(t, v, STRONG, "+5 dBm")
 
     # The screen is the harshest case for device voltages where the full runs stay under
     # its own figure at the VOUT code. Otherwise the code with the highest screened device
@@ -366,7 +363,7 @@ def main():
     shunt_weak = rfbench.need(weak, "shunt_late", "-3 dBm")
     if shunt_weak <= 0:
         raise ValueError("the clamp carries no current at -3 dBm, so the step does not test its loop")
-    margin_weak, bound_weak = phase_margin(bench.folder / "clamp_m3dbm.txt", WEAK, "-3 dBm")
+    margin_weak, bound_weak = phase_margin(tw, vw, WEAK, "-3 dBm")
 
     worst = worst_of(bench.stresses)
     peak_run = max(bench.peaks, key=bench.peaks.get)
