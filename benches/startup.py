@@ -9,10 +9,10 @@ import trim
 LOAD_OHM = 100e3
 
 # A cold start into a 100 nF store is slow against the trim drivers, so each level runs
-# from its own operating point with VOUT held. The curve is smooth below 0.6 V and above
-# 0.8 V, and bends where the drivers turn on (0.60 to 0.72 V over the corners) and where
-# the all-off bank gives out (0.71 to 0.82 V).
-LEVELS = [0.1, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0]
+# from its own operating point with VOUT held. The curve is nearly straight below 0.6 V
+# and above 0.8 V, and dips where the drivers turn on (0.60 to 0.72 V over the corners),
+# which at ss_cold comes within 0.3 uA of the figure at 1.0 V.
+LEVELS = [0.1, 0.6, 0.65, 0.675, 0.7, 0.725, 0.75, 0.8, 1.0]
 
 # Away from 1.0 V and 27 C the delivered current still falls by 0.1 uA/us or more at
 # 0.35 us, so a level runs 0.7 us, and 1.4 us if it has not settled by then.

@@ -114,3 +114,18 @@ def test_code_of_a_run_label():
     assert clamp.code_of("1.0 V, code 0") == 0
     with pytest.raises(ValueError):
         clamp.code_of("xsac.xrect.x9 dg (empty store)")
+
+
+def test_phase_margin_of_a_known_step():
+    from sacharvest import phase
+    plan = dict(clamp.STRONG)
+    t = np.linspace(0, plan["end"], 200001)
+    after = np.clip(t - plan["step"], 0, None)
+    response = phase.step_response(after, 0.42, 2 * np.pi * 20e6)
+    v = 1.79 - 0.01 * np.where(t > plan["step"], response, 0.0)
+    v += 3e-3 * np.sin(2 * np.pi * 915e6 * t)
+    margin, bound = clamp.phase_margin(t, v, plan, "+5 dBm")
+    assert margin == pytest.approx(phase.phase_margin(0.42), abs=2)
+    assert not bound
+    with pytest.raises(ValueError):
+        clamp.phase_margin(t, np.full_like(t, 1.79), plan, "+5 dBm")
