@@ -177,3 +177,9 @@ def test_worst_in_both_orders():
     assert startup.worst({1.0: 2.0, 0.7: -1.0, 0.1: 3.0}) == (0.7, -1.0)
     with pytest.raises(ValueError):
         startup.worst({})
+
+
+def test_levels_near_the_turn_on_dwell_longer():
+    assert startup.dwells(0.6) == startup.dwells(0.75) == startup.TURN_ON_DWELLS
+    assert startup.dwells(0.1) == startup.dwells(0.8) == startup.DWELLS
+    assert startup.TURN_ON_DWELLS[0] > startup.DWELLS[0]
