@@ -28,7 +28,7 @@ CODES = range(8)
 # little more than the load takes, so that run starts just above its level and its RF
 # rises in 0.05 us, before the load has drained the store.
 SCREEN = {"emf": EMF_P5DBM, "start": 1.70, "rf_on": 0.0, "step": None, "off": None,
-          "end": 0.4e-6}
+          "end": 0.5e-6}
 EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": None, "off": None,
          "end": 1.7e-6}
 STRONG = {"emf": EMF_P5DBM, "start": 1.0, "rf_on": 0.1e-6, "step": 1.2e-6, "off": 1.6e-6,

@@ -1,0 +1,146 @@
+## RF bench runs: integration, settling and the worst strap code
+
+The clamp, whole and startup benches and the production trim search now integrate every RF
+run with the trapezoidal rule at a 30 ps step (the deck lines come from `rfbench.transient`).
+Before, the whole and startup benches and the trim search ran gear at 50 ps, and the clamp
+bench ran the trapezoidal rule at a 34 ps step (a 32nd of the RF period). Every figure below
+is from `signoff sim signoff/sacharvest.toml BENCH --corner CORNER` of this branch, with the
+rectifier and trim bank extracted (capacitance only) and the other blocks schematic, one
+ngspice thread a run.
+
+### Settled readings
+
+A reading is refused, and the bench fails, when the slope of its RF-period means times the
+slowest time constant of its run exceeds 2 mV (`rfbench.settled`). A current is held to the
+same 2 mV across the 100 kohm load.
+
+| Reading | Window | Time constant | Where the time constant comes from |
+|---|---|---|---|
+| clamp: VOUT before each reference step | 0.1 us | 0.5 us | after a fast rise the trim drivers' sense nodes pull VOUT down by a few millivolts, a creep whose slope halves in about 0.3 us (empty store, tt) |
+| clamp: shunt current after RF removal | 0.1 us | 0.5 us | the same |
+| clamp: highest VOUT of a run | 0.1 us | 0.5 us | one-sided: VOUT must not still rise at the end of the run, while a falling end is allowed |
+| trim search and start-up levels: current with VOUT held | 0.1 us | 0.2 us | the RF envelope (0.05 us) and the hold nodes |
+| low start: VOUT from 0.3 V and from 1.0 V | 0.1 us | 0.4 us | the hold capacitance against the load and the rectifier, 0.36 us at tt |
+
+With VOUT held, the delivered current keeps drifting down after the fast part has settled,
+by 0.05 to 0.2 uA/us at 0.4 us and still 0.05 uA/us at 1.4 us near the drivers' turn-on at
+ss_cold (0.65 and 0.7 V, code 3). This is the slow settling of the trim gates and drivers,
+with a time constant of a microsecond or more, and no run of a few microseconds reaches it
+with 2 mV to spare. So the held readings are checked against the fast time constant above,
+and the start-up margin takes off what a falling current can still lose over 3 us (its
+slope times 3 us, 0.1 to 0.3 uA). A run cut short then errs low. A level or code that has
+not settled at its first dwell is run again, once, twice as long.
+
+### Worst strap code in the clamp bench
+
+A part runs at whatever code it is strapped to, so the clamp bench first bursts +5 dBm onto
+a core running at 1.70 V at each of the eight codes (0.4 us each). The code with the
+highest VOUT in that screen then gets the full bench: +5 dBm into an empty store (catch,
+peak and device voltages from RF-on), a burst onto a core at 1.0 V that is held until
+settled, stepped by 10 mV for the phase margin and then loses its RF, and the -3 dBm step.
+The screen's own peaks and device voltages count in the figures, so `vout_max_v` and
+`device_stress_v` are the worst over every run at every code. The bench prints the code of
+each (`vout_max_code`, `device_stress_code`). Where the full runs at the VOUT code give a
+higher device voltage than that code's screen, the code with the highest screened device
+voltage also gets an empty store and a 1.0 V burst. This did not happen at any corner.
+
+The delivered current at +5 dBm falls with the bank's capacitance, so code 0 gave the
+highest VOUT at every corner, by 0.4 to 0.6 mV a code in the screen.
+
+The burst onto a core at 1.70 V is the harshest case for device voltages that the bench has
+seen. With the store at 1.70 V and no RF for a while, the top pump node follows VOUT through
+the output diode (1.69 V at ss_cold) while the third hold node has leaked down to 0.07 V, so
+the top nfet diode (xrect.x9, pump4 to hold3) already holds 1.62 V before RF arrives, and the
+first RF cycles add the swing. That reaches 1.888 V at tt and 2.068 V at ss_cold, over the
+1.95 V of device_stress. The empty store and the 1.0 V burst give 1.51 to 1.52 V there. A
+store large enough to hold VOUT while the hold nodes leak (the 100 nF of the cold-start
+case) makes this state real. This is a finding of the rectifier, not of the bank, and the
+row stays failing until the rectifier or its start-up state is mended.
+
+The earlier figure of 2.02 to 2.05 V on the bank's xbank.x50 at codes 0 to 3 was not
+reproduced. x50 is the output pfet of the driver of the largest unit, with its source and
+body on trim2. With trim2 on vss, its drain-source voltage is the unit's gate against vss,
+which stays within 0.31 V (tt, code 0, 3 us at +5 dBm onto 1.78 V). The same gate read against vout
+gives 2.047 V, within 5 mV of the earlier figure, which is what the old pair table did: it
+tied the straps to code 4 whatever the deck's straps were. The pair table now takes the
+straps of the code that the deck runs, and a test holds the two to each other.
+
+### Run plans
+
+| Run | Before | Now |
+|---|---|---|
+| clamp screen | none | +5 dBm onto 1.70 V, 0.4 us, at each of the 8 codes |
+| clamp, empty store | 5.0 us at code 4, with the +5 dBm step at 3.4 us and RF removal at 4.0 us | 1.7 us at the VOUT code, catch and peak only |
+| clamp, bursts | onto 1.0 and 1.2 V, 1.3 us each, code 4 | onto 1.0 V, held to 1.2 us, then the +5 dBm step and RF removal at 1.6 us, 2.0 us |
+| clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.0 us, 1.4 us |
+| phase-margin window | 0.6 us (+5 dBm), 2.0 us (-3 dBm) | 0.4 us each |
+| trim search | 0.45 us a code, 0.2 us RF rise, mean of the last 0.2 us | 0.35 us, 0.05 us rise, last 0.1 us, held check |
+| whole | 10 us | until PGOOD passes the fall tap (0.69 of VOUT), 10 us with no trip |
+| start-up levels | 14 levels of 0.6 us | 10 levels, 0.8 us from 0.6 to 0.75 V and 0.5 us elsewhere, held check |
+| low start | in the startup bench, 4 and 2.5 us | in the whole bench, 3.2 and 2.5 us |
+
+The window of the phase estimator was cut from the records of the unchanged bench at tt:
+over 0.2, 0.3, 0.4 and 0.6 us it gave 74.6, 74.8, 75.0 and 75.2° at +5 dBm, and the 76°
+bound over 0.3 to 2.0 us at -3 dBm.
+
+The low start moved to the whole bench, so that neither bench passes 8 minutes at ss_cold,
+and the low_start row now reads `whole.low_start_mv`. The start-up margin levels stay in the
+startup bench, whose figures the start-up plot reads.
+
+The droop figure changed its meaning. It was the fall of VOUT in the first microsecond after
+RF removal, mostly the 100 kohm load's own 177 mV. It is now the charge that the shunt takes
+after RF removal, over the 100 pF store (`droop_mv`), once the shunt current has settled.
+
+### Figures before and after
+
+Before: the README's clean-clone run (gear for whole and startup, code 4 in the clamp bench),
+and for the clamp bench at tt also a run of the unchanged bench on this branch. After: this
+branch. Codes are the trimmed codes of the whole and startup benches and the worst codes of
+the clamp bench.
+
+FIGURES
+
+The delivered current rises by 2 to 4% with the trapezoidal rule, which moves the trimmed
+code up by one at tt (3 to 4) and ss_cold (2 to 3), as the front-end search of the model
+benches already found. At the higher code the whole run trips earlier, and the start-up
+margin at 1.0 V rises. The clamp figures move beyond the accuracy change as follows.
+vout_p5dbm is now taken at code 0, where the rectifier delivers the most at +5 dBm, and not
+at code 4. device_stress now includes the burst onto 1.70 V (above). The phase margin at
++5 dBm is read over 0.4 us after a burst from 1.0 V at code 0, and not over 0.6 us after an
+empty store at code 4.
+
+### CPU
+
+CPU
+
+The spans depend on the machine's load. While these runs were made, two other sessions ran
+ngspice on the same 8 cores (load 5 to 7), and a run of the unchanged clamp bench at tt took
+423 s where the README's clean-clone run gave 11.0 to 11.4 min. The simulated time is the
+steadier measure, and the trapezoidal rule costs about 1.5 times gear per microsecond.
+
+### Failures met
+
+- The trim search at a 0.25 us dwell was refused at tt (code 3 still falling 0.17 uA/us, 3.5
+  mV). 0.35 us passes at every corner.
+- Start-up levels at 0.35 us were refused at every level at tt (0.1 to 0.2 uA/us), and at 0.7
+  us near the turn-on at ss_cold. The levels near the turn-on now run 0.8 us, the others
+  0.5 us, and a level that still moves runs again twice as long.
+- The low start from 1.0 V at ss_cold was refused at 2.0 us by 0.01 mV, so it runs 2.5 us.
+- The shunt current after RF removal was refused 0.3 us after removal (3.4 mV), and the
+  strong run ends 0.4 us after it.
+- The -3 dBm run from 1.70 V rose only 100 mV/us, since the rectifier gives little more
+  than the load takes there, and was 18 mV short of its level at 1.2 us. A start at 1.75 V
+  with the RF up in 0.05 us settles by 1.0 us.
+- The phase estimator's command line reads one vector, and the clamp records now hold the
+  shunt current too, so the bench calls the estimator in-process.
+- An RF-on at 0 s gave the envelope's PWL two points at 0 s, which ngspice warns about. The
+  envelope now starts at 0 s once.
+
+### Open
+
+- The budget of plan A is not met (see CPU above). The settled checks need the held currents
+  to run 0.35 to 0.8 us where 0.45 to 0.6 us ran unchecked before, and the clamp screen adds
+  3.2 us of simulation at every corner.
+- device_stress fails at ss_cold (2.068 V, top rectifier diode, burst onto 1.70 V).
+- The slow drift of the held currents is bounded and taken off the start-up margin, not
+  settled.
