@@ -11,7 +11,6 @@ import rfbench
 from sacharvest import phase
 from sacharvest.errors import InputError
 
-PERIOD = rfbench.PERIOD
 EMF_P5DBM = rfbench.emf_peak(5)
 EMF_M3DBM = rfbench.emf_peak(-3)
 STORE_F = 100e-12
@@ -213,8 +212,8 @@ def check_bias(values, run):
 def peak_of(t, v, end, run):
     """Highest VOUT of a run, refused while VOUT still rises at its end.
 
-    A level that falls at the end is allowed, since the creep after a fast rise can
-    only lower it; a rising one could still pass the peak found so far.
+    A level that falls at the end is allowed, since the creep after a fast rise can only
+    lower it. A rising one could still pass the peak found so far.
     """
     _, gradient = rfbench.slope(t, v, end, SETTLE_WINDOW)
     if gradient * TAU > rfbench.SETTLED_V:
@@ -223,7 +222,7 @@ def peak_of(t, v, end, run):
     return float(np.max(v[t <= end]))
 
 
-def droop(t, v, shunt, off, end, run):
+def droop(t, shunt, off, end, run):
     """Charge that the shunt takes after RF removal, as mV on the store.
 
     The shunt current must have fallen and settled by the end of the run.
@@ -337,7 +336,7 @@ def main():
     settled_strong = settled_before(t, v, STRONG["step"], "+5 dBm")
     bench.peaks[label] = float(np.max(v[t <= STRONG["step"]]))
     burst_peak_v = bench.peaks[label]
-    droop_mv = droop(t, v, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
+    droop_mv = droop(t, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
     margin_strong, bound_strong = phase_margin(t, v, STRONG, "+5 dBm")
 
     # The screen is the harshest case for device voltages where the full runs stay under

@@ -25,6 +25,7 @@ DWELLS = (0.5e-6, 1.0e-6)
 def dwells(level):
     return TURN_ON_DWELLS if TURN_ON[0] <= level <= TURN_ON[1] else DWELLS
 
+
 def level_name(level):
     return f"margin_{round(level * 1000):04d}"
 
@@ -85,7 +86,6 @@ def main():
     level, value = worst(found)
     print(f"margin_level_v = {level:.3f}")
     print(f"margin_ua = {value * 1e6:.4f}")
-
 
 
 if __name__ == "__main__":

@@ -21,8 +21,8 @@ DWELL = 0.35e-6
 WINDOW = 0.1e-6
 
 # Time constants of a run with VOUT held. The hold nodes and the RF envelope settle
-# within HELD_TAU. The trim gates and drivers then drift for microseconds, at up to
-# 0.06 uA/us (ss_cold, 1.0 V), which DRIFT_TAU bounds.
+# within HELD_TAU. The trim gates and drivers then drift for microseconds, at 0.05 to
+# 0.2 uA/us after 0.4 us, which DRIFT_TAU bounds.
 HELD_TAU = 0.2e-6
 DRIFT_TAU = 3e-6
 

@@ -100,13 +100,12 @@ def test_peak_of_a_run_past_its_peak():
 
 def test_droop_of_a_known_shunt_charge():
     t = np.linspace(0, 1.8e-6, 180001)
-    v = np.full_like(t, 1.79)
     # 0.2 mA for 50 ns after RF removal at 1.5 us: 10 pC, 100 mV on 100 pF
     shunt = np.where(t < 1.5e-6, 0.12e-3, np.where(t < 1.55e-6, 0.2e-3, 0.0))
-    assert clamp.droop(t, v, shunt, 1.5e-6, 1.8e-6, "+5 dBm") == pytest.approx(100, rel=1e-2)
+    assert clamp.droop(t, shunt, 1.5e-6, 1.8e-6, "+5 dBm") == pytest.approx(100, rel=1e-2)
     still_on = np.where(t < 1.5e-6, 0.12e-3, 0.2e-3 * np.exp(-(t - 1.5e-6) / 0.3e-6))
     with pytest.raises(ValueError):
-        clamp.droop(t, v, still_on, 1.5e-6, 1.8e-6, "+5 dBm")
+        clamp.droop(t, still_on, 1.5e-6, 1.8e-6, "+5 dBm")
 
 
 def test_code_of_a_run_label():

@@ -34,7 +34,7 @@ not settled at its first dwell is run again, once, twice as long.
 ### Worst strap code in the clamp bench
 
 A part runs at whatever code it is strapped to, so the clamp bench first bursts +5 dBm onto
-a core running at 1.70 V at each of the eight codes (0.4 us each). The code with the
+a core running at 1.70 V at each of the eight codes (0.5 us each). The code with the
 highest VOUT in that screen then gets the full bench: +5 dBm into an empty store (catch,
 peak and device voltages from RF-on), a burst onto a core at 1.0 V that is held until
 settled, stepped by 10 mV for the phase margin and then loses its RF, and the -3 dBm step.
@@ -69,10 +69,10 @@ straps of the code that the deck runs, and a test holds the two to each other.
 
 | Run | Before | Now |
 |---|---|---|
-| clamp screen | none | +5 dBm onto 1.70 V, 0.4 us, at each of the 8 codes |
+| clamp screen | none | +5 dBm onto 1.70 V, 0.5 us, at each of the 8 codes |
 | clamp, empty store | 5.0 us at code 4, with the +5 dBm step at 3.4 us and RF removal at 4.0 us | 1.7 us at the VOUT code, catch and peak only |
 | clamp, bursts | onto 1.0 and 1.2 V, 1.3 us each, code 4 | onto 1.0 V, held to 1.2 us, then the +5 dBm step and RF removal at 1.6 us, 2.0 us |
-| clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.0 us, 1.4 us |
+| clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.3 us, 1.7 us |
 | phase-margin window | 0.6 us (+5 dBm), 2.0 us (-3 dBm) | 0.4 us each |
 | trim search | 0.45 us a code, 0.2 us RF rise, mean of the last 0.2 us | 0.35 us, 0.05 us rise, last 0.1 us, held check |
 | whole | 10 us | until PGOOD passes the fall tap (0.69 of VOUT), 10 us with no trip |
@@ -98,7 +98,74 @@ and for the clamp bench at tt also a run of the unchanged bench on this branch. 
 branch. Codes are the trimmed codes of the whole and startup benches and the worst codes of
 the clamp bench.
 
-FIGURES
+Clamp bench. Before at tt is a run of the unchanged bench on this branch (code 4); before at
+ss_cold and ff_hot are the README's rows, the only figures recorded there. After is at the
+worst codes, which the bench prints.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| vout_max_v (vout_p5dbm) | 1.798 | 1.8002 | 1.831 | 1.8341 | 1.754 | FF1 |
+| vout_max_code | 4 | 0 | 4 | 0 | 4 | FF2 |
+| vout_max_empty_v | 1.798 | 1.8002 | | 1.8341 | | FF3 |
+| vout_max_burst_1v0_v | 1.7904 | 1.7919 | | 1.8203 | | FF4 |
+| vout_max_burst_1v2_v | 1.7904 | not run | | not run | | not run |
+| vout_max_screen_v | | 1.7918 | | 1.8199 | | FF5 |
+| device_stress_v (device_stress) | 1.8079 | 1.8884 | 1.842 | 2.0677 | 1.762 | FF6 |
+| device_stress_code | 4 | 5 | 4 | 3 | 4 | FF7 |
+| body_stress_v | 2.5744 | 2.5838 | | 2.7121 | | FF8 |
+| rf_to_vout_v | 2.968 | 2.9802 | | 3.0567 | | FF9 |
+| vout_settled_p5dbm_v | 1.7893 | 1.7911 | | 1.8184 | | FF10 |
+| vout_settled_m3dbm_v | 1.7473 | 1.7445 | | 1.7837 | | FF11 |
+| phase_margin_p5dbm_deg | 75.2 | 74.19 | | 67.81 | | FF12 |
+| phase_margin_m3dbm_deg | 76 (bound) | 76 (bound) | | 76 (bound) | | FF13 |
+| phase_margin_deg (clamp_phase_margin) | 75.2 | 74.19 | 70.2 | 67.81 | 76 (bound) | FF14 |
+| i_shunt_max_ma | 0.23468 | 0.24856 | | 0.24885 | | FF15 |
+| i_shunt_m3dbm_ua | 4.7243 | 3.6104 | | 7.1264 | | FF16 |
+| droop_mv | 308.3 | 27.14 | | 26.74 | | FF17 |
+
+Screened at every code (VOUT peak and largest device voltage in the burst onto 1.70 V, V):
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+SCREENROWS
+
+Whole and startup benches (codes are the trimmed codes):
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| trim_code | 3 | 4 | 2 | 3 | 5 | 6 |
+| trim current at that code (uA) | | 15.373 | | 14.272 | | 16.396 |
+| pg_trip_us (whole_typical, whole_corners) | 2.60 | 2.227 | 3.61 | 2.975 | 2.17 | 1.899 |
+| vout_end_v (now VOUT at the trip) | | 0.9727 | | 0.9757 | | 0.9734 |
+| margin_ua (cold_start_margin) | 4.41 | 5.914 | 2.91 | 4.406 | 5.56 | 7.099 |
+| margin_level_v | 1.0 | 1.000 | 1.0 | 1.000 | 1.0 | 1.000 |
+| vout_from_030_v | | 1.3388 | | 1.2923 | | 1.2983 |
+| vout_from_100_v | | 1.3388 | | 1.2920 | | 1.2984 |
+| low_start_mv (low_start) | 0.35 | 0.07 | 0.60 | 0.23 | 0.01 | 0.06 |
+
+Start-up margin at each level after the change (uA beyond the load and the IP, less the
+drift bound):
+
+| VOUT (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.1 | 18.020 | 16.538 | 20.505 |
+| 0.6 | 7.549 | 6.549 | 9.255 |
+| 0.625 | 7.032 | 6.053 | 10.613 |
+| 0.65 | 6.496 | 5.557 | 10.658 |
+| 0.675 | 5.963 | 5.054 | 10.573 |
+| 0.7 | 8.306 | 4.536 | 10.399 |
+| 0.725 | 8.332 | 5.310 | 10.172 |
+| 0.75 | 8.210 | 5.760 | 9.901 |
+| 0.8 | 8.422 | 6.499 | 9.884 |
+| 1.0 | 5.914 | 4.406 | 7.099 |
+
+The dip where the drivers turn on sits at 0.675 V at tt and 0.7 V at ss_cold, 0.05 and 0.13
+uA above the figure at 1.0 V, so the finer levels there matter. At ff_hot it lies at or below
+0.6 V, about 2 uA above the figure at 1.0 V, and levels below 0.6 V were not run.
+
+The trim search's currents are the same in the whole and startup benches, as they must be.
+An earlier startup run at tt, which read the 1.0 V level after 0.35 us, gave 5.511 uA there:
+the shorter run saw a steeper fall and took more off.
 
 The delivered current rises by 2 to 4% with the trapezoidal rule, which moves the trimmed
 code up by one at tt (3 to 4) and ss_cold (2 to 3), as the front-end search of the model
@@ -111,17 +178,29 @@ empty store at code 4.
 
 ### CPU
 
-CPU
+User seconds of `signoff sim` with its ngspice runs, one thread a run, and the simulated
+time of all runs of a corner:
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) | Simulated before (us) | Simulated after (us) |
+|---|---|---|---|---|---|
+| clamp | 417 | 424 | FFC | 12.1 at every corner | 9.4 at every corner |
+| whole | 366 | 522 | 442 | 11.35, 12.25, 12.25 | 8.98, 10.08, 9.35 |
+| startup | 380 | 355 | 405 | 16.25, 17.15, 17.15 | 8.15, 8.5, 8.85 |
+| whole and startup | 746 | 877 | 847 | 27.6, 29.4, 29.4 | 17.1, 18.6, 18.2 |
 
 The spans depend on the machine's load. While these runs were made, two other sessions ran
-ngspice on the same 8 cores (load 5 to 7), and a run of the unchanged clamp bench at tt took
+ngspice on the same 8 cores (load 5 to 7), and one run of the unchanged clamp bench at tt took
 423 s where the README's clean-clone run gave 11.0 to 11.4 min. The simulated time is the
-steadier measure, and the trapezoidal rule costs about 1.5 times gear per microsecond.
+steadier measure. Before, whole and startup integrated gear at 50 ps, and the trapezoidal rule
+at 30 ps costs about 1.5 times as much a microsecond. So whole and startup together cost about
+as much as before, and the clamp bench about 0.85 of its earlier cost. Neither meets its
+budget of 6 CPU minutes a corner, and the whole bench passes 8 minutes at ss_cold in these
+loaded runs.
 
 ### Failures met
 
 - The trim search at a 0.25 us dwell was refused at tt (code 3 still falling 0.17 uA/us, 3.5
-  mV). 0.35 us passes at every corner.
+  mV). 0.35 us passed at every corner.
 - Start-up levels at 0.35 us were refused at every level at tt (0.1 to 0.2 uA/us), and at 0.7
   us near the turn-on at ss_cold. The levels near the turn-on now run 0.8 us, the others
   0.5 us, and a level that still moves runs again twice as long.
@@ -129,8 +208,11 @@ steadier measure, and the trapezoidal rule costs about 1.5 times gear per micros
 - The shunt current after RF removal was refused 0.3 us after removal (3.4 mV), and the
   strong run ends 0.4 us after it.
 - The -3 dBm run from 1.70 V rose only 100 mV/us, since the rectifier gives little more
-  than the load takes there, and was 18 mV short of its level at 1.2 us. A start at 1.75 V
-  with the RF up in 0.05 us settles by 1.0 us.
+  than the load takes there, and was 18 mV short of its level at 1.2 us. From 1.75 V with
+  the RF up in 0.05 us it settled by 1.0 us at tt, but at ff_hot, whose level lies below
+  1.75 V, it still fell 6 mV/us there (3.0 mV). The step is now at 1.3 us.
+- The screen was refused at ff_hot after 0.4 us (code 7 still rising 4 mV/us, 2.01 mV) and
+  now runs 0.5 us.
 - The phase estimator's command line reads one vector, and the clamp records now hold the
   shunt current too, so the bench calls the estimator in-process.
 - An RF-on at 0 s gave the envelope's PWL two points at 0 s, which ngspice warns about. The
@@ -140,7 +222,11 @@ steadier measure, and the trapezoidal rule costs about 1.5 times gear per micros
 
 - The budget of plan A is not met (see CPU above). The settled checks need the held currents
   to run 0.35 to 0.8 us where 0.45 to 0.6 us ran unchecked before, and the clamp screen adds
-  3.2 us of simulation at every corner.
-- device_stress fails at ss_cold (2.068 V, top rectifier diode, burst onto 1.70 V).
+  4.0 us of simulation at every corner.
+- device_stress fails at ss_cold (2.068 V, the top rectifier diode in the burst onto 1.70 V).
 - The slow drift of the held currents is bounded and taken off the start-up margin, not
   settled.
+- At ff_hot the start-up dip lies at or below 0.6 V, the lowest level near the turn-on.
+- The low start now prints in the whole bench, and the README and datasheet texts that
+  place it in the startup bench, and the README's run plans and CPU figures, still describe
+  the earlier benches. `make whole` prints VOUT at the end of the run, which is now the trip.
