@@ -27,6 +27,7 @@ CODES = range(8)
 # little more than the load takes, and the shunt carries only microamps, so VOUT creeps
 # onto its level from either side. That run starts at 1.75 V, between its levels at
 # ss_cold and ff_hot, and its RF rises in 0.05 us, before the load has drained the store.
+# Its loop is slow there, and its step response takes 0.86 us to settle at ff_hot.
 SCREEN = {"emf": EMF_P5DBM, "start": 1.70, "rf_on": 0.0, "step": None, "off": None,
           "end": 0.5e-6}
 EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": None, "off": None,
@@ -34,7 +35,7 @@ EMPTY = {"emf": EMF_P5DBM, "start": 0.0, "rf_on": 0.0, "step": None, "off": None
 STRONG = {"emf": EMF_P5DBM, "start": 1.0, "rf_on": 0.1e-6, "step": 1.2e-6, "off": 1.6e-6,
           "end": 2.0e-6}
 WEAK = {"emf": EMF_M3DBM, "start": 1.75, "rf_on": 0.0, "ramp": 0.05e-6, "step": 1.3e-6,
-        "off": None, "end": 1.7e-6}
+        "off": None, "end": 2.3e-6}
 
 # Slowest time constant of a clamp run: after a fast rise the trim drivers' sense nodes
 # pull VOUT down by a few millivolts, a creep whose slope halves in about 0.3 us.
