@@ -52,7 +52,8 @@ seen. With the store at 1.70 V and no RF for a while, the top pump node follows 
 the output diode (1.69 V at ss_cold) while the third hold node has leaked down to 0.07 V, so
 the top nfet diode (xrect.x9, pump4 to hold3) already holds 1.62 V before RF arrives, and the
 first RF cycles add the swing. That reaches 1.888 V at tt and 2.068 V at ss_cold, over the
-1.95 V of device_stress. The empty store and the 1.0 V burst give 1.51 to 1.52 V there. A
+1.95 V limit of device_stress. The empty store and the 1.0 V burst give 1.51 to 1.54 V at
+those corners. A
 store large enough to hold VOUT while the hold nodes leak (the 100 nF of the cold-start
 case) makes this state real. This is a finding of the rectifier, not of the bank, and the
 row stays failing until the rectifier or its start-up state is mended.
@@ -60,9 +61,9 @@ row stays failing until the rectifier or its start-up state is mended.
 The earlier figure of 2.02 to 2.05 V on the bank's xbank.x50 at codes 0 to 3 was not
 reproduced. x50 is the output pfet of the driver of the largest unit, with its source and
 body on trim2. With trim2 on vss, its drain-source voltage is the unit's gate against vss,
-which stays within 0.31 V (tt, code 0, 3 us at +5 dBm onto 1.78 V). The same gate read against vout
-gives 2.047 V, within 5 mV of the earlier figure, which is what the old pair table did: it
-tied the straps to code 4 whatever the deck's straps were. The pair table now takes the
+which stays within 0.31 V (scratch run, tt, code 0, 3 us at +5 dBm onto 1.78 V). The same
+gate read against vout gives 2.047 V, within 5 mV of the earlier figure. The old pair table
+read it that way, since it tied the straps to code 4 whatever the deck's straps were. The pair table now takes the
 straps of the code that the deck runs, and a test holds the two to each other.
 
 ### Run plans
@@ -72,8 +73,8 @@ straps of the code that the deck runs, and a test holds the two to each other.
 | clamp screen | none | +5 dBm onto 1.70 V, 0.5 us, at each of the 8 codes |
 | clamp, empty store | 5.0 us at code 4, with the +5 dBm step at 3.4 us and RF removal at 4.0 us | 1.7 us at the VOUT code, catch and peak only |
 | clamp, bursts | onto 1.0 and 1.2 V, 1.3 us each, code 4 | onto 1.0 V, held to 1.2 us, then the +5 dBm step and RF removal at 1.6 us, 2.0 us |
-| clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.3 us, 1.7 us |
-| phase-margin window | 0.6 us (+5 dBm), 2.0 us (-3 dBm) | 0.4 us each |
+| clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.3 us, 2.3 us |
+| phase-margin window | 0.6 us (+5 dBm), 2.0 us (-3 dBm) | 0.4 us (+5 dBm), 1.0 us (-3 dBm) |
 | trim search | 0.45 us a code, 0.2 us RF rise, mean of the last 0.2 us | 0.35 us, 0.05 us rise, last 0.1 us, held check |
 | whole | 10 us | until PGOOD passes the fall tap (0.69 of VOUT), 10 us with no trip |
 | start-up levels | 14 levels of 0.6 us | 10 levels, 0.8 us from 0.6 to 0.75 V and 0.5 us elsewhere, held check |
@@ -81,7 +82,7 @@ straps of the code that the deck runs, and a test holds the two to each other.
 
 The window of the phase estimator was cut from the records of the unchanged bench at tt:
 over 0.2, 0.3, 0.4 and 0.6 us it gave 74.6, 74.8, 75.0 and 75.2° at +5 dBm, and the 76°
-bound over 0.3 to 2.0 us at -3 dBm.
+bound over 0.3 to 2.0 us at -3 dBm. At ff_hot the -3 dBm response needs 1.0 us.
 
 The low start moved to the whole bench, so that neither bench passes 8 minutes at ss_cold,
 and the low_start row now reads `whole.low_start_mv`. The start-up margin levels stay in the
@@ -183,7 +184,7 @@ time of all runs of a corner:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) | Simulated before (us) | Simulated after (us) |
 |---|---|---|---|---|---|
-| clamp | 417 | 424 | FFC | 12.1 at every corner | 9.4 at every corner |
+| clamp | TTC | 424 | FFC | 12.1 at every corner | 10.0 at every corner |
 | whole | 366 | 522 | 442 | 11.35, 12.25, 12.25 | 8.98, 10.08, 9.35 |
 | startup | 380 | 355 | 405 | 16.25, 17.15, 17.15 | 8.15, 8.5, 8.85 |
 | whole and startup | 746 | 877 | 847 | 27.6, 29.4, 29.4 | 17.1, 18.6, 18.2 |
@@ -193,7 +194,7 @@ ngspice on the same 8 cores (load 5 to 7), and one run of the unchanged clamp be
 423 s where the README's clean-clone run gave 11.0 to 11.4 min. The simulated time is the
 steadier measure. Before, whole and startup integrated gear at 50 ps, and the trapezoidal rule
 at 30 ps costs about 1.5 times as much a microsecond. So whole and startup together cost about
-as much as before, and the clamp bench about 0.85 of its earlier cost. Neither meets its
+as much as before, and the clamp bench about 0.9 of its earlier cost. Neither meets its
 budget of 6 CPU minutes a corner, and the whole bench passes 8 minutes at ss_cold in these
 loaded runs.
 
@@ -211,6 +212,8 @@ loaded runs.
   than the load takes there, and was 18 mV short of its level at 1.2 us. From 1.75 V with
   the RF up in 0.05 us it settled by 1.0 us at tt, but at ff_hot, whose level lies below
   1.75 V, it still fell 6 mV/us there (3.0 mV). The step is now at 1.3 us.
+- At ff_hot the phase estimator refused 0.4 us after the -3 dBm step, because the
+  response there settles in 0.86 us. The run now ends 1.0 us after the step.
 - The screen was refused at ff_hot after 0.4 us (code 7 still rising 4 mV/us, 2.01 mV) and
   now runs 0.5 us.
 - The phase estimator's command line reads one vector, and the clamp records now hold the
