@@ -340,22 +340,15 @@ def main():
     droop_mv = droop(t, shunt, STRONG["off"], STRONG["end"], "+5 dBm")
     margin_strong, bound_strong = phase_margin(t, v, STRONG, "+5 dBm")
 
-    # The screen is the harshest case for device voltages where the full runs stay under
-    # its own figure at the VOUT code. Otherwise the code with the highest screened device
-    # voltage gets its own empty store and burst.
-    full = max(bench.stresses[f"empty store, code {vout_code}"]["device"][0],
-               bench.stresses[f"1.0 V, code {vout_code}"]["device"][0])
+    # The code with the highest screened device voltage also gets an empty store, whose
+    # catch lifts VOUT, and with it the gates of the switches that are on, above the screen.
     stress_code = worst_code(screen_stress)
-    if full > screen_stress[vout_code] and stress_code != vout_code:
-        for name, plan, label in (("empty", EMPTY, f"empty store, code {stress_code}"),
-                                  ("burst_1v0", dict(STRONG, step=None, off=None,
-                                                     end=STRONG["step"]),
-                                   f"1.0 V, code {stress_code}")):
-            values, t, v, _ = bench.run(f"clamp_{name}_code{stress_code}",
-                                        f"clamp {label}", plan, stress_code, label)
-            if plan is not EMPTY:
-                check_bias(values, label)
-            bench.peaks[label] = peak_of(t, v, plan["end"], label)
+    if stress_code != vout_code:
+        label = f"empty store, code {stress_code}"
+        _, t, v, _ = bench.run(f"clamp_empty_code{stress_code}",
+                               f"clamp at +5 dBm from an empty store, code {stress_code}",
+                               EMPTY, stress_code, label)
+        bench.peaks[label] = peak_of(t, v, EMPTY["end"], label)
 
     # -3 dBm: the clamp must be carrying current when the step comes
     weak, tw, vw, _ = run(bench.folder, bench.head, "clamp_m3dbm",

@@ -105,30 +105,45 @@ worst codes, which the bench prints.
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
-| vout_max_v (vout_p5dbm) | 1.798 | 1.8002 | 1.831 | 1.8341 | 1.754 | FF1 |
-| vout_max_code | 4 | 0 | 4 | 0 | 4 | FF2 |
-| vout_max_empty_v | 1.798 | 1.8002 | | 1.8341 | | FF3 |
-| vout_max_burst_1v0_v | 1.7904 | 1.7919 | | 1.8203 | | FF4 |
+| vout_max_v (vout_p5dbm) | 1.798 | 1.8002 | 1.831 | 1.8341 | 1.754 | 1.7555 |
+| vout_max_code | 4 | 0 | 4 | 0 | 4 | 0 |
+| vout_max_empty_v | 1.798 | 1.8002 | | 1.8341 | | 1.7555 |
+| vout_max_burst_1v0_v | 1.7904 | 1.7919 | | 1.8203 | | 1.7541 |
 | vout_max_burst_1v2_v | 1.7904 | not run | | not run | | not run |
-| vout_max_screen_v | | 1.7918 | | 1.8199 | | FF5 |
-| device_stress_v (device_stress) | 1.8079 | 1.8884 | 1.842 | 2.0677 | 1.762 | FF6 |
-| device_stress_code | 4 | 5 | 4 | 3 | 4 | FF7 |
-| body_stress_v | 2.5744 | 2.5838 | | 2.7121 | | FF8 |
-| rf_to_vout_v | 2.968 | 2.9802 | | 3.0567 | | FF9 |
-| vout_settled_p5dbm_v | 1.7893 | 1.7911 | | 1.8184 | | FF10 |
-| vout_settled_m3dbm_v | 1.7473 | 1.7445 | | 1.7837 | | FF11 |
-| phase_margin_p5dbm_deg | 75.2 | 74.19 | | 67.81 | | FF12 |
-| phase_margin_m3dbm_deg | 76 (bound) | 76 (bound) | | 76 (bound) | | FF13 |
-| phase_margin_deg (clamp_phase_margin) | 75.2 | 74.19 | 70.2 | 67.81 | 76 (bound) | FF14 |
-| i_shunt_max_ma | 0.23468 | 0.24856 | | 0.24885 | | FF15 |
-| i_shunt_m3dbm_ua | 4.7243 | 3.6104 | | 7.1264 | | FF16 |
-| droop_mv | 308.3 | 27.14 | | 26.74 | | FF17 |
+| vout_max_screen_v | | 1.7918 | | 1.8199 | | 1.7539 |
+| device_stress_v (device_stress) | 1.8079 | 1.8884 | 1.842 | 2.0677 | 1.762 | 1.7652 |
+| device_stress_code | 4 | 5 | 4 | 3 | 4 | 1 |
+| body_stress_v | 2.5744 | 2.5838 | | 2.7121 | | 2.4375 |
+| rf_to_vout_v | 2.968 | 2.9802 | | 3.0567 | | 2.8938 |
+| vout_settled_p5dbm_v | 1.7893 | 1.7911 | | 1.8184 | | 1.7532 |
+| vout_settled_m3dbm_v | 1.7473 | 1.7445 | | 1.7837 | | 1.6767 |
+| phase_margin_p5dbm_deg | 75.2 | 74.19 | | 67.81 | | 76 (bound) |
+| phase_margin_m3dbm_deg | 76 (bound) | 76 (bound) | | 76 (bound) | | 76 (bound) |
+| phase_margin_deg (clamp_phase_margin) | 75.2 | 74.19 | 70.2 | 67.81 | 76 (bound) | 76 (bound) |
+| i_shunt_max_ma | 0.23468 | 0.24856 | | 0.24885 | | 0.23645 |
+| i_shunt_m3dbm_ua | 4.7243 | 3.6104 | | 7.1264 | | 0.43078 |
+| droop_mv | 308.3 | 27.14 | | 26.74 | | 26.56 |
 
 Screened at every code (VOUT peak and largest device voltage in the burst onto 1.70 V, V):
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-SCREENROWS
+| 0 | 1.7918, 1.8792 | 1.8199, 2.0640 | 1.7539, 1.7053 |
+| 1 | 1.7915, 1.8829 | 1.8195, 2.0652 | 1.7535, 1.7652 |
+| 2 | 1.7911, 1.8852 | 1.8191, 2.0672 | 1.7532, 1.7633 |
+| 3 | 1.7907, 1.8875 | 1.8185, 2.0677 | 1.7528, 1.7637 |
+| 4 | 1.7903, 1.8880 | 1.8181, 2.0667 | 1.7525, 1.7609 |
+| 5 | 1.7898, 1.8884 | 1.8174, 2.0636 | 1.7520, 1.7627 |
+| 6 | 1.7893, 1.8872 | 1.8168, 2.0599 | 1.7516, 1.7605 |
+| 7 | 1.7888, 1.8849 | 1.8161, 2.0558 | 1.7511, 1.7611 |
+
+The largest device voltage was the top rectifier diode (xrect.x9, drain to gate) in the
+screen at tt and ss_cold, and the gate of the on switch of unit 0 (xbank.x0, drain to gate,
+VOUT against its drain) at ff_hot. At every corner the empty store and the 1.0 V burst at
+code 0 stayed under that code's screen, so no second code was run in full.
+
+The ss_cold column is from the bench before the -3 dBm run was lengthened from 1.7 to 2.3 us
+RERUN
 
 Whole and startup benches (codes are the trimmed codes):
 
