@@ -40,9 +40,9 @@ peak and device voltages from RF-on), a burst onto a core at 1.0 V that is held 
 settled, stepped by 10 mV for the phase margin and then loses its RF, and the -3 dBm step.
 The screen's own peaks and device voltages count in the figures, so `vout_max_v` and
 `device_stress_v` are the worst over every run at every code. The bench prints the code of
-each (`vout_max_code`, `device_stress_code`). Where the full runs at the VOUT code give a
-higher device voltage than that code's screen, the code with the highest screened device
-voltage also gets an empty store and a 1.0 V burst. This did not happen at any corner.
+each (`vout_max_code`, `device_stress_code`). The code with the highest screened device
+voltage also gets an empty store, since the catch lifts VOUT, and with it the gates of the
+switches that are on, above the screen.
 
 The delivered current at +5 dBm falls with the bank's capacitance, so code 0 gave the
 highest VOUT at every corner, by 0.4 to 0.6 mV a code in the screen.
@@ -71,7 +71,7 @@ straps of the code that the deck runs, and a test holds the two to each other.
 | Run | Before | Now |
 |---|---|---|
 | clamp screen | none | +5 dBm onto 1.70 V, 0.5 us, at each of the 8 codes |
-| clamp, empty store | 5.0 us at code 4, with the +5 dBm step at 3.4 us and RF removal at 4.0 us | 1.7 us at the VOUT code, catch and peak only |
+| clamp, empty store | 5.0 us at code 4, with the +5 dBm step at 3.4 us and RF removal at 4.0 us | 1.7 us at the VOUT code and at the device-stress code, catch, peak and device voltages only |
 | clamp, bursts | onto 1.0 and 1.2 V, 1.3 us each, code 4 | onto 1.0 V, held to 1.2 us, then the +5 dBm step and RF removal at 1.6 us, 2.0 us |
 | clamp, -3 dBm | from 1.80 V, step at 2.5 us, 4.5 us | from 1.75 V with a 0.05 us RF rise, step at 1.3 us, 2.3 us |
 | phase-margin window | 0.6 us (+5 dBm), 2.0 us (-3 dBm) | 0.4 us (+5 dBm), 1.0 us (-3 dBm) |
@@ -84,8 +84,8 @@ The window of the phase estimator was cut from the records of the unchanged benc
 over 0.2, 0.3, 0.4 and 0.6 us it gave 74.6, 74.8, 75.0 and 75.2° at +5 dBm, and the 76°
 bound over 0.3 to 2.0 us at -3 dBm. At ff_hot the -3 dBm response needs 1.0 us.
 
-The low start moved to the whole bench, so that neither bench passes 8 minutes at ss_cold,
-and the low_start row now reads `whole.low_start_mv`. The start-up margin levels stay in the
+The low start moved to the whole bench, to share the cost between the two benches, and the
+low_start row now reads `whole.low_start_mv`. The start-up margin levels stay in the
 startup bench, whose figures the start-up plot reads.
 
 The droop figure changed its meaning. It was the fall of VOUT in the first microsecond after
@@ -111,7 +111,7 @@ worst codes, which the bench prints.
 | vout_max_burst_1v0_v | 1.7904 | 1.7919 | | 1.8203 | | 1.7541 |
 | vout_max_burst_1v2_v | 1.7904 | not run | | not run | | not run |
 | vout_max_screen_v | | 1.7918 | | 1.8199 | | 1.7539 |
-| device_stress_v (device_stress) | 1.8079 | 1.8884 | 1.842 | 2.0677 | 1.762 | 1.7652 |
+| device_stress_v (device_stress) | 1.8079 | 1.8884 | 1.842 | 2.0677 | 1.762 | 1.7669 |
 | device_stress_code | 4 | 5 | 4 | 3 | 4 | 1 |
 | body_stress_v | 2.5744 | 2.5838 | | 2.7121 | | 2.4375 |
 | rf_to_vout_v | 2.968 | 2.9802 | | 3.0567 | | 2.8938 |
@@ -138,12 +138,10 @@ Screened at every code (VOUT peak and largest device voltage in the burst onto 1
 | 7 | 1.7888, 1.8849 | 1.8161, 2.0558 | 1.7511, 1.7611 |
 
 The largest device voltage was the top rectifier diode (xrect.x9, drain to gate) in the
-screen at tt and ss_cold, and the gate of the on switch of unit 0 (xbank.x0, drain to gate,
-VOUT against its drain) at ff_hot. At every corner the empty store and the 1.0 V burst at
-code 0 stayed under that code's screen, so no second code was run in full.
-
-The ss_cold column is from the bench before the -3 dBm run was lengthened from 1.7 to 2.3 us
-RERUN
+screen at tt and ss_cold. At ff_hot it was the on switch of unit 0 (xbank.x0, its gate at VOUT
+against its drain) in the empty store at code 1, 1.7669 V against 1.7652 V in that code's
+screen. The empty store at the device-stress code gave 1.8098 V at tt (code 5) and 1.8465 V
+at ss_cold (code 3), on the same switch, and the empty store at code 0 gave 1.52 to 1.54 V.
 
 Whole and startup benches (codes are the trimmed codes):
 
@@ -183,9 +181,9 @@ The trim search's currents are the same in the whole and startup benches, as the
 An earlier startup run at tt, which read the 1.0 V level after 0.35 us, gave 5.511 uA there:
 the shorter run saw a steeper fall and took more off.
 
-The delivered current rises by 2 to 4% with the trapezoidal rule, which moves the trimmed
-code up by one at tt (3 to 4) and ss_cold (2 to 3), as the front-end search of the model
-benches already found. At the higher code the whole run trips earlier, and the start-up
+The delivered current is higher with the trapezoidal rule, which moves the trimmed code up
+by one at every corner (3 to 4 at tt, 2 to 3 at ss_cold, 5 to 6 at ff_hot), the codes that
+the front-end search of the model benches already found. At the higher code the whole run trips earlier, and the start-up
 margin at 1.0 V rises. The clamp figures move beyond the accuracy change as follows.
 vout_p5dbm is now taken at code 0, where the rectifier delivers the most at +5 dBm, and not
 at code 4. device_stress now includes the burst onto 1.70 V (above). The phase margin at
@@ -199,19 +197,21 @@ time of all runs of a corner:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) | Simulated before (us) | Simulated after (us) |
 |---|---|---|---|---|---|
-| clamp | TTC | 424 | FFC | 12.1 at every corner | 10.0 at every corner |
+| clamp | 471 | 502 | 502 | 12.1 at every corner | 11.7 at every corner |
 | whole | 366 | 522 | 442 | 11.35, 12.25, 12.25 | 8.98, 10.08, 9.35 |
 | startup | 380 | 355 | 405 | 16.25, 17.15, 17.15 | 8.15, 8.5, 8.85 |
 | whole and startup | 746 | 877 | 847 | 27.6, 29.4, 29.4 | 17.1, 18.6, 18.2 |
 
-The spans depend on the machine's load. While these runs were made, two other sessions ran
-ngspice on the same 8 cores (load 5 to 7), and one run of the unchanged clamp bench at tt took
-423 s where the README's clean-clone run gave 11.0 to 11.4 min. The simulated time is the
+The spans depend on the machine's load. The clamp runs above ran two at a time on an
+otherwise quiet machine (load about 2). The whole and startup runs ran while two other
+sessions used the same 8 cores (load 5 to 7). One run of the unchanged clamp bench at tt took
+423 s here (load about 4) where the README's clean-clone run gave 11.0 to 11.4 min. The simulated time is the
 steadier measure. Before, whole and startup integrated gear at 50 ps, and the trapezoidal rule
 at 30 ps costs about 1.5 times as much a microsecond. So whole and startup together cost about
-as much as before, and the clamp bench about 0.9 of its earlier cost. Neither meets its
-budget of 6 CPU minutes a corner, and the whole bench passes 8 minutes at ss_cold in these
-loaded runs.
+as much as before, and the clamp bench about 1.1 times its earlier cost (471 to 502 s
+against 423 s for the unchanged bench here). Neither meets its budget of 6 CPU minutes a
+corner, and the clamp bench at ss_cold and the whole bench at ss_cold pass 8 minutes in
+these runs.
 
 ### Failures met
 
@@ -239,8 +239,9 @@ loaded runs.
 ### Open
 
 - The budget of plan A is not met (see CPU above). The settled checks need the held currents
-  to run 0.35 to 0.8 us where 0.45 to 0.6 us ran unchecked before, and the clamp screen adds
-  4.0 us of simulation at every corner.
+  to run 0.35 to 0.8 us where 0.45 to 0.6 us ran unchecked before, and the clamp screen and
+  the second empty store add 5.7 us of simulation at every corner, about what the shorter
+  clamp runs saved.
 - device_stress fails at ss_cold (2.068 V, the top rectifier diode in the burst onto 1.70 V).
 - The slow drift of the held currents is bounded and taken off the start-up margin, not
   settled.
