@@ -52,7 +52,7 @@ seen. With the store at 1.70 V and no RF for a while, the top pump node follows 
 the output diode (1.69 V at ss_cold) while the third hold node has leaked down to 0.07 V, so
 the top nfet diode (xrect.x9, pump4 to hold3) already holds 1.62 V before RF arrives, and the
 first RF cycles add the swing. That reaches 1.888 V at tt and 2.068 V at ss_cold, over the
-1.95 V limit of device_stress. The empty store and the 1.0 V burst give 1.51 to 1.54 V at
+1.95 V limit of device_stress. The empty store and the 1.0 V burst at code 0 give 1.51 to 1.54 V at
 those corners. A
 store large enough to hold VOUT while the hold nodes leak (the 100 nF of the cold-start
 case) makes this state real. This is a finding of the rectifier, not of the bank, and the
@@ -141,7 +141,7 @@ The largest device voltage was the top rectifier diode (xrect.x9, drain to gate)
 screen at tt and ss_cold. At ff_hot it was the on switch of unit 0 (xbank.x0, its gate at VOUT
 against its drain) in the empty store at code 1, 1.7669 V against 1.7652 V in that code's
 screen. The empty store at the device-stress code gave 1.8098 V at tt (code 5) and 1.8465 V
-at ss_cold (code 3), on the same switch, and the empty store at code 0 gave 1.52 to 1.54 V.
+at ss_cold (code 3), on the same switch, and the empty store at code 0 gave 1.49 to 1.54 V.
 
 Whole and startup benches (codes are the trimmed codes):
 
