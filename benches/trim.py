@@ -50,9 +50,9 @@ def hold_nodes(level):
             f"v(xdut.xrect.hold1)={0.25 * level:.3f}")
 
 
-def transient(stop, vectors, record):
+def transient(stop, vectors, record, step=rfbench.HELD_STEP):
     """Deck tail: the RF transient to stop that writes vectors to record."""
-    return rfbench.transient(stop) + f"""
+    return rfbench.transient(stop, step) + f"""
 .control
 save {vectors}
 run

@@ -34,6 +34,7 @@ SOURCES = {
     "clamp": "extracted",
     "whole": "extracted",
     "startup": "extracted",
+    "lowstart": "extracted",
     "efficiency": "extracted",
     "ripple": "extracted",
     "clamp_mismatch": "extracted",
@@ -50,6 +51,7 @@ SOURCES = {
 SEARCHES = (
     ("whole", "whole IP"),
     ("startup", "whole IP"),
+    ("lowstart", "whole IP"),
     ("model", "front end"),
     ("coldstart", "front end"),
 )
