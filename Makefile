@@ -14,14 +14,14 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest, klayout.db" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# whole harvester at tt: when PGOOD rose and VOUT at the end of the run
+# whole harvester at tt: when PGOOD rose and VOUT when the run stopped there
 whole: deps layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/sacharvest.toml whole --corner tt | tee build/whole_tt.txt
 	@$(PYTHON) -c "import re, sys; text = open('build/whole_tt.txt').read(); \
 		trip = re.search(r'pg_trip_us=([-0-9.e+]+)', text); end = re.search(r'vout_end_v=([-0-9.e+]+)', text); \
 		(trip and end) or sys.exit('whole: no figures in the run'); \
-		print(f'PGOOD rose at {float(trip[1]):.2f} us, VOUT at the end {float(end[1]):.3f} V')"
+		print(f'PGOOD rose at {float(trip[1]):.2f} us, VOUT {float(end[1]):.3f} V as the run stopped')"
 
 test: pytest signoff
 

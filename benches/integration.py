@@ -100,10 +100,7 @@ def free_deck(head, p_dbm, store, record):
         start = (STORE_STARTS if store else HOLD_STARTS)[p_dbm]
         release = STORE_RELEASE if store else RELEASE
         hold = f"""{"cstore vout 0 100p" if store else ""}
-vprecharge precharge 0 {start}
-sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 {release:g} 1 {release + 10e-9:g} 0)
-.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+{rfbench.precharge(start, release)}
 .ic {trim.hold_nodes(start)}"""
     return dut(head) + f"""
 {trim.rf_source(p_dbm)}

@@ -31,10 +31,7 @@ rref vref_bench vref 10k
 
 * VOUT is held at its start until the RF envelope is up, since the hold capacitance
 * alone would lose much of its charge into the load during the rise
-vprecharge precharge 0 {start}
-sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
-.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+{rfbench.precharge(start, RELEASE)}
 .ic v(vout)={start} {trim.hold_nodes(start)}
 """ + trim.transient(settle, "v(vout)", record, rfbench.MAX_STEP)
 

@@ -72,6 +72,14 @@ def transient(stop, step=MAX_STEP, start=0.0):
             f".tran 10p {stop:.4e} {start:.4e} {step:.4g}")
 
 
+def precharge(level, release):
+    """Deck lines that hold VOUT at level through 10 ohm until release, then let it go."""
+    return f"""vprecharge precharge 0 {level:.4g}
+sprecharge vout precharge release 0 precharge_switch
+vrelease release 0 pwl(0 1 {release:g} 1 {release + 10e-9:g} 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"""
+
+
 def slope(t, v, end, window):
     """(mean of v over the window before end, slope of the RF-period means in that window).
 

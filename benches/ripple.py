@@ -68,10 +68,7 @@ rstrap0 trim0 0 1k
 
 * VOUT is held until the RF envelope is up, since the hold capacitance alone would
 * lose half its charge into the load during the rise
-vprecharge precharge 0 {start:.3f}
-sprecharge vout precharge release 0 precharge_switch
-vrelease release 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 10e-9:g} 0)
-.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+{rfbench.precharge(start, RELEASE)}
 .option noopiter
 .ic v(xdut.xrect.hold3)={0.75 * start:.3f} v(xdut.xrect.hold2)={0.5 * start:.3f} v(xdut.xrect.hold1)={0.25 * start:.3f}
 {rfbench.transient(SETTLE + WINDOW)}
