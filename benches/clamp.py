@@ -183,7 +183,7 @@ def deck(title, head, plan, code, record, stress=()):
         control.append(f"meas tran shunt_late avg shunt_current from={step - SETTLE_WINDOW:g} "
                        f"to={step:g}")
     control.append(".endc")
-    lines += [".save " + " ".join(sorted(saves)), rfbench.transient(end, rfbench.HELD_STEP), ""] + control + [".end"]
+    lines += [".save " + " ".join(sorted(saves)), rfbench.transient(end, rfbench.STORE_STEP), ""] + control + [".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -44,7 +44,7 @@ FORMS = {
 
 # the step that the benches of each form run at
 STEPS = {"held": rfbench.HELD_STEP, "front_end": rfbench.HELD_STEP,
-         "hold_cap": rfbench.MAX_STEP, "store": rfbench.HELD_STEP}
+         "hold_cap": rfbench.MAX_STEP, "store": rfbench.STORE_STEP}
 
 
 def reference(stop):

@@ -1,5 +1,6 @@
-#!/usr/bin/env python3
-"""Low start at -10 dBm and the corner's trimmed code: VOUT settled from 0.3 V against the level it keeps from above."""
+"""Low start at -10 dBm and the corner's trimmed code: VOUT settled from 0.3 V against the level it keeps from above.
+
+The whole bench runs it after its own run, at the code that its trim search found."""
 
 import sys
 
@@ -36,10 +37,8 @@ rref vref_bench vref 10k
 """ + trim.transient(settle, "v(vout)", record, rfbench.MAX_STEP)
 
 
-def main():
-    folder, head = rfbench.header("low start at -10 dBm, trimmed")
-    code = trim.trimmed_code(folder, head)
-
+def low_start(folder, head, code):
+    """Print VOUT settled from START, the level kept from above and their difference."""
     # free run from below the trim drivers' turn-on
     name = f"low_start_{round(START * 100):03d}"
     rfbench.simulate(folder, name, low_deck(head, code, START, SETTLE, f"{name}.txt"))
@@ -48,7 +47,7 @@ def main():
         low = rfbench.settled(t, columns["vout"], SETTLE, SETTLE_WINDOW, TAU,
                               f"VOUT from {START} V")
     except ValueError as error:
-        sys.exit(f"lowstart, {name}: {error}")
+        sys.exit(f"low start, {name}: {error}")
     print(f"vout_from_{round(START * 100):03d}_v = {low:.4f}")
 
     # The level kept from above comes from held runs whose hold nodes and drivers start at
@@ -59,14 +58,10 @@ def main():
     try:
         high, points, _ = harvest.operating_point(measure, guess=max(low, harvest.FLOOR))
     except ValueError as error:
-        sys.exit(f"lowstart, held runs: {error}")
+        sys.exit(f"low start, held runs: {error}")
     if high is None:
-        sys.exit(f"lowstart: held at code {code}, the IP delivers less than the load at "
+        sys.exit(f"low start: held at code {code}, the IP delivers less than the load at "
                  f"{harvest.FLOOR} V, so no level is kept from above")
     print(f"held_runs = {len(points)}")
     print(f"vout_held_v = {high:.4f}")
     print(f"low_start_mv = {abs(low - high) * 1e3:.2f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -19,15 +19,19 @@ F0 = 915e6
 PERIOD = 1 / F0
 Z0 = 50.0
 
-# Every RF run integrates with the trapezoidal rule. A VOUT left free on the hold capacitance
-# and read as a level needs 20 ps or less a step (a 55th of the RF period): at 30 ps it read
-# 2.9 mV high at tt, because near its level the surplus current changes by only about
-# 21 uA/V. A current read with VOUT held, or a VOUT on the 100 pF store, is within 1% and
-# 2 mV at 30 ps. Gear at 50 ps lost 8% of the delivered current at -10 dBm against a 5 ps
-# reference; the design notes give the comparison for each bench.
+# Every RF run integrates with the trapezoidal rule, at the largest step that agrees with a
+# 5 ps reference within 1% of delivered current and 2 mV of VOUT at -10 and +5 dBm, at tt
+# and ss_cold. A VOUT left free on the hold capacitance and read as a level needs 20 ps or
+# less a step (a 55th of the RF period): at 30 ps it read 2.9 mV high at tt, because near
+# its level the surplus current changes by only about 21 uA/V. A current read with VOUT
+# held needs 30 ps (at 40 ps it read 1.1% low at +5 dBm). A VOUT on the 100 pF store is
+# within 0.9 mV at 40 ps, where the largest device voltages read up to 3 mV low against
+# 1.6 mV at 30 ps. Gear at 50 ps lost 8% of the delivered current at -10 dBm; the design
+# notes give the comparison for each bench.
 METHOD = "trap"
 MAX_STEP = 20e-12
 HELD_STEP = 30e-12
+STORE_STEP = 40e-12
 
 # a settled reading may still be this far from its level: final slope times the slowest
 # time constant of the run

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Whole harvester at -10 dBm and the corner's trimmed code: PGOOD trip from 0.85 V on 100 pF."""
+"""Whole harvester at -10 dBm and the corner's trimmed code: PGOOD trip from 0.85 V on 100 pF,
+then the low start from 0.3 V on the hold capacitance at the same code."""
 
 import sys
 
 import numpy as np
 
+import lowstart
 import rfbench
 import trim
 
@@ -27,7 +29,7 @@ vref_source vref_bench 0 {{vref}}
 rref vref_bench vref 10k
 
 .ic v(vout)={START} {trim.hold_nodes(START)}
-{rfbench.transient(END, rfbench.HELD_STEP)}
+{rfbench.transient(END, rfbench.STORE_STEP)}
 
 * The run stops once PGOOD has passed the fall tap (0.69 of VOUT), which is beyond the
 * VOUT/2 that the trip is read at; without a trip it runs the full 10 us.
@@ -77,6 +79,9 @@ def main():
     print(f"vout_end_v = {float(np.mean(columns['vout'][end])):.4f}")
     # a run with no trip prints a time that fails both rows
     print(f"pg_trip_us = {trip * 1e6 if trip is not None else 99:.3f}")
+
+    # the low start shares the trim search
+    lowstart.low_start(folder, head, code)
 
 
 if __name__ == "__main__":

@@ -34,7 +34,6 @@ SOURCES = {
     "clamp": "extracted",
     "whole": "extracted",
     "startup": "extracted",
-    "lowstart": "extracted",
     "efficiency": "extracted",
     "ripple": "extracted",
     "clamp_mismatch": "extracted",
@@ -51,7 +50,6 @@ SOURCES = {
 SEARCHES = (
     ("whole", "whole IP"),
     ("startup", "whole IP"),
-    ("lowstart", "whole IP"),
     ("model", "front end"),
     ("coldstart", "front end"),
 )

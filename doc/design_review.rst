@@ -644,9 +644,10 @@ run was repeated at every strap code. Six findings came out of it.
        the whole IP with VOUT held at 1.0 V (tt, -10 dBm) they delivered 8% less current. The
        harvest bench also settled from above (1.25 V), so a run cut short read high.
      - wrong figures
-     - Every RF run integrates with the trapezoidal rule at 30 ps, chosen against the 5 ps
-       reference for each bench. Lower-limit rows approach from below or read the current
-       with VOUT held, and every settled reading checks its final slope.
+     - Every RF run integrates with the trapezoidal rule, chosen against the 5 ps reference
+       for each bench: 20 ps where VOUT on the hold capacitance is read as a level, 30 ps for
+       currents with VOUT held and for the 100 pF store. Lower-limit rows approach from below
+       or read the current with VOUT held, and every settled reading checks its final slope.
      - ``make integration``; tests/test_rfbench.py
    * - D5
      - The README's block diagram showed an rf limiter, which was never built.
@@ -659,9 +660,13 @@ run was repeated at every strap code. Six findings came out of it.
        source at codes 0 to 3 at tt and ff_hot, and codes 3 and 2 are what tt and ss_cold
        parts are trimmed to.
      - survival unchecked
-     - The clamp bench finds the worst of the eight codes at every corner and judges its
-       survival rows there. *Open*: the bank that keeps every off switch within 1.95 V comes
-       with the rectifier's next revision, so device_stress stands in signoff/pending.
+     - The clamp bench screens all eight codes with +5 dBm onto a core at 1.70 V and judges
+       its survival rows at the worst code for each figure. The bank's figure did not
+       reproduce: the old bench tied the straps as for code 4 whatever the deck's straps were,
+       and with the straps as strapped the largest driver reads at most 0.31 V (tt, code 0).
+       The screen found a real excess instead. With the store at 1.70 V the top rectifier
+       diode (xrect.x9, pump4 to hold3) holds 1.62 V before RF arrives and reaches 2.068 V at
+       ss_cold. *Open*: the rectifier that bounds this state comes with the nfet rectifier.
      - clamp; device_stress in signoff/pending
 
 Review of the plan for accurate benches and the nfet rectifier

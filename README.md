@@ -237,6 +237,7 @@ substitute was needed.
 | `make model` | the front-end model compiled for ngspice, build/model/frontend.osdi (never committed) |
 | `make -j2 records` | the model's long records, collected into doc/records/ |
 | `make plots` | the datasheet plots from the last `signoff run` |
+| `make integration` | every RF bench's circuit at its step against a 5 ps trapezoidal reference, at tt and ss_cold, outside CI (about 25 CPU minutes a corner) |
 | `make -j8 crossings` | each block's shortest benches at the crossings of process, temperature and passives (benches/crossings.toml), outside CI |
 
 While designing, one bench at one corner is run with
@@ -247,24 +248,24 @@ and are not representative.
 
 ## Testbenches
 
-| Bench | Kind | What it does | CPU a corner |
-|---|---|---|---|
-| harvest | command | -10 dBm into 100 kohm with the hold capacitance only, one run a trim code from VOUT held at 1.25 V until the RF is up; S11 from incident and reflected waves; a code whose VOUT does not settle is reported and left out only while it stays below the chosen code in VOUT and S11 | 10.4 to 11.5 min |
-| clamp | command | +5 dBm into an empty 100 pF store and onto a core running at 1.0 and 1.2 V, peak VOUT and device voltages; vref steps of 10 mV at +5 and -3 dBm for the phase margin; droop after RF-off | 11.0 to 11.4 min |
-| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm | 7.8 to 8.2 min |
-| startup | command | trim search at 27 C, then VOUT forced at 15 levels from 0.1 to 1.0 V, each from its own operating point, at -10 dBm and the trimmed code, current beyond load and IP draw; VOUT settled from 0.3 V and from 1.0 V | 11.0 to 11.5 min |
-| model | command | front-end trim search at 27 C, bank sweep and 16 block runs of the extracted bank and rectifier, fit, then the compiled model against a transistor run at 1.0 V and -10 dBm, and the IP's draw there with no RF | 1.6 to 1.7 min |
-| coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 1.4 to 1.6 min |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, output power over available power | 9.6 min (tt only) |
-| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from 1.6 V, settled peak-to-peak of the RF-period means | 4.0 to 4.3 min |
-| clamp_mismatch | deck | +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, peak VOUT | 21 to 26 s a sample |
-| pgood | deck | whole IP, no RF, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.05 V and down to 0.7 V | 8 to 13 s a sample |
-| pgood_slow | deck | whole IP, no RF, VOUT from 0 to 1.05 V over 10 ms | 7 to 8 s |
-| pgood_no_ref | deck | whole IP, no RF, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | 3 to 4 s |
-| pgood_brownout | deck | whole IP, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 12 us at 0.4 V after each | 13 to 20 s a sample |
-| idle | deck | no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over the last 20 us | 2 s (tt only) |
-| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 4 s |
-| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | 1 s |
+| Bench | Kind | What it does | RF step | CPU a corner |
+|---|---|---|---|---|
+| harvest | command | -10 dBm into 100 kohm, straps through 1 kohm to vout or vss; VOUT held through 100 ohm for 0.3 us at a time, and the level where the IP's surplus beyond the load is zero solved from two or three held runs; a climb from code 4 by S11, then every code within 0.5 dB of the lowest and code 4 solved; S11 from incident and reflected waves at the chosen code's level | 20 ps | CPU_harvest |
+| clamp | command | +5 dBm onto a core held at 1.70 V at each of the eight codes (screen), then at the worst code: an empty 100 pF store, a burst onto 1.0 V with a 10 mV vref step and RF removal, and a -3 dBm step; an empty store at the worst device-stress code too; peak VOUT, device voltages, phase margin, droop | 30 ps | CPU_clamp |
+| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm, until PGOOD has risen; then the low start at the same code: VOUT from 0.3 V on the hold capacitance into 100 kohm, against the level kept from above solved from held runs | STEP_STORE store, 30 ps search, 20 ps low start | CPU_whole |
+| startup | command | trim search at 27 C, then VOUT forced at 10 levels from 0.1 to 1.0 V, finer near the trim drivers' turn-on, each from its own operating point, current beyond load and IP draw less what a falling current can still lose in 3 us | 30 ps | CPU_startup |
+| model | command | front-end trim search at 27 C, bank sweep and 16 block runs of the extracted bank and rectifier, fit, then the compiled model against a transistor run at 1.0 V and -10 dBm, and the IP's draw there with no RF | 30 ps | CPU_model |
+| coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 30 ps | CPU_coldstart |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, the settled VOUT of each load solved from held runs, V2/R over the available power | 20 ps | CPU_efficiency (tt only) |
+| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from just above each load's level, settled peak-to-peak of the RF-period means over 0.35 us | 20 ps | CPU_ripple |
+| clamp_mismatch | deck | whole IP with no RF on a store held at 1.7 V, then a source behind 20 kohm that gives at least 200 uA up to 1.95 V within 0.05 us, more and faster than the rectifier at +5 dBm; 100 pF and 100 kohm; peak VOUT once settled | 1 ns, no RF | CPU_clamp_mismatch a sample |
+| pgood | deck | divider, bias, clamp and pgood, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.02 V and down to 0.8 V | no RF | CPU_pgood a sample |
+| pgood_slow | deck | the same four cells, VOUT from 0 to 1.05 V over 10 ms | no RF | CPU_pgood_slow |
+| pgood_no_ref | deck | the same four cells, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | no RF | CPU_pgood_no_ref |
+| pgood_brownout | deck | the same four cells, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 4 us at 0.4 V after each; gear at 50 ns | no RF | CPU_pgood_brownout a sample |
+| idle | deck | whole IP, no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over 40 to 60 us once settled | no RF | CPU_idle (tt only) |
+| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 20 ps | 4 s |
+| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | AC | 1 s |
 
 The CPU times are the spans of each run's folder in the signoff run of the results above,
 one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
