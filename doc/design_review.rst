@@ -646,8 +646,9 @@ run was repeated at every strap code. Six findings came out of it.
      - wrong figures
      - Every RF run integrates with the trapezoidal rule, chosen against the 5 ps reference
        for each bench: 20 ps where VOUT on the hold capacitance is read as a level, 30 ps for
-       currents with VOUT held and for the 100 pF store. Lower-limit rows approach from below
-       or read the current with VOUT held, and every settled reading checks its final slope.
+       currents with VOUT held, 40 ps for VOUT on the 100 pF store. Lower-limit rows approach
+       from below or read the current with VOUT held, and every settled reading checks its
+       final slope.
      - ``make integration``; tests/test_rfbench.py
    * - D5
      - The README's block diagram showed an rf limiter, which was never built.
@@ -709,8 +710,12 @@ and found five faults. Each changed the plan.
        charges the store three to four times faster than the nfet one.
      - blocks landing on two cores
      - 90 CPU minutes for the main configuration and 20 for the Pi variant, no bench over
-       8 minutes at a corner; the cuts are timed again with the nfet rectifier.
-     - README, run times; .ci/run timed on two cores
+       8 minutes at a corner; the cuts are timed again with the nfet rectifier. *Open*: the
+       clean-clone run of commit 9f80aef under ``taskset -c 0,1`` took 177 CPU minutes and
+       92 min 36 s, with clamp, whole and startup over 8 minutes at every corner, on a
+       machine that ran a reference deck 2.2 to 2.4 times slower than the one where the
+       cuts were timed.
+     - README, run times; .ci/run timed on two cores; cpu-budget in signoff/pending
    * - P4
      - With an inductor of Q 5 an exact match is not the least loss: into 4.9 kohm the
        L-network loses 7.59 dB matched, 6.59 dB with S11 at most -15 dB and 6.09 dB at

@@ -28,19 +28,25 @@ def figures(folder):
 
 
 def harvest(spec, out):
+    """VOUT at the codes that the harvest bench solved to their level, and S11 at the level
+    of each code's held run in its climb."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     for corner in CORNERS:
         values = figures(spec / "harvest" / corner)
-        codes = [code for code in range(8) if f"code{code}_vout_v" in values]
-        if not codes:
+        solved = [code for code in range(8) if f"code{code}_vout_v" in values]
+        held = [code for code in range(8) if f"code{code}_held_s11_db" in values]
+        if not solved or not held:
             sys.exit(f"plots: no harvest figures at {corner} under {spec}")
-        top.plot(codes, [values[f"code{code}_vout_v"] for code in codes], "o-", label=corner)
-        bottom.plot(codes, [values[f"code{code}_s11_db"] for code in codes], "o-", label=corner)
+        line, = top.plot(solved, [values[f"code{code}_vout_v"] for code in solved], "o-",
+                         label=corner)
+        bottom.plot(held, [values[f"code{code}_held_s11_db"] for code in held], "o-",
+                    color=line.get_color(), label=corner)
     top.axhline(1.0, color="gray", linestyle=":")
     bottom.axhline(-10, color="gray", linestyle=":")
-    top.set_ylabel("VOUT into 100 kohm (V)")
-    bottom.set_ylabel("S11 (dB)")
+    top.set_ylabel("settled VOUT into 100 kohm (V)")
+    bottom.set_ylabel("S11 at the held level (dB)")
     bottom.set_xlabel("trim code")
+    bottom.set_xticks(range(8))
     top.legend()
     top.set_title("-10 dBm, 915 MHz, extracted rectifier and bank")
     fig.tight_layout()

@@ -27,62 +27,67 @@ no supply pin. The design point is -10 dBm of available power with VOUT at 1.0 V
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration inside `.ci/run` on a
-clean clone of this tree. In every bench the rectifier and trim bank are their extracted
-layouts (capacitance only, Magic) with the inductor and pad re-attached, and the divider,
-bias, clamp and power-good comparator are their hand-written schematics with junction
-areas. signoff marks a row "schematic" whenever any cell of its bench is simulated from its
-schematic, so every row of the main configuration carries that mark. The RF rows
-(vout_m10dbm, s11_m10dbm, efficiency) are the ones that the specification states on
-extracted transistors, and the RF path in them is extracted. model_iout_error, model_margin
-and cold_start come from the fitted front-end model (below). doc/datasheet.md gives the
-source of every row. All three configurations ended SIGNOFF PASS, the main one with every
-binding row met and the stretch efficiency row missed, which gates nothing. Only SIGNOFF
+clean clone of commit 9f80aef, held to two cores (`taskset -c 0,1`). In every bench the
+rectifier and trim bank are their extracted layouts (capacitance only, Magic) with the
+inductor and pad re-attached, and the divider, bias, clamp and power-good comparator are
+their hand-written schematics with junction areas. The rectifier is the drawn one, with
+pfet diodes on the hold nodes (signoff/pending, rectifier-nfet). signoff marks a row
+"schematic" whenever any cell of its bench is simulated from its schematic, so every row of
+the main configuration carries that mark. The RF rows (vout_m10dbm, s11_m10dbm, efficiency)
+are the ones that the specification states on extracted transistors, and the RF path in
+them is extracted. model_iout_error, model_margin and cold_start come from the fitted
+front-end model (below). doc/datasheet.md gives the source of every row. The rectifier and
+trim bank configurations ended SIGNOFF PASS. The main one ended SIGNOFF OPEN, not signed
+off: device_stress fails at ss_cold and is listed in signoff/pending, every other binding
+row is met, and the stretch efficiency row is missed, which gates nothing. Only SIGNOFF
 PASS is signed off.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| vout_m10dbm | at least 1.0 | V | 1.294 | 1.196 | 1.271 | met |
-| s11_m10dbm | at most -10 | dB | -16.3 | -18.7 | -12.4 | met |
-| vout_p5dbm | at most 1.95 | V | 1.798 | 1.831 | 1.754 | met |
-| clamp_phase_margin | at least 45 | deg | 75.2 | 70.2 | 76 (bound) | met |
-| device_stress | at most 1.95 | V | 1.808 | 1.842 | 1.762 | met |
-| pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.940 to 0.971 | 0.942 to 0.974 | 0.942 to 0.973 | met |
-| pg_hysteresis | 40 to 120 | mV | 85.9 | 88.1 | 83.8 | met |
-| pg_low_at_start | at most 0.2 | V | 0.009 | 0.015 | 0.005 | met |
-| pg_slow_low | at most 0.2 | V | 0.001 | 0.005 | 0.0001 | met |
-| pg_slow_rise | 0.91 to 0.99 | V | 0.954 | 0.955 | 0.956 | met |
-| pg_low_no_ref | at most 0.2 | V | 0.002 | 0.006 | 0.0003 | met |
-| pg_brownout, worst of 30 samples | at most 0.2 | V | 0.013 | 0.002 | 0.013 | met |
-| idle_current | at most 2 | uA | 0.956 | | | met |
-| whole_typical | at most 10 | us | 2.60 | | | met |
-| whole_corners | at most 10 | us | 2.60 | 3.61 | 2.17 | met |
-| cold_start_margin | at least 0 | uA | 4.41 | 2.91 | 5.56 | met |
-| low_start | at most 25 | mV | 0.35 | 0.60 | 0.01 | met |
-| settled_ripple | at most 10 | mV | 0.029 | 0.068 | 0.034 | met |
-| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.832 | 1.862 | 1.793 | met |
-| efficiency (stretch) | at least 25 | % | 16.7 (100 kohm) | | | missed, gates nothing |
-| model_iout_error | at most 10 | % | 1.06 | 1.02 | 0.87 | met, model against extracted |
-| model_margin | at least 0 | uA | 5.40 | 3.84 | 6.48 | met, model |
-| cold_start (stretch) | reported | ms | 8.95 | 10.94 | 7.60 | model |
+| vout_m10dbm | at least 1.0 | V | 1.3439 | 1.2836 | 1.2972 | met |
+| s11_m10dbm | at most -10 | dB | -18.23 | -22.77 | -13.57 | met |
+| vout_p5dbm | at most 1.95 | V | 1.8001 | 1.8339 | 1.7554 | met |
+| clamp_phase_margin | at least 45 | deg | 74.24 | 67.9 | 76 (bound) | met |
+| device_stress | at most 1.95 | V | 1.8886 | 2.0668 | 1.7667 | failed at ss_cold, listed |
+| pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.9335 to 0.9728 | 0.9358 to 0.9748 | 0.9350 to 0.9757 | met |
+| pg_hysteresis | 40 to 120 | mV | 85.82 | 88.07 | 83.81 | met |
+| pg_low_at_start | at most 0.2 | V | 0.0093 | 0.0150 | 0.0048 | met |
+| pg_slow_low | at most 0.2 | V | 0.0014 | 0.0053 | 0.00013 | met |
+| pg_slow_rise | 0.91 to 0.99 | V | 0.9541 | 0.9556 | 0.9561 | met |
+| pg_low_no_ref | at most 0.2 | V | 0.0020 | 0.0058 | 0.00026 | met |
+| pg_brownout, worst of 30 samples | at most 0.2 | V | 0.000016 | 0.0000022 | 0.000015 | met |
+| idle_current | at most 2 | uA | 0.9558 | | | met |
+| whole_typical | at most 10 | us | 2.225 | | | met |
+| whole_corners | at most 10 | us | 2.225 | 2.977 | 1.902 | met |
+| cold_start_margin | at least 0 | uA | 5.914 | 4.406 | 7.099 | met |
+| low_start | at most 25 | mV | 1.00 | 3.51 | 0.69 | met |
+| settled_ripple | at most 10 | mV | 0.053 | 0.217 | 0.206 | met |
+| clamp_mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.8376 | 1.8680 | 1.7978 | met |
+| efficiency (stretch) | at least 25 | % | 17.85 (100 kohm) | | | missed, gates nothing |
+| model_iout_error | at most 10 | % | 1.544 | 1.630 | 1.661 | met, model against extracted |
+| model_margin | at least 0 | uA | 5.314 | 3.785 | 6.435 | met, model |
+| cold_start (stretch) | reported | ms | 9.121 | 11.228 | 7.660 | model |
 
-The part is trimmed at 27 C, as production would do it. A tester holds VOUT at 1.0 V
-through 100 ohm, and the code that delivers the most current is kept. The search climbs
-from the nominal code 4, 0.45 us a code, and takes the lower code on a tie. The whole and
-startup benches run this search with the corner's process and passives and then run at
-the corner's own temperature. The trimmed codes were 3 at tt, 2 at ss_cold and 5 at
-ff_hot. The harvest figures (vout_m10dbm, s11_m10dbm) are at the code with the lowest S11
-instead, which was 4 at tt, 3 at ss_cold and 6 at ff_hot. The model and coldstart benches
-run the same search on the front end alone with trapezoidal integration and found 4, 3
-and 6. The long RF benches integrate with gear at a 50 ps step, which loses about 4% of the
-current at -10 dBm against a 10 ps step, so their currents read low and their search one
-code low. Moving them to the trapezoidal rule is open (signoff/pending). At ss_cold, codes 6 and 7 left
-VOUT cycling below 0.98 V and were left out of that choice (design notes, a code far from
-the tune).
+The part is trimmed at 27 C, as production would do it. A tester holds VOUT at 1.0 V through
+100 ohm, and the code that delivers the most current is kept. The search climbs from the
+nominal code 4, 0.35 us a code, and takes the lower code on a tie. The whole and startup
+benches run this search with the corner's process and passives and then run at the corner's
+own temperature. The trimmed codes were 4 at tt, 3 at ss_cold and 6 at ff_hot. The harvest
+figures (vout_m10dbm, s11_m10dbm) are at the code with the lowest S11 instead, which was 5
+at tt, 4 at ss_cold and 7 at ff_hot. The model and coldstart benches run the same search on
+the front end alone and found the same 4, 3 and 6. Every RF run integrates with the
+trapezoidal rule at the largest step that agrees with a 5 ps reference within 1% of current
+and 2 mV of VOUT: 20 ps where VOUT on the hold capacitance is read as a level, 30 ps for
+currents with VOUT held, and 40 ps for VOUT on the 100 pF store (design notes, integration
+of the RF benches). Against the earlier results, whose long benches ran gear at 50 ps, the
+delivered current rose by about 8%. The whole IP's search moved up by one code at every
+corner, onto the codes that the front-end search already found, and the harvest's best code
+moved up by one as well. At ff_hot the harvest's best code is 7, the top of the range, where
+S11 has 3.6 dB in hand; the tune is solved again with the nfet rectifier.
 
 The figures carry two known offsets of the capacitance-only extraction. Series resistance
 is not extracted, which the review puts at about 40 mV of VOUT at ss_cold, and Magic counts
-about 4% too much capacitance in every MIM, which moves VOUT by about 1 mV. L1 was solved
-for the first rectifier, so the match at ff_hot has 2.4 dB in hand.
+about 4% too much capacitance in every MIM, which moves VOUT by about 1 mV.
 
 cold_start_margin, low_start, settled_ripple, clamp_mismatch, pg_slow_low, pg_slow_rise,
 pg_low_no_ref, pg_brownout and device_stress are the project's own rows. Everything still
@@ -96,7 +101,8 @@ open is listed, with its reason, in signoff/pending, and doc/design_notes.md say
 
 The first two plots are drawn by doc/plots.py and the cold-start plot by doc/datasheet.py,
 all from the same run (`make plots` and `make datasheet` after `make test`). The harvest plot
-leaves out the codes that did not settle.
+shows S11 at each code that the bench's climb held, and VOUT at the codes that it solved
+to their level.
 
 ## Layout
 
@@ -177,8 +183,8 @@ own capacitance, and loses 0.85 dB in the inductor. A lossless solve would ask f
 
 That table was made on the first rectifier, all nfets on the schematic with estimated wire
 loads, and L1 has been kept since. On the drawn cells the bank's fixed unit re-centres the
-codes instead, and the best S11 is -16.3 dB at tt and -12.4 dB at ff_hot (clean-clone
-run), which leaves 2.4 dB of margin at ff_hot.
+codes instead, and the best S11 is -18.23 dB at tt and -13.57 dB at ff_hot (clean-clone
+run), which leaves 3.6 dB of margin at ff_hot, at code 7, the top of the range.
 
 The solver is `python3 -m sacharvest.match l|t|pi`. For example,
 
@@ -229,7 +235,7 @@ substitute was needed.
 
 | Command | What it does |
 |---|---|
-| `make` | the whole harvester at tt, -10 dBm, code 4, 100 pF from 0.85 V; prints when PGOOD rose and VOUT at the end |
+| `make` | the whole bench at tt: trim search, then -10 dBm at the trimmed code onto 100 pF from 0.85 V, and the low start; prints when PGOOD rose and VOUT as the run stopped |
 | `make test` | pytest, then the layouts, then `signoff run` on each configuration in signoff/ |
 | `make largesignal` | the rectifier's large-signal input table and the L-network it asks for |
 | `make layout` | the GDS of the drawn cells under build/gds (never committed), from layout/*.py |
@@ -250,36 +256,40 @@ and are not representative.
 
 | Bench | Kind | What it does | RF step | CPU a corner |
 |---|---|---|---|---|
-| harvest | command | -10 dBm into 100 kohm, straps through 1 kohm to vout or vss; VOUT held through 100 ohm for 0.3 us at a time, and the level where the IP's surplus beyond the load is zero solved from two or three held runs; a climb from code 4 by S11, then every code within 0.5 dB of the lowest and code 4 solved; S11 from incident and reflected waves at the chosen code's level | 20 ps | CPU_harvest |
-| clamp | command | +5 dBm onto a core held at 1.70 V at each of the eight codes (screen), then at the worst code: an empty 100 pF store, a burst onto 1.0 V with a 10 mV vref step and RF removal, and a -3 dBm step; an empty store at the worst device-stress code too; peak VOUT, device voltages, phase margin, droop | 30 ps | CPU_clamp |
-| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm, until PGOOD has risen; then the low start at the same code: VOUT from 0.3 V on the hold capacitance into 100 kohm, against the level kept from above solved from held runs | STEP_STORE store, 30 ps search, 20 ps low start | CPU_whole |
-| startup | command | trim search at 27 C, then VOUT forced at 10 levels from 0.1 to 1.0 V, finer near the trim drivers' turn-on, each from its own operating point, current beyond load and IP draw less what a falling current can still lose in 3 us | 30 ps | CPU_startup |
-| model | command | front-end trim search at 27 C, bank sweep and 16 block runs of the extracted bank and rectifier, fit, then the compiled model against a transistor run at 1.0 V and -10 dBm, and the IP's draw there with no RF | 30 ps | CPU_model |
-| coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 30 ps | CPU_coldstart |
-| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, the settled VOUT of each load solved from held runs, V2/R over the available power | 20 ps | CPU_efficiency (tt only) |
-| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from just above each load's level, settled peak-to-peak of the RF-period means over 0.35 us | 20 ps | CPU_ripple |
-| clamp_mismatch | deck | whole IP with no RF on a store held at 1.7 V, then a source behind 20 kohm that gives at least 200 uA up to 1.95 V within 0.05 us, more and faster than the rectifier at +5 dBm; 100 pF and 100 kohm; peak VOUT once settled | 1 ns, no RF | CPU_clamp_mismatch a sample |
-| pgood | deck | divider, bias, clamp and pgood, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.02 V and down to 0.8 V | no RF | CPU_pgood a sample |
-| pgood_slow | deck | the same four cells, VOUT from 0 to 1.05 V over 10 ms | no RF | CPU_pgood_slow |
-| pgood_no_ref | deck | the same four cells, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | no RF | CPU_pgood_no_ref |
-| pgood_brownout | deck | the same four cells, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 4 us at 0.4 V after each; gear at 50 ns | no RF | CPU_pgood_brownout a sample |
-| idle | deck | whole IP, no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over 40 to 60 us once settled | no RF | CPU_idle (tt only) |
-| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 20 ps | 4 s |
-| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | AC | 1 s |
+| harvest | command | -10 dBm into 100 kohm, straps through 1 kohm to vout or vss; VOUT held through 100 ohm for 0.3 us at a time, and the level where the IP's surplus beyond the load is zero solved from two or three held runs; a climb from code 4 by S11, then every code within 0.5 dB of the lowest and code 4 solved; S11 from incident and reflected waves at the chosen code's level | 20 ps | 207 to 477 s |
+| clamp | command | +5 dBm onto a core held at 1.70 V at each of the eight codes (screen), then at the worst code: an empty 100 pF store, a burst onto 1.0 V with a 10 mV vref step and RF removal, and a -3 dBm step; an empty store at the worst device-stress code too; peak VOUT, device voltages, phase margin, droop | 40 ps | 757 to 846 s |
+| whole | command | trim search at 27 C, then every block at the corner's temperature and trimmed code, -10 dBm, 100 pF from 0.85 V with 100 kohm, until PGOOD has risen; then the low start at the same code: VOUT from 0.3 V on the hold capacitance into 100 kohm, against the level kept from above solved from held runs | 40 ps store, 30 ps search, 20 ps low start | 673 to 749 s |
+| startup | command | trim search at 27 C, then VOUT forced at 10 levels from 0.1 to 1.0 V, finer near the trim drivers' turn-on, each from its own operating point, current beyond load and IP draw less what a falling current can still lose in 3 us | 30 ps | 708 to 893 s |
+| model | command | front-end trim search at 27 C, bank sweep and 16 block runs of the extracted bank and rectifier, fit, then the compiled model against a transistor run at 1.0 V and -10 dBm, and the IP's draw there with no RF | 30 ps | 143 to 153 s |
+| coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 30 ps | 135 to 150 s |
+| efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, the settled VOUT of each load solved from held runs, V2/R over the available power | 20 ps | 377 s (tt only) |
+| ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from just above each load's level, settled peak-to-peak of the RF-period means over 0.35 us | 20 ps | 140 to 196 s |
+| clamp_mismatch | deck | whole IP with no RF on a store held at 1.7 V, then a source behind 20 kohm that gives at least 200 uA up to 1.95 V within 0.05 us, more and faster than the rectifier at +5 dBm; 100 pF and 100 kohm; peak VOUT once settled | 1 ns, no RF | 1.8 to 5.3 s a sample |
+| pgood | deck | divider, bias, clamp and pgood, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.02 V and down to 0.8 V | no RF | 1.2 to 2.1 s a sample |
+| pgood_slow | deck | the same four cells, VOUT from 0 to 1.05 V over 10 ms | no RF | 3 s |
+| pgood_no_ref | deck | the same four cells, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | no RF | 1 to 2 s |
+| pgood_brownout | deck | the same four cells, VOUT held at 1.2 V with PGOOD high, then falls to 0.4 V in 1 us and in 10 us, 4 us at 0.4 V after each; gear at 50 ns | no RF | 0.7 to 1.8 s a sample |
+| idle | deck | whole IP, no RF, VOUT ramped to 1.2 V through 100 ohm, current averaged over 40 to 60 us once settled | no RF | 3 s (tt only) |
+| rectifier_block | deck, signoff/rectifier.toml | extracted rectifier alone, 915 MHz at 1.0 V peak through 50 ohm into 100 kohm from precharged stages, VOUT over the last 100 RF periods | 20 ps | 4 to 8 s |
+| trim_block | deck, signoff/trim_bank.toml | extracted bank alone with its straps from a 1.0 V VOUT, capacitance on rf at 915 MHz at each code and the smallest step | AC | 2 to 3 s |
 
-The CPU times are the spans of each run's folder in the signoff run of the results above,
-one ngspice thread a run. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout
-run at every corner. CI (.ci/run) installs what it uses, runs `make test` (pytest, the
-layouts and the model, then `signoff run` on each configuration) and prints signoff/pending.
-The main configuration's rows took about 227 min of CPU on 8 cores, and its two planted
-faults 75 s at the end. On a clean clone with an empty HOME the whole of CI took 29 min 54 s
-of wall time and exited 0. Two earlier clean-clone runs, before the model's bank sweep was
-fed through the package, took 30 min 20 s and 29 min 31 s, and one before the last cut
-32 min 53 s (clamp_mismatch then read 1.833 V at tt). Every other figure was the same in all
-of them. The model and coldstart benches and the rectifier fault added about 15 CPU
-minutes, which were won back from the trim search, the start-up levels and clamp_mismatch,
-each cut against its own records (design notes, run times). The wall time varies by a few
-minutes with the machine's load, so CI sits at its aim with no room to spare.
+The CPU times are the spans of each run folder, from its first file to its last write, in
+the clean-clone run of the results above, one ngspice thread a run; a sample is one run of a
+mismatch bench. The mismatch samples of pg_rise, clamp_mismatch and pg_brownout run at every
+corner. CI (.ci/run) installs what it uses, runs `make test` (pytest, the layouts and the
+model, then `signoff run` on each configuration) and prints signoff/pending.
+
+On a clean clone of commit 9f80aef with an empty HOME, held to two cores with `taskset -c
+0,1`, the whole of .ci/run took 92 min 36 s of wall time and exited 0. The main
+configuration's rows took 170.3 CPU minutes by their run folders' spans and its two planted
+faults 7.0 more (398 s and 20 s), 177 in all. That misses the budget of two cores: at most
+90 CPU minutes for the main configuration, no bench over 8 minutes at a corner (clamp, whole
+and startup pass it at every corner), and .ci/run within 70 minutes. The machine of that run
+took 73 to 83 s for a deck (the hold-capacitance run at tt, 30 ps, 0.8 us) that took 34 s on
+the machine where the benches were timed while they were being cut; scaled by that ratio the
+main configuration would take about 74 to 82 CPU minutes there, an estimate that was not
+run. The budget stands in signoff/pending (cpu-budget) with its three attempts, and the
+design notes give the run times of each attempt.
 
 ## Documents
 
