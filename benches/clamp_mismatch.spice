@@ -1,4 +1,5 @@
-* clamp set point under mismatch: a +5 dBm drive onto a core running just below the clamp
+* clamp set point under mismatch: a drive ahead of the rectifier at +5 dBm onto a core running
+* just below the clamp
 .include ../ip/trim_bank.spice
 .include ../ip/rectifier.spice
 .include ../ip/divider.spice
@@ -11,19 +12,22 @@
 * drive in place of the rectifier at +5 dBm
 * Runs of the extracted rectifier and bank at code 4 with VOUT held delivered at most 174.7 uA
 * (ff_hot) from 1.7 to 2.0 V, rising at up to 2.8 uA/ns and complete about 0.2 us after RF-on.
+* Code 0 delivers the most at +5 dBm: with the whole IP and VOUT held at 1.7 V it gave 7.1 uA
+* more than code 4 at tt and 9.5 uA more at ff_hot, which puts the rectifier near 185 uA.
 * This source gives at least 200 uA up to VOUT 1.95 V, rises at 4.25 uA/ns and is complete
-* at 0.05 us, so the clamp meets a larger and faster burst than the rectifier's.
+* at 0.05 us, so the clamp meets a larger and faster burst than the rectifier's at any code.
 .param rdrive = 20k
 .param vdrive = {1.95 + 200u*rdrive}
 vdrive drive 0 pwl(0 1.7 0.05u {vdrive})
 rdrive drive vout {rdrive}
 
-* The whole IP at code 4 with a 100 pF store and 100 kohm, the feed resting at 0 V through
-* 50 ohm and the inductor. The rectifier stays in as a load on VOUT, and it keeps each
-* mismatch draw on the same devices as in a run with RF.
+* The whole IP with a 100 pF store and 100 kohm, the feed resting at 0 V through 50 ohm and
+* the inductor. The rectifier stays in as a load on VOUT, and it keeps each mismatch draw on
+* the same devices as in a run with RF. The straps are at code 0, the code with the highest
+* VOUT in the clamp bench's screen at every corner, where no strap powers a driver from VOUT.
 vemf emf 0 0
 xpkg emf port rf 0 package
-xdut rf vout 0 vref 0 0 vout pgood sacharvest
+xdut rf vout 0 vref 0 0 0 pgood sacharvest
 cstore vout 0 100p
 rload vout 0 100k
 cpgood pgood 0 50f

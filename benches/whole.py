@@ -77,8 +77,12 @@ def main():
         sys.exit(f"whole: the run stopped at {t[-1] * 1e6:.3f} us with no trip in its record")
     end = t >= t[-1] - 0.1e-6
     print(f"vout_end_v = {float(np.mean(columns['vout'][end])):.4f}")
-    # a run with no trip prints a time that fails both rows
-    print(f"pg_trip_us = {trip * 1e6 if trip is not None else 99:.3f}")
+    # With no trip there is no time to print; both rows then count the run as unmeasured,
+    # which fails them.
+    if trip is None:
+        print(f"whole: PGOOD did not rise within {END * 1e6:g} us, so no pg_trip_us")
+    else:
+        print(f"pg_trip_us = {trip * 1e6:.3f}")
 
     # the low start shares the trim search
     lowstart.low_start(folder, head, code)

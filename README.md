@@ -93,6 +93,13 @@ cold_start_margin, low_start, settled_ripple, clamp_mismatch, pg_slow_low, pg_sl
 pg_low_no_ref, pg_brownout and device_stress are the project's own rows. Everything still
 open is listed, with its reason, in signoff/pending, and doc/design_notes.md says why.
 
+Two benches changed after that run, and neither was run again inside .ci/run. The
+clamp_mismatch deck now straps code 0, the code with the highest VOUT in the clamp screen,
+in place of code 4; `signoff sim` of it at the three corners with 30 samples gave 1.83760,
+1.86808 and 1.79789 V, 0.02 to 0.04 mV above the figures in the table. The whole bench no
+longer prints a made-up trip time when PGOOD does not rise, so that its rows then count the
+run as unmeasured.
+
 ![VOUT and S11 against trim code](doc/harvest_codes.png)
 
 ![Start-up margin against VOUT](doc/startup_margin.png)
@@ -264,7 +271,7 @@ and are not representative.
 | coldstart | command | the same fit, then the model with the divider, bias, clamp and pgood from VOUT 0 V into 100 nF and 100 kohm at -10 dBm, time to PGOOD | 30 ps | 135 to 150 s |
 | efficiency | command | -10 dBm at code 4 into 50 to 300 kohm, the settled VOUT of each load solved from held runs, V2/R over the available power | 20 ps | 377 s (tt only) |
 | ripple | command | -10 dBm at code 4 into 300 kohm and 1 Mohm from just above each load's level, settled peak-to-peak of the RF-period means over 0.35 us | 20 ps | 140 to 196 s |
-| clamp_mismatch | deck | whole IP with no RF on a store held at 1.7 V, then a source behind 20 kohm that gives at least 200 uA up to 1.95 V within 0.05 us, more and faster than the rectifier at +5 dBm; 100 pF and 100 kohm; peak VOUT once settled | 1 ns, no RF | 1.8 to 5.3 s a sample |
+| clamp_mismatch | deck | whole IP at code 0 with no RF on a store held at 1.7 V, then a source behind 20 kohm that gives at least 200 uA up to 1.95 V within 0.05 us, more and faster than the rectifier at +5 dBm; 100 pF and 100 kohm; peak VOUT once settled | 1 ns, no RF | 1.8 to 5.3 s a sample |
 | pgood | deck | divider, bias, clamp and pgood, VOUT through 1 kohm to 0.85 V in 10 us, then 2 mV/us up to 1.02 V and down to 0.8 V | no RF | 1.2 to 2.1 s a sample |
 | pgood_slow | deck | the same four cells, VOUT from 0 to 1.05 V over 10 ms | no RF | 3 s |
 | pgood_no_ref | deck | the same four cells, VOUT from 0 to 0.90 V over 4 ms with vref at 0 V until VOUT reaches 0.5 V | no RF | 1 to 2 s |

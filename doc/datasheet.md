@@ -126,6 +126,12 @@ The Source column says what a figure rests on:
   from a transistor run without RF. cold_start runs the model with the schematic divider,
   bias, clamp and comparator.
 
+clamp_mismatch, whose description below is the one of run A, does not run RF: a source
+behind 20 kohm that gives at least 200 uA up to VOUT 1.95 V within 0.05 us stands in for the
+rectifier at +5 dBm, ahead of its current at every instant, with the extracted rectifier
+and bank left in as loads. Run A strapped code 4; the deck now straps code 0, which read
+0.02 to 0.04 mV higher in a later `signoff sim` (design notes).
+
 signoff itself labels every row of this configuration "schematic" (the last column of the
 run table), because the divider, bias, clamp and comparator have no layout. The Source
 column gives the finer account.

@@ -1408,6 +1408,18 @@ close to the bar, so the run now ends at 0.8 us. In a 4 us scratch run at ss_col
 then rising over 0.2 us) the peak came at 0.22 us and VOUT then fell by 1.2 mV with a time
 constant near 0.5 us. The largest product over all 90 samples was 1.5 mV, at ss_cold.
 
+The drive was measured against the rectifier at code 4, while a part runs at whatever code it
+is strapped to, and the clamp bench's screen found the highest VOUT at code 0 at every
+corner. Held runs of the whole IP at +5 dBm with VOUT at 1.7 V (scratch, 30 ps, the held
+form of the integration bench with its code changed) delivered 129.4 uA at code 0 against
+122.3 uA at code 4 at tt, and 149.2 against 139.8 uA at ff_hot, so code 0 puts the
+rectifier near 185 uA at ff_hot, still under the drive's 200 uA. The deck's straps then moved
+from code 4 to code 0, where no strap powers a driver from VOUT, after the clean-clone run of
+commit 9f80aef. `signoff sim signoff/sacharvest.toml clamp_mismatch --corner
+tt,ss_cold,ff_hot --samples 30` of the deck at code 0 gave mean + 3 sigma 1.83760, 1.86808
+and 1.79789 V, 0.02 to 0.04 mV above code 4 (1.83758, 1.86804 and 1.79785 V in the
+clean-clone run), so the tables, which round both alike, keep the clean-clone figures.
+
 ##### Idle current
 
 The current from VOUT still falls slowly at the end of the 60 us run, with a time constant
