@@ -669,6 +669,12 @@ run was repeated at every strap code. Six findings came out of it.
        diode (xrect.x9, pump4 to hold3) holds 1.62 V before RF arrives and reaches 2.068 V at
        ss_cold. *Open*: the rectifier that bounds this state comes with the nfet rectifier.
      - clamp; device_stress in signoff/pending
+   * - D7
+     - Found later: +5 dBm arriving at once onto a core at 1.70 V takes the top rectifier
+       diode over 1.95 V at every corner; the clamp bench ramps RF over 0.2 us.
+     - survival unchecked
+     - *Open*, with D6.
+     - signoff/pending
 
 Review of the plan for accurate benches and the nfet rectifier
 --------------------------------------------------------------

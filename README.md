@@ -38,9 +38,10 @@ are the ones that the specification states on extracted transistors, and the RF 
 them is extracted. model_iout_error, model_margin and cold_start come from the fitted
 front-end model (below). doc/datasheet.md gives the source of every row. The rectifier and
 trim bank configurations ended SIGNOFF PASS. The main one ended SIGNOFF OPEN, not signed
-off: device_stress fails at ss_cold and is listed in signoff/pending, every other binding
-row is met, and the stretch efficiency row is missed, which gates nothing. Only SIGNOFF
-PASS is signed off.
+off: device_stress failed at ss_cold, and fails at every corner for RF that arrives at
+once, a case the clamp bench does not run; it is listed in signoff/pending. Every other
+binding row is met, and the stretch efficiency row is missed, which gates nothing. Only
+SIGNOFF PASS is signed off.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -48,7 +49,7 @@ PASS is signed off.
 | s11_m10dbm | at most -10 | dB | -18.23 | -22.77 | -13.57 | met |
 | vout_p5dbm | at most 1.95 | V | 1.8001 | 1.8339 | 1.7554 | met |
 | clamp_phase_margin | at least 45 | deg | 74.24 | 67.9 | 76 (bound) | met |
-| device_stress | at most 1.95 | V | 1.8886 | 2.0668 | 1.7667 | failed at ss_cold, listed |
+| device_stress | at most 1.95 | V | 1.8886 | 2.0668 | 1.7667 | failed at ss_cold, and at every corner for RF that arrives at once, listed |
 | pg_rise, mean -/+ 3 sigma of 30 samples | 0.91 to 0.99 | V | 0.9335 to 0.9728 | 0.9358 to 0.9748 | 0.9350 to 0.9757 | met |
 | pg_hysteresis | 40 to 120 | mV | 85.82 | 88.07 | 83.81 | met |
 | pg_low_at_start | at most 0.2 | V | 0.0093 | 0.0150 | 0.0048 | met |

@@ -162,7 +162,7 @@ The project's own rows:
 | cold_start_margin | Least rectifier current beyond load and IP draw, VOUT forced 0.1 to 1.0 V, -10 dBm, trimmed code | at least 0 | uA | 5.914 | 4.406 | 7.099 | met | extracted |
 | pg_slow_low | PGOOD held low while VOUT ramps from 0 to 0.90 V over 10 ms | at most 0.2 | V | 0.001399 | 0.005306 | 0.0001281 | met | schematic |
 | pg_slow_rise | Power-good rising threshold on a 10 ms ramp | 0.91 to 0.99 | V | 0.9541 | 0.9556 | 0.9561 | met | schematic |
-| device_stress | Largest gate or drain-source voltage of any MOS on rf, in the rectifier or the trim bank, and rf to vss, at +5 dBm from RF-on into an empty store and onto a core running at 1.0 or 1.70 V, worst strap code | at most 1.95 | V | 1.889 | 2.067 | 1.767 | missed | extracted |
+| device_stress | Largest gate or drain-source voltage of any MOS on rf, in the rectifier or the trim bank, and rf to vss, at +5 dBm from RF-on, RF rising over 0.2 us, into an empty store and onto a core running at 1.0 or 1.70 V, worst strap code | at most 1.95 | V | 1.889 | 2.067 | 1.767 | missed | extracted |
 | low_start | VOUT settled from 0.3 V against the level kept from above (held runs), -10 dBm, 100 kOhm, trimmed code | at most 25 | mV | 1 | 3.51 | 0.69 | met | extracted |
 | settled_ripple | Settled VOUT peak-to-peak over RF-period means, -10 dBm into 300 kohm and 1 Mohm, code 4, hold capacitance only, worst load | at most 10 | mV | 0.053 | 0.217 | 0.206 | met | extracted |
 | clamp_mismatch | Highest VOUT at +5 dBm onto a core running at 1.7 V, 100 pF and 100 kohm, mean and 3 sigma of mismatch, mean + 3 sigma of 30 samples | at most 1.95 | V | 1.838 | 1.868 | 1.798 | met | extracted |
@@ -236,6 +236,7 @@ These are known and not closed yet:
   kit's validated 1.95 V.
 - A part strapped two or more codes above its tune at 0 C can cycle, as described under
   Trim.
-- device_stress is over its 1.95 V at ss_cold: the top rectifier diode reaches 2.067 V
-  when +5 dBm arrives on a core held at 1.70 V, with its hold node leaked low.
+- device_stress is over its 1.95 V on the top rectifier diode when +5 dBm arrives on a core
+  held at 1.70 V with its hold node leaked low: at ss_cold with the RF rising over 0.2 us
+  (2.067 V), and at every corner when +5 dBm arrives at full amplitude at once.
 - At ff_hot the code with the lowest S11 is 7, the top of the trim range.

@@ -1618,8 +1618,9 @@ them was not built.
   where the benches were timed while they were being cut, so the minutes depend on the
   host as much as on the benches. signoff/pending lists it as cpu-budget, with the three
   attempts.
-- device_stress fails at ss_cold (the top rectifier diode in the burst onto 1.70 V), and
-  stays listed until the nfet rectifier.
+- device_stress fails at ss_cold (the top rectifier diode in the burst onto 1.70 V, RF
+  rising over 0.2 us), and at every corner for RF that arrives at once, and stays listed
+  until the nfet rectifier.
 - The slow drift of the held currents is bounded and taken off the start-up margin, not
   settled.
 - At ff_hot the start-up dip lies at or below 0.6 V, the lowest level near the turn-on.
