@@ -673,8 +673,8 @@ run was repeated at every strap code. Six findings came out of it.
      - Found later: +5 dBm arriving at once onto a core at 1.70 V takes the top rectifier
        diode over 1.95 V at every corner; the clamp bench ramps RF over 0.2 us.
      - survival unchecked
-     - *Open*, with D6.
-     - signoff/pending
+     - *Open*.
+     - stress-rf-at-once in signoff/pending
 
 Review of the plan for accurate benches and the nfet rectifier
 --------------------------------------------------------------

@@ -94,12 +94,12 @@ cold_start_margin, low_start, settled_ripple, clamp_mismatch, pg_slow_low, pg_sl
 pg_low_no_ref, pg_brownout and device_stress are the project's own rows. Everything still
 open is listed, with its reason, in signoff/pending, and doc/design_notes.md says why.
 
-Two benches changed after that run, and neither was run again inside .ci/run. The
-clamp_mismatch deck now straps code 0, the code with the highest VOUT in the clamp screen,
-in place of code 4; `signoff sim` of it at the three corners with 30 samples gave 1.83760,
-1.86808 and 1.79789 V, 0.02 to 0.04 mV above the figures in the table. The whole bench no
-longer prints a made-up trip time when PGOOD does not rise, so that its rows then count the
-run as unmeasured.
+Two benches changed after that run. The clamp_mismatch deck now straps code 0, the code
+with the highest VOUT in the clamp screen, in place of code 4. The whole bench no longer
+prints a made-up trip time when PGOOD does not rise, so that its rows then count the run as
+unmeasured. Both ran inside .ci/run on a clean clone of commit b9ad851 (below):
+clamp_mismatch gave 1.83760, 1.86808 and 1.79789 V, 0.02 to 0.04 mV above the figures in the
+table, and whole_corners 2.225, 2.977 and 1.902 us, as in the table.
 
 ![VOUT and S11 against trim code](doc/harvest_codes.png)
 
@@ -296,8 +296,11 @@ and startup pass it at every corner), and .ci/run within 70 minutes. The machine
 took 73 to 83 s for a deck (the hold-capacitance run at tt, 30 ps, 0.8 us) that took 34 s on
 the machine where the benches were timed while they were being cut; scaled by that ratio the
 main configuration would take about 74 to 82 CPU minutes there, an estimate that was not
-run. The budget stands in signoff/pending (cpu-budget) with its three attempts, and the
-design notes give the run times of each attempt.
+run. A later clean clone of commit b9ad851, with the same benches, took 89 min 28 s under
+`taskset -c 0,1` and 170 CPU minutes for the main configuration, with clamp, whole and
+startup at 680 to 839 s a corner; its signoff verdicts were those above. The budget stands in
+signoff/pending (cpu-budget) with its three attempts, and the design notes give the run times
+of each attempt.
 
 ## Documents
 

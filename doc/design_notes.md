@@ -1130,7 +1130,9 @@ the output diode (1.69 V at ss_cold) while the third hold node has leaked down t
 the top nfet diode (xrect.x9, pump4 to hold3) already holds 1.62 V before RF arrives, and the
 first RF cycles add the swing. That reaches 1.888 V at tt and 2.068 V at ss_cold, over the
 1.95 V limit of device_stress. The empty store and the 1.0 V burst at code 0 give 1.51 to 1.54 V at
-those corners. A
+those corners. Every clamp run ramps the RF over 0.2 us; RF at full amplitude from its first
+cycle adds the whole swing at once and takes this diode over 1.95 V at every corner, a case
+the bench does not run yet (signoff/pending, stress-rf-at-once). A
 store large enough to hold VOUT while the hold nodes leak (the 100 nF of the cold-start
 case) makes this state real. This is a finding of the rectifier, not of the bank, and the
 row stays failing until the rectifier or its start-up state is mended.
@@ -1581,6 +1583,13 @@ it ran (bench runs that had finished by then).
 | pgood_slow, pgood_no_ref, idle | under 4 a run | not read | 1 to 3 a run |
 | planted faults | | not read | 398 (rectifier, model bench) and 20 (pgood) |
 | main configuration | about 100 minutes | not finished | 177 minutes |
+
+The clean-clone run of commit b9ad851 ran attempt 3's benches (the clamp_mismatch deck at code
+0 and the whole bench's trip print changed, not their runs' length) under `taskset -c 0,1`
+with an empty HOME: the main configuration's rows took 163.1 CPU minutes by their run
+folders' spans and the planted faults 7.1 (399 and 24 s), 170 in all; clamp took 680, 707
+and 719 s, whole 695, 822 and 839 s and startup 714, 752 and 773 s at tt, ss_cold and
+ff_hot; .ci/run took 89 min 28 s. The reference deck was not timed on that machine.
 
 Attempt 1 is the cut of the three parts of this work: the power-good and mismatch decks
 (about 80 to 5 CPU minutes), harvest and efficiency from held runs, the clamp bench with
