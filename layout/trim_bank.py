@@ -225,11 +225,14 @@ def driver(layout):
     box(cell, MET1, pad_x - 0.115, row_y(0) + 0.065, enable_x + 0.115, row_y(0) + 0.355)
 
     # threshold: 5 V nfet, sense on the left, vss on the right, gate (strap) contacted below
+    sub_tap_top = 0.5
     hv_x, hv_y = 0.6, 1.4
     hv_regions, hv_gates = strip(cell, hv_x, hv_y, 0.42, ["c", 3.0, "c"], poly_below=0.13)
     hv_right = hv_regions[-1][1]
     implant(cell, NSDM, hv_x, hv_y, hv_right, hv_y + 0.42)
-    box(cell, HVI, hv_x - 0.2, contact_low - 0.4, hv_right + 0.2, hv_y + 0.42 + 0.4)
+    # hvi: 0.2 past the diffusion's sides and 0.4 above it (diff/tap.22 asks 0.18), over all of
+    # the gate's poly and its contact, and 0.18 clear of the substrate tap below (diff/tap.23)
+    box(cell, HVI, hv_x - 0.2, sub_tap_top + 0.18, hv_right + 0.2, hv_y + 0.42 + 0.4)
     hv_gate_x = (hv_gates[0][0] + hv_gates[0][1]) / 2
     box(cell, POLY, hv_gates[0][0], contact_low - 0.165, hv_gates[0][1], hv_y)
     poly_contact(cell, hv_gate_x, contact_low)
@@ -250,7 +253,7 @@ def driver(layout):
     box(cell, MET1, sense_x - 0.115, row_y(2) + 0.065, pad_x + 0.115, row_y(2) + 0.355)
 
     # substrate tap and vss rails: bottom, top, and the left edge
-    tap(cell, PSDM, 0.4, 0.05, 12.0, 0.5)
+    tap(cell, PSDM, 0.4, 0.05, 12.0, sub_tap_top)
     box(cell, MET1, 0.0, 0.0, 12.0, 0.55)
     box(cell, MET1, 0.0, 0.0, 0.3, bar + 0.2)
 

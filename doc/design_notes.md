@@ -553,6 +553,14 @@ inductor and the pad and reads the bank's admittance through a 0 V sense source 
 and trim_step reads 12.76, 15.17 and 10.04 fF at tt, ss_cold and ff_hot (`signoff run
 signoff/trim_bank.toml`). ss_cold, where leakage is least, did not move.
 
+### hvi beside the drivers' substrate tap
+
+Each trim driver's hvi, drawn over its 5 V threshold device, came within 0.105 um of the
+substrate tap below it, where the kit's rule diff/tap.23 asks 0.18 um from hvi to any diff or
+tap outside it. The sign-off DRC did not report it. The hvi now ends 0.18 um above the tap
+and still covers the device's gate poly and contact, and layout/hvi_clearance.py checks the
+rule on both drawn cells in pytest.
+
 ### A code far from the tune
 
 With the fixed unit in place, code 5 at ss_cold left VOUT cycling between about 0.69 and
