@@ -50,7 +50,7 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
         hvi_clearance.misses(str(tmp_path / "none.gds"))
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
-    with pytest.raises(Exception):
+    with pytest.raises(RuntimeError, match="unknown format"):
         hvi_clearance.misses(str(garbled))
 
 

@@ -137,12 +137,13 @@ little because its value is trimmed out with the rest of the tune. The three dri
 ![Trim bank layout](doc/layout_trim_bank.png)
 
 Both cells have zero DRC errors in Magic and in the kit's KLayout deck and match their
-schematics in LVS (clean-clone run). That DRC does not report the kit's rule diff/tap.23 on the
-drawn hvi shape (hvi at least 0.18 um from any diff or tap outside it), so layout/hvi_clearance.py
-checks it on both cells in pytest. The one hvi, over the 5 V threshold device in each trim
-driver, ends 0.18 um from the substrate tap below it. The trim_step figures are from a later `signoff run
-signoff/trim_bank.toml`, after its bench was changed to feed rf through the 50 ohm source,
-the inductor and the pad. Its rf had rested on a 100 Mohm resistor before, which let
+schematics in LVS (clean-clone run). The sign-off DRC does not report the kit's rule
+diff/tap.23, hvi at least 0.18 um from any diff or tap outside it, which the kit's KLayout deck
+holds among its front-end rules (switched off as the kit ships it), so layout/hvi_clearance.py
+checks it on both cells in pytest. The only hvi, over the 5 V threshold device in each trim
+driver, ends 0.18 um from the substrate tap below it; the rectifier has none. The trim_step
+figures are from a later `signoff run signoff/trim_bank.toml`, after its bench was changed
+to feed rf through the 50 ohm source, the inductor and the pad. Its rf had rested on a 100 Mohm resistor before, which let
 leakage lift rf and gave 12.43 fF at tt and 9.00 fF at ff_hot. Most of the rectifier's extracted wiring is Magic's
 count of met4 over met3 inside the MIMs.
 
